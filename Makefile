@@ -1,0 +1,44 @@
+# Receive channel build and checks
+
+CELLS    := balun_aux lna mixer q_term ota dac comparator bias
+CONFIGS  := $(wildcard signoff/*.toml)
+CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
+BENCH    ?= gain
+CORNER   ?= tt
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: all build netlist rtl main sim test check-tools clean
+
+all: build main
+
+build: check-tools netlist rtl
+
+check-tools:
+	@scripts/check_tools.sh
+
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: cells/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	    -o build/netlist -N $*.spice $< > build/netlist/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "error: xschem wrote no subcircuit $* (see build/netlist/$*.log)"; rm -f $@; exit 1; }
+
+rtl: build/rtl/cal_ctrl.vvp
+
+build/rtl/cal_ctrl.vvp: rtl/cal_ctrl.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+main: build
+	signoff sim signoff/rx_channel.toml gain --corner tt
+
+sim: build
+	signoff sim signoff/rx_channel.toml $(BENCH) --corner $(CORNER)
+
+test: build
+	scripts/run_tests.sh $(CONFIGS)
+
+clean:
+	rm -rf build

@@ -1,0 +1,101 @@
+* balun imbalance and aux phasing, LNA and mixer as the load
+.include $ROOT/spice/transformer.spice
+.include $ROOT/spice/inductors.spice
+
+* SUPPLY AND REFERENCE
+* one bias cell per copy, so the copies share no decoupled node
+vdd vdd 0 {vdd}
+vrefsup refsup 0 {vdd}
+vref rtop 0 1.2
+xrref rtop rbot 0 sky130_fd_pr__res_high_po w=0.35 l=119.6
+vrsense rbot 0 0
+fref_a refsup iref_a vrsense 1
+fref_b refsup iref_b vrsense 1
+rbias_en bias_en benable 100
+vbias_en benable 0 {vdd}
+rlna_en lna_en lenable 100
+vlna_en lenable 0 {vdd}
+xload_a1 ib_ota_a ib_ota_a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_a2 ib_dac_a ib_dac_a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_a3 ib_comp_a ib_comp_a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_b1 ib_ota_b ib_ota_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_b2 ib_dac_b ib_dac_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_b3 ib_comp_b ib_comp_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbias_a iref_a bias_en lna_en vcm_a ib_ota_a ib_dac_a ib_comp_a vg_a vcas_a vb_cd_a vb_cs_a vdd 0 bias
+xbias_b iref_b bias_en lna_en vcm_b ib_ota_b ib_dac_b ib_comp_b vg_b vcas_b vb_cd_b vb_cs_b vdd 0 bias
+
+* LO held static, lo_ip high
+vlo_ip loipsrc 0 {vdd}
+rlo_ip loipsrc lo_ip 50
+rlo_off lo_off 0 50
+
+* COPY A, WHOLE BALUN
+vrf_a rfsrc_a 0 dc 0 ac 2
+rrf_a rfsrc_a rf_a 50
+xxfmr_a rf_a sec_p_a vg_a sec_n_a transformer
+xaux_a rf_a sec_p_a sec_n_a vb_cd_a vb_cs_a vdd 0 balun_aux
+xlna_a sec_p_a sec_n_a deg_p_a deg_n_a lna_p_a lna_n_a vcas_a lna_en vdd 0 lna
+xdeg_a 0 deg_p_a deg_n_a lna_deg
+xtank_a vdd tank_p_a tank_n_a lna_load
+vtank_p_a lna_p_a tank_p_a 0
+vtank_n_a lna_n_a tank_n_a 0
+vmix_p_a lna_p_a mix_p_a 0
+vmix_n_a lna_n_a mix_n_a 0
+xmix_a mix_p_a mix_n_a lo_ip lo_off lo_off lo_off bb_ip_a bb_in_a bb_qp_a bb_qn_a 0 mixer
+xti_a bb_ip_a bb_in_a vcm_a 0 q_term
+xtq_a bb_qp_a bb_qn_a vcm_a 0 q_term
+cw_sec_p_a sec_p_a 0 10f
+cw_sec_n_a sec_n_a 0 10f
+cw_lna_p_a lna_p_a 0 15f
+cw_lna_n_a lna_n_a 0 15f
+
+* COPY B, AUX OUTPUTS OPEN
+vrf_b rfsrc_b 0 dc 0 ac 2
+rrf_b rfsrc_b rf_b 50
+xxfmr_b rf_b sec_p_b vg_b sec_n_b transformer
+xaux_b rf_b open_p open_n vb_cd_b vb_cs_b vdd 0 balun_aux
+ropen_p open_p 0 1g
+ropen_n open_n 0 1g
+xlna_b sec_p_b sec_n_b deg_p_b deg_n_b lna_p_b lna_n_b vcas_b lna_en vdd 0 lna
+xdeg_b 0 deg_p_b deg_n_b lna_deg
+xtank_b vdd lna_p_b lna_n_b lna_load
+xmix_b lna_p_b lna_n_b lo_ip lo_off lo_off lo_off bb_ip_b bb_in_b bb_qp_b bb_qn_b 0 mixer
+xti_b bb_ip_b bb_in_b vcm_b 0 q_term
+xtq_b bb_qp_b bb_qn_b vcm_b 0 q_term
+cw_sec_p_b sec_p_b 0 10f
+cw_sec_n_b sec_n_b 0 10f
+cw_lna_p_b lna_p_b 0 15f
+cw_lna_n_b lna_n_b 0 15f
+
+.control
+set num_threads=1
+let vavail = 1
+op
+ac lin 1 2.44e9 2.44e9
+
+let imbalance_db = abs(db(v(sec_p_a)) - db(v(sec_n_a)))
+let imbalance_deg = 180 - abs(180/pi*cph(v(sec_p_a)/v(sec_n_a)))
+echo "imbalance_db = $&imbalance_db"
+echo "imbalance_deg = $&imbalance_deg"
+
+* Superposition: copy B (aux outputs open) is the transformer's part, A - B is the response to the aux output currents.
+let aux_p = v(sec_p_a) - v(sec_p_b)
+let aux_n = v(sec_n_a) - v(sec_n_b)
+let aux_phase_p_deg = 180/pi*cph(aux_p/v(sec_p_b))
+let aux_phase_n_deg = 180/pi*cph(aux_n/v(sec_n_b))
+let aux_gain_db = db(v(sec_p_a) - v(sec_n_a)) - db(v(sec_p_b) - v(sec_n_b))
+echo "aux_phase_p_deg = $&aux_phase_p_deg"
+echo "aux_phase_n_deg = $&aux_phase_n_deg"
+echo "aux_gain_db = $&aux_gain_db"
+
+* RF current per side per available volt
+let gm_lna_ms = 1000*abs(i(vtank_p_a) + i(vmix_p_a))/vavail
+let gm_rf_ms = 1000*abs(i(vmix_p_a))/vavail
+let gm_rf_n_ms = 1000*abs(i(vmix_n_a))/vavail
+let switch_share_pct = 100*gm_rf_ms/gm_lna_ms
+echo "gm_lna_ms = $&gm_lna_ms"
+echo "gm_rf_ms = $&gm_rf_ms"
+echo "gm_rf_n_ms = $&gm_rf_n_ms"
+echo "switch_share_pct = $&switch_share_pct"
+.endc
+.end

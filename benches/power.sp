@@ -1,0 +1,71 @@
+* receive power and power-down current
+.include $ROOT/spice/transformer.spice
+.include $ROOT/spice/inductors.spice
+.include $ROOT/spice/tia.spice
+.include $ROOT/spice/rx_channel.spice
+
+.param flo=2.44e9 tlo={1/flo} tedge=30p
+.param on=1
+
+* SUPPLY AND REFERENCE
+* the reference and the LO drivers have supplies of their own, so vdd carries the channel alone
+vdd vdd 0 {vdd}
+vrefsup refsup 0 {vdd}
+vref rtop 0 {1.2*on}
+xrref rtop rbot 0 sky130_fd_pr__res_high_po w=0.35 l=119.6
+vrsense rbot 0 0
+fref refsup iref vrsense 1
+
+* CONTROLS
+rbias_en bias_en benable 100
+vbias_en benable 0 {vdd*on}
+rlna_en lna_en lenable 100
+vlna_en lenable 0 {vdd*on}
+rcomp_en comp_en 0 100
+rstrobe strobe 0 100
+rhalf half 0 100
+rc5 code5 c5 100
+vc5 c5 0 {vdd*on}
+rc4 code4 0 100
+rc3 code3 0 100
+rc2 code2 0 100
+rc1 code1 0 100
+rc0 code0 0 100
+
+* RF INPUT, TERMINATED
+rrf rf_in 0 50
+
+* LO, four 25% phases from 50 ohm, held low in power-down
+vlo_ip loipsrc 0 pulse(0 {vdd*on} {7*tlo/8-tedge/2} {tedge} {tedge} {tlo/4-tedge} {tlo})
+vlo_qp loqpsrc 0 pulse(0 {vdd*on} {tlo/8-tedge/2} {tedge} {tedge} {tlo/4-tedge} {tlo})
+vlo_in loinsrc 0 pulse(0 {vdd*on} {3*tlo/8-tedge/2} {tedge} {tedge} {tlo/4-tedge} {tlo})
+vlo_qn loqnsrc 0 pulse(0 {vdd*on} {5*tlo/8-tedge/2} {tedge} {tedge} {tlo/4-tedge} {tlo})
+rlo_ip loipsrc lo_ip 50
+rlo_qp loqpsrc lo_qp 50
+rlo_in loinsrc lo_in 50
+rlo_qn loqnsrc lo_qn 50
+
+xrx rf_in lo_ip lo_in lo_qp lo_qn iref bias_en lna_en comp_en
++ code5 code4 code3 code2 code1 code0 half strobe comp bb_p bb_n vdd 0 rx_channel
+
+.control
+set num_threads=1
+save i(vdd) v(vdd)
+
+* RECEIVE
+tran 5p 60n 0 10p
+let prx = -i(vdd)*v(vdd)
+meas tran p_rx avg prx from=40n to=60n
+let rx_mw = 1000*p_rx
+print rx_mw
+
+* POWER-DOWN
+* taken from a transient, since a failed operating point would pass silently
+alterparam on=0
+reset
+tran 1n 2u
+meas tran idd_pd avg i(vdd) from=1.5u to=2u
+let pd_ua = -1e6*idd_pd
+print pd_ua
+.endc
+.end

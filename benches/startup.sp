@@ -1,0 +1,98 @@
+* bias and TIA start-up from power-down
+.include $ROOT/spice/tia.spice
+
+.param en_start=0 init_high=0 t_en=0.2u
+.param tia_init={init_high*vdd}
+
+* gear: trapezoidal ringing on the probe currents reads as unsettled bias
+.option method=gear
+
+* SUPPLY AND REFERENCE
+vdd vdd 0 {vdd}
+vrefsup refsup 0 {vdd}
+vref rtop 0 1.2
+xrref rtop rbot 0 sky130_fd_pr__res_high_po w=0.35 l=119.6
+vrsense rbot 0 0
+fref refsup iref vrsense 1
+
+* CONTROLS
+vbias_en benable 0 pulse({vdd*en_start} {vdd} {t_en} 100p 100p 1 2)
+rbias_en benable en 50
+rlna_en lna_en 0 50
+rstrobe strobe 0 50
+
+* BIAS, with current probes on the block pins
+xbias iref en lna_en vcm ib_ota ib_dac ib_comp vg_lna vcas vb_cd vb_cs vdd 0 bias
+vm_ota ib_ota ib_ota_pin 0
+vm_dac ib_dac ib_dac_pin 0
+vm_comp ib_comp ib_comp_pin 0
+
+* TIA
+xtia in_p in_n out_p out_n vcm ib_ota_pin en vdd 0 tia
+
+* LOADS
+xcomp out_p out_n strobe comp_out ib_comp_pin en vdd 0 comparator
+ccomp_out comp_out 0 5f
+* DAC replica: its ibias diode and output capacitance
+xdac_diode ib_dac_pin ib_dac_pin vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cdac_p in_p 0 0.5p
+cdac_n in_n 0 0.5p
+* mixer replica with lo_ip static: on switch and coupling cap into the LNA tank (AC ground at vdd)
+rmix_p in_p mix_p 50
+cmix_p mix_p vdd 2p
+rmix_n in_n mix_n 50
+cmix_n mix_n vdd 2p
+
+* the second run starts with every TIA node at the value below
+.ic v(in_p)={tia_init} v(in_n)={tia_init} v(out_p)={tia_init} v(out_n)={tia_init}
+
+.control
+set num_threads=1
+save v(out_p) v(out_n) i(vm_ota) i(vm_dac) i(vm_comp) @m.xtia.xota.xm11.msky130_fd_pr__pfet_01v8[id]
+
+* RUN 1: POWER-DOWN TO ENABLED
+tran 1n 3u
+let t_en = 0.2u
+let cm = (v(out_p) + v(out_n))/2
+let tail = @m.xtia.xota.xm11.msky130_fd_pr__pfet_01v8[id]
+let n = length(time) - 1
+let last = 0
+foreach sig i(vm_ota) i(vm_dac) i(vm_comp) tail cm
+  let x = $sig
+  let xf = x[n]
+  let outside = abs(x - xf) gt 0.01*abs(xf)
+  let t_out = vecmax(time*outside)
+  if t_out > last
+    let last = t_out
+  end
+end
+let settle_us = (last - t_en)*1e6
+echo "settle_us = $&settle_us"
+let ib_ota_ua = abs(i(vm_ota)[n])*1e6
+let ib_dac_ua = abs(i(vm_dac)[n])*1e6
+let ib_comp_ua = abs(i(vm_comp)[n])*1e6
+let tail_ua = abs(tail[n])*1e6
+let out_cm_v = cm[n]
+echo "ib_ota_ua = $&ib_ota_ua"
+echo "ib_dac_ua = $&ib_dac_ua"
+echo "ib_comp_ua = $&ib_comp_ua"
+echo "tail_ua = $&tail_ua"
+echo "out_cm_v = $&out_cm_v"
+
+* RUN 2: ENABLED, TIA NODES STARTING AT VDD
+alterparam en_start=1
+alterparam init_high=1
+reset
+tran 1n 3u
+let cm = (v(out_p) + v(out_n))/2
+let n = length(time) - 1
+let cmf = cm[n]
+let outside = abs(cm - cmf) gt 0.01*abs(cmf)
+let settle_vdd_us = vecmax(time*outside)*1e6
+let stuck_high = cmf gt 0.5
+let out_cm_vdd_v = cmf
+echo "settle_vdd_us = $&settle_vdd_us"
+echo "stuck_high = $&stuck_high"
+echo "out_cm_vdd_v = $&out_cm_vdd_v"
+.endc
+.end

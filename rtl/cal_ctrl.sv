@@ -1,0 +1,121 @@
+// Wake-up sequencer and successive-approximation offset search for the receive channel.
+`timescale 1ns / 1ps
+
+module cal_ctrl (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       wake,
+    input  logic       comp,     // 1 when the output is above zero
+    output logic       bias_en,
+    output logic       lna_en,
+    output logic       comp_en,
+    output logic       strobe,
+    output logic [5:0] code,
+    output logic       half,
+    output logic       ready
+);
+
+  localparam logic [4:0] StartupCycles = 5'd16;
+  localparam logic [4:0] FinishCycles  = 5'd4;
+  localparam logic [5:0] MidScale      = 6'd32;
+
+  typedef enum logic [2:0] {
+    OFF,
+    STARTUP,
+    SEARCH,
+    FINISH,
+    DONE
+  } state_t;
+
+  state_t     state;
+  logic [4:0] remaining;  // cycles left in this step, less one
+  logic [2:0] bit_index;
+
+  // Bits 4 and 3 take the largest trial swings, so they settle for one more cycle.
+  function automatic logic [4:0] bit_cycles(input logic [2:0] index);
+    return (index == 3'd4 || index == 3'd3) ? 5'd5 : 5'd4;
+  endfunction
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state     <= OFF;
+      remaining <= '0;
+      bit_index <= '0;
+      bias_en   <= 1'b0;
+      lna_en    <= 1'b0;
+      comp_en   <= 1'b0;
+      strobe    <= 1'b0;
+      code      <= MidScale;
+      half      <= 1'b0;
+      ready     <= 1'b0;
+    end else if (!wake) begin
+      state     <= OFF;
+      remaining <= '0;
+      bit_index <= '0;
+      bias_en   <= 1'b0;
+      lna_en    <= 1'b0;
+      comp_en   <= 1'b0;
+      strobe    <= 1'b0;
+      code      <= MidScale;
+      half      <= 1'b0;
+      ready     <= 1'b0;
+    end else begin
+      case (state)
+        OFF: begin
+          state     <= STARTUP;
+          remaining <= StartupCycles - 5'd1;
+          bias_en   <= 1'b1;
+          comp_en   <= 1'b1;
+          code      <= MidScale;
+          half      <= 1'b1;
+        end
+
+        STARTUP: begin
+          if (remaining == '0) begin
+            state     <= SEARCH;
+            bit_index <= 3'd5;
+            remaining <= bit_cycles(3'd5) - 5'd1;
+          end else begin
+            remaining <= remaining - 5'd1;
+          end
+        end
+
+        // MSB first; the MSB trial is already set by the start-up code
+        SEARCH: begin
+          if (remaining == 5'd1) begin
+            strobe <= 1'b1;
+          end
+          if (remaining == '0) begin
+            strobe          <= 1'b0;
+            code[bit_index] <= ~comp;
+            if (bit_index == 3'd0) begin
+              state     <= FINISH;
+              remaining <= FinishCycles - 5'd1;
+              half      <= 1'b0;
+              lna_en    <= 1'b1;
+            end else begin
+              code[bit_index-3'd1] <= 1'b1;
+              bit_index            <= bit_index - 3'd1;
+              remaining            <= bit_cycles(bit_index - 3'd1) - 5'd1;
+            end
+          end else begin
+            remaining <= remaining - 5'd1;
+          end
+        end
+
+        FINISH: begin
+          if (remaining == '0) begin
+            state   <= DONE;
+            comp_en <= 1'b0;
+            ready   <= 1'b1;
+          end else begin
+            remaining <= remaining - 5'd1;
+          end
+        end
+
+        default: ;
+      endcase
+    end
+  end
+
+endmodule
