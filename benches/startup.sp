@@ -33,10 +33,19 @@ xtia in_p in_n out_p out_n vcm ib_ota_pin en vdd 0 tia
 * LOADS
 xcomp out_p out_n strobe comp_out ib_comp_pin en vdd 0 comparator
 ccomp_out comp_out 0 5f
-* DAC replica: its ibias diode and output capacitance
-xdac_diode ib_dac_pin ib_dac_pin vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cdac_p in_p 0 0.5p
-cdac_n in_n 0 0.5p
+* DAC at mid-scale with the half unit on, the first trial of the search
+vcode5 code5_drive 0 {vdd}
+rcode5 code5_drive code5 50
+rcode4 code4 0 50
+rcode3 code3 0 50
+rcode2 code2 0 50
+rcode1 code1 0 50
+rcode0 code0 0 50
+vhalf half_drive 0 {vdd}
+rhalf half_drive half 50
+xdac code5 code4 code3 code2 code1 code0 half dac_p dac_n ib_dac_pin en vdd 0 dac
+vm_dac_p dac_p in_p 0
+vm_dac_n dac_n in_n 0
 * mixer replica with lo_ip static: on switch and coupling cap into the LNA tank (AC ground at vdd)
 rmix_p in_p mix_p 50
 cmix_p mix_p vdd 2p
@@ -48,7 +57,7 @@ cmix_n mix_n vdd 2p
 
 .control
 set num_threads=1
-save v(out_p) v(out_n) i(vm_ota) i(vm_dac) i(vm_comp) @m.xtia.xota.xm11.msky130_fd_pr__pfet_01v8[id]
+save v(out_p) v(out_n) i(vm_ota) i(vm_dac) i(vm_comp) i(vm_dac_p) i(vm_dac_n) @m.xtia.xota.xm11.msky130_fd_pr__pfet_01v8[id]
 
 * RUN 1: POWER-DOWN TO ENABLED
 tran 1n 3u
@@ -57,7 +66,7 @@ let cm = (v(out_p) + v(out_n))/2
 let tail = @m.xtia.xota.xm11.msky130_fd_pr__pfet_01v8[id]
 let n = length(time) - 1
 let last = 0
-foreach sig i(vm_ota) i(vm_dac) i(vm_comp) tail cm
+foreach sig i(vm_ota) i(vm_dac) i(vm_comp) i(vm_dac_p) i(vm_dac_n) tail cm
   let x = $sig
   let xf = x[n]
   let outside = abs(x - xf) gt 0.01*abs(xf)

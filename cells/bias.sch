@@ -111,13 +111,13 @@ C {devices/lab_pin.sym} 880 500 0 0 {name=l62 lab=ngate}
 C {devices/lab_pin.sym} 920 530 0 1 {name=l63 lab=vss}
 C {devices/lab_pin.sym} 920 500 0 1 {name=l64 lab=vss}
 T {1:1, 10 uA; L=1 for rout} 940 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 500 0 0 {name=M17 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 500 0 0 {name=M17 W=12 L=1 nf=3 mult=1 model=nfet_01v8 spiceprefix=X
+ad=2.32 as=2.32 pd=17.16 ps=17.16 nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1220 470 0 1 {name=l65 lab=ib_dac}
 C {devices/lab_pin.sym} 1180 500 0 0 {name=l66 lab=ngate}
 C {devices/lab_pin.sym} 1220 530 0 1 {name=l67 lab=vss}
 C {devices/lab_pin.sym} 1220 500 0 1 {name=l68 lab=vss}
-T {1:1, 10 uA} 1240 440 0 0 0.2 0.2 {}
+T {1:3, 30 uA: slews the DAC gate line in 0.3 us} 1240 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 500 0 0 {name=M18 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1520 470 0 1 {name=l69 lab=ib_comp}
