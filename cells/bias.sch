@@ -189,20 +189,20 @@ C {devices/lab_pin.sym} 2080 800 0 0 {name=l106 lab=pgate}
 C {devices/lab_pin.sym} 2120 830 0 1 {name=l107 lab=vcas}
 C {devices/lab_pin.sym} 2120 800 0 1 {name=l108 lab=vdd}
 T {vcas, 10 uA} 2140 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 800 0 0 {name=M28 W=16 L=1 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
-ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.018 nrs=0.018 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 800 0 0 {name=M28 W=48 L=1 nf=6 mult=1 model=pfet_01v8 spiceprefix=X
+ad=6.96 as=9.28 pd=49.74 ps=66.32 nrd=0.006 nrs=0.006 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2420 770 0 1 {name=l109 lab=vdd}
 C {devices/lab_pin.sym} 2380 800 0 0 {name=l110 lab=pgate}
 C {devices/lab_pin.sym} 2420 830 0 1 {name=l111 lab=vb_cs}
 C {devices/lab_pin.sym} 2420 800 0 1 {name=l112 lab=vdd}
-T {vb_cs, 10 uA} 2440 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 800 0 0 {name=M29 W=16 L=1 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
-ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.018 nrs=0.018 sa=0 sb=0 sd=0}
+T {vb_cs, 30 uA: settles the aux gates within 0.3 us of lna_en} 2440 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 800 0 0 {name=M29 W=48 L=1 nf=6 mult=1 model=pfet_01v8 spiceprefix=X
+ad=6.96 as=9.28 pd=49.74 ps=66.32 nrd=0.006 nrs=0.006 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2720 770 0 1 {name=l113 lab=vdd}
 C {devices/lab_pin.sym} 2680 800 0 0 {name=l114 lab=pgate}
 C {devices/lab_pin.sym} 2720 830 0 1 {name=l115 lab=vb_cd}
 C {devices/lab_pin.sym} 2720 800 0 1 {name=l116 lab=vdd}
-T {vb_cd, 10 uA} 2740 740 0 0 0.2 0.2 {}
+T {vb_cd, 30 uA: settles the aux gates within 0.3 us of lna_en} 2740 740 0 0 0.2 0.2 {}
 T {VCM} 600 980 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po.sym} 600 1100 0 0 {name=R1 W=0.35 L=24.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 1070 0 1 {name=l117 lab=vcm}
@@ -265,13 +265,13 @@ C {devices/lab_pin.sym} 2120 1530 0 1 {name=l148 lab=vss}
 C {devices/lab_pin.sym} 2120 1500 0 1 {name=l149 lab=vss}
 T {vcas pulldown} 2140 1440 0 0 0.2 0.2 {}
 T {VB_CS} 2400 980 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 1100 0 0 {name=M36 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1100 0 0 {name=M36 W=3 L=0.15 nf=3 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.58 as=0.58 pd=5.16 ps=5.16 nrd=0.097 nrs=0.097 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2420 1070 0 1 {name=l150 lab=vb_cs}
 C {devices/lab_pin.sym} 2380 1100 0 0 {name=l151 lab=vb_cs}
 C {devices/lab_pin.sym} 2420 1130 0 1 {name=l152 lab=vss}
 C {devices/lab_pin.sym} 2420 1100 0 1 {name=l153 lab=vss}
-T {aux CS replica, 10 uA/um} 2440 1040 0 0 0.2 0.2 {}
+T {aux CS replica, 10 uA/um at 30 uA} 2440 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2560 1100 0 0 {name=C4 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2560 1070 0 1 {name=l154 lab=vb_cs}
 C {devices/lab_pin.sym} 2560 1130 0 1 {name=l155 lab=vss}
@@ -284,15 +284,15 @@ C {devices/lab_pin.sym} 2420 1330 0 1 {name=l158 lab=vss}
 C {devices/lab_pin.sym} 2420 1300 0 1 {name=l159 lab=vss}
 T {vb_cs pulldown} 2440 1240 0 0 0.2 0.2 {}
 T {VB_CD} 2700 980 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 1100 0 0 {name=M38 W=10 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
-ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 1100 0 0 {name=M38 W=30 L=0.15 nf=6 mult=1 model=nfet_01v8 spiceprefix=X
+ad=4.35 as=5.8 pd=31.74 ps=42.32 nrd=0.01 nrs=0.01 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2720 1070 0 1 {name=l160 lab=vb_cd}
 C {devices/lab_pin.sym} 2680 1100 0 0 {name=l161 lab=vb_cd}
 C {devices/lab_pin.sym} 2720 1130 0 1 {name=l162 lab=vb_cd_mid}
 C {devices/lab_pin.sym} 2720 1100 0 1 {name=l163 lab=vss}
-T {W=10 for 1.3 V at tt} 2740 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 1300 0 0 {name=M39 W=10 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
-ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0}
+T {W=30 for 1.3 V at 30 uA} 2740 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 1300 0 0 {name=M39 W=30 L=0.15 nf=6 mult=1 model=nfet_01v8 spiceprefix=X
+ad=4.35 as=5.8 pd=31.74 ps=42.32 nrd=0.01 nrs=0.01 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2720 1270 0 1 {name=l164 lab=vb_cd_mid}
 C {devices/lab_pin.sym} 2680 1300 0 0 {name=l165 lab=vb_cd_mid}
 C {devices/lab_pin.sym} 2720 1330 0 1 {name=l166 lab=vss}
