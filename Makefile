@@ -8,7 +8,7 @@ CORNER   ?= tt
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all build netlist rtl main sim test check-tools clean
+.PHONY: all build netlist rtl main sim test plots check-tools clean
 
 all: build main
 
@@ -39,6 +39,13 @@ sim: build
 
 test: build
 	scripts/run_tests.sh $(CONFIGS)
+
+# datasheet curves; matplotlib comes from PyPI into a private environment
+plots: build
+	python3 -m venv build/venv
+	build/venv/bin/pip install -q matplotlib numpy
+	signoff sim signoff/rx_channel.toml wakeup_inject --corner tt -j 4 --out build/plots
+	build/venv/bin/python scripts/plots.py build/plots doc/img
 
 clean:
 	rm -rf build

@@ -96,6 +96,7 @@ let ready_us = 1e6*(t_ready - twake)
 let lna_settle_us = 1e6*(t_lna_settled - t_lna_en)
 let lna_margin_us = 1e6*(t_ready - t_lna_settled)
 let code_final = (v(code5)[n]*32 + v(code4)[n]*16 + v(code3)[n]*8 + v(code2)[n]*4 + v(code1)[n]*2 + v(code0)[n])/v(lna_en)[n]
+wrdata wakeup_wave.txt vdiff v(strobe) v(ready)
 print code_final wake_us ready_us lna_settle_us lna_margin_us offset_pre_mv offset_signed_mv offset_trim_mv
 .endc
 .end
