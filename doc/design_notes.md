@@ -21,6 +21,11 @@ Each entry is a design failure met while building the channel: what failed, its 
 
 - S11 was -1.2 dB on the first cut. The W=100 um input pair (about 74 fF) could not resonate with the small secondary. Cex of 0.43 pF and 4.5 nH secondary halves, sized with the aux stages in place, give -17.8 dB.
 - The aux stages at first only loaded the gates (+0.1 dB). The resonant secondary steps the gate voltage up to about 1.8 times `rf_in`, above the follower's output. A larger CS injection capacitor and a wider CD device raise the aux gain to +0.3 dB, but the aux signal still arrives about 60 degrees from the transformer's, against the 15 degrees that the plan asks for. Tuning the aux values alone did not get inside about 25 degrees, so the phasing of the secondary loop has to change. This stays open.
+- Three recorded attempts at the aux phasing, all at tt on the schematic, none kept:
+  1. CD injection capacitor at the MIM minimum (about 2 fF) and a smaller CS capacitor gave -2.8 and -16.6 degrees, NF 4.02 dB and S11 -16.5 dB. The n end still misses 15 degrees.
+  2. No CD injection at all and a 4.5 um CS capacitor gave +7.9 and -7.1 degrees at tt, but -17.6 and -29.7 at ss_hot and -17.3 and -34.5 at ff_hot, and S11 at ff_hot fell to -9.9 dB. It also reaches the figure only by removing the in-phase stage.
+  3. The CD output into a tap at 0.3 of the p half, with the stack resistor split and decoupled, gave -13.0 and -53.5 degrees, because the split turns the CS part by about 40 degrees.
+- The cause is in the secondary. It swings 1.9 times `rf_in`, while the CD source swings only 0.36 times, because the CS drain pulls it through the stack resistor. Through any passive element the follower then mostly loads the node, and its part lands about 100 degrees away. The CS part alone sits within 25 degrees. An in-phase source larger than the secondary voltage needs a lower transformer step-up, which costs gain, NF and match. The aux stages carry 15% of the output noise at tt for +0.27 dB of gain.
 - The CS device sat in triode (drain at 83 mV) because the real `vb_cd` is 1.31 V, not the 1.68 V of an early replica, and the stack resistor was 800 ohm. It is now 450 ohm, which leaves the CS drain about 0.25 V.
 - The aux stack drew 0.83 mA, not 0.6 mA, because 5 um fingers did not match the W=1 um replica. The aux devices now use 1 um fingers and the LNA pair 2 um fingers, as their replicas do.
 
