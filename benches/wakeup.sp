@@ -76,10 +76,7 @@ meas tran t_ready when v(ready)=0.9 rise=1
 meas tran t_lna_en when v(lna_en)=0.9 rise=1
 let irf = i(vamm_rf)
 let irf_final = irf[n]
-* The comparator's switch-off at ready kicks the tank for about 20 ns. The 50 ns after ready
-* are not judged for the RF current; the output itself is judged throughout.
-let kick = (time gt t_ready)*(time lt t_ready + 50n)
-let outside = (abs(irf - irf_final) gt 0.01*abs(irf_final))*(1 - kick)
+let outside = abs(irf - irf_final) gt 0.01*abs(irf_final)
 let t_lna_settled = vecmax(time*outside)
 let outside = abs(vdiff - vdiff[n]) gt 1m
 let t_out_settled = vecmax(time*outside)

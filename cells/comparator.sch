@@ -52,19 +52,14 @@ C {devices/lab_pin.sym} -480 -440 0 1 {name=l24 lab=vss}
 T {drives latch tail and resets} -460 -620 0 0 0.2 0.2 {}
 
 T {PREAMP BIAS} -1000 -300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} -900 -220 0 0 {name=MSW L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -880 -250 0 1 {name=l25 lab=vdd}
-C {devices/lab_pin.sym} -920 -220 0 0 {name=l26 lab=en_b}
-C {devices/lab_pin.sym} -880 -190 0 1 {name=l27 lab=diode_s}
-C {devices/lab_pin.sym} -880 -220 0 1 {name=l28 lab=vdd}
-T {opens the ib_comp path when off} -860 -280 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} -900 -100 0 0 {name=MD L=1 W=32 nf=16 mult=1 ad=4.64 as=5.22 pd=36.64 ps=41.22 nrd=0.0091 nrs=0.0091 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -880 -130 0 1 {name=l29 lab=diode_s}
+C {devices/lab_pin.sym} -880 -130 0 1 {name=l29 lab=vdd}
 C {devices/lab_pin.sym} -920 -100 0 0 {name=l30 lab=ibias}
 C {devices/lab_pin.sym} -880 -70 0 1 {name=l31 lab=ibias}
 C {devices/lab_pin.sym} -880 -100 0 1 {name=l32 lab=vdd}
 T {10 uA at 0.31 uA/sq, low Vsg at ss cold} -860 -160 0 0 0.2 0.2 {}
+T {stays on with en low: opening it kicked the shared bias mirror} -860 -280 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} -700 -100 0 0 {name=MPASS L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -680 -130 0 1 {name=l33 lab=ibias}

@@ -36,6 +36,7 @@ Each entry is a design failure met while building the channel: what failed, its 
 - The trim range was 81.4 mV at worst over ten tt samples with a 2.76 mV LSB, mostly from the spread of the DAC bias mirror and Rf. The unit was raised to 0.625 uA, so the LSB is about 3.1 mV and the worst range is 88 mV.
 - A half unit of I_unit/2 gave only -LSB/4, because current into one input alone moves the output by I·Rf and not 2·I·Rf. The half unit is a full unit into `out_n`, which gives -LSB/2.
 - The DAC took 4.07 us after `en` to settle within 1%, while the search starts 1.56 us after wake-up. Its 10 uA diode current slewed 45 to 70 pF of unit gate line down from VDD. The units are now W=2 L=8 instances (about 10 pF of line) fed from a 30 uA diode, and the DAC settles 0.44 us after `en` at tt and 0.48 us at ss_cold.
+- At ss_cold the RF supply current left its 1% band again for 75 ns after `ready`, so the row that holds the LNA settled before `ready` failed. When `comp_en` fell, the comparator opened its `ib_comp` path, the bias cell's sink fell into triode and kicked the mirror gate line shared by every bias output. The comparator's bias diode now stays on while the comparator is disabled (10 uA more while receiving), and the RF current settles 0.10 us before `ready` at ss_cold.
 - The comparator showed up to 6 mV of false offset. The time step was too coarse while the latch resolved, so the bench uses reltol=1e-4 and a 0.5 ns maximum step.
 
 ## Benches
