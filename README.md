@@ -16,7 +16,33 @@ On every wake-up a 6-bit current DAC, a clocked comparator and a small SystemVer
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from `signoff run signoff/rx_channel.toml` on commit 501e9f0, simulated on the schematic (no layout is extracted yet, and no figure comes from the model). The worst value is taken over the corners tt, ss_cold, ss_hot and ff_hot, and over ten mismatch samples where the row has them.
+
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| conversion gain, tt (`function_tt`) | at least 25 dB | 36.6 dB | tt | met |
+| conversion gain | at least 25 dB | 34.8 dB | ss_hot | met |
+| S11, 2.405 to 2.480 GHz | at most -8 dB | -11.0 dB | ff_hot | met |
+| noise figure, balun and LNA | at most 6 dB | 5.51 dB | ss_hot | met |
+| balun gain imbalance | at most 1.5 dB | 0.14 dB | ss_cold | met |
+| balun phase imbalance | at most 12 deg | 0.86 deg | ss_cold | met |
+| wake-up time, logic acting | at most 5 us | 4.54 us | every corner | met |
+| offset after trim, 40 samples | at most 15 mV | 11.7 mV | ff_hot, sample 4 | met |
+| offset after trim, ±30 and ±70 mV injected | at most 15 mV | 1.04 mV | tt | met |
+| offset before trim (LO static) | reported | -1.4 to +1.6 mV | | stretch |
+| trim range above mid-scale | at least 80 mV | 88.3 mV | ss_cold, sample 1 | met |
+| trim range below mid-scale | at least 80 mV | 90.9 mV | ss_cold, sample 1 | met |
+| comparator offset, sigma of 30 samples | at most 4 mV | 2.41 mV | tt | met |
+| receive power, LO drive excluded | at most 17 mW | 8.24 mW | tt | met |
+| power-down current at 85 C | at most 2 uA | 1.18 uA | ff_hot | stretch, met |
+| TIA differential phase margin | at least 45 deg | 65.7 deg | ff_hot, 85 C | met |
+| CMFB phase margin | at least 45 deg | 68.3 deg | ff_hot, 85 C | met |
+| bias start-up from power-down | at most 1.5 us | 0.53 us | ss_hot | met |
+| RF current settled before `ready` | at least 0 us | 0.10 us | ss_cold | met |
+| TIA released after starting at VDD | 0 | 0 | every corner | met |
+| model agreement, self-mixing, IIP3, logic bench, reset test, flow | | | | not built yet |
+
+`signoff run` ends `SIGNOFF OPEN`: the open items are the model, logic and flow rows, which are not built yet and are listed in `signoff/pending` with the other parts still to come (the drawn core, the planted faults, the crossing runs, the operating-point table) and the one review fix that is not met (the aux injection phase).
 
 ## Getting started
 
@@ -29,7 +55,9 @@ make test       # what CI runs: the build, signoff run on every configuration, a
 ```
 
 `make sim BENCH=noise CORNER=ss_hot` runs one bench at one corner.
-`.ci/run` installs what is missing and calls `make test`; CI_TIME_NOTE
+`.ci/run` installs what is missing and calls `make test`; on this 8-core machine `make test` took 846 s (about 14 minutes), and the whole `.ci/run` about 14 minutes on a fresh clone.
+
+The datasheet is `doc/datasheet.md`; `make plots` redraws its wake-up figure.
 
 ## Layout of the tree
 
@@ -40,7 +68,7 @@ make test       # what CI runs: the build, signoff run on every configuration, a
 | `rtl/` | `cal_ctrl.sv`, the wake-up sequencer and SAR controller |
 | `benches/` | one ngspice deck per bench, each printing `name = value` |
 | `signoff/` | `rx_channel.toml`, the locked limits and the pending list |
-| `doc/` | design review table and design notes |
+| `doc/` | datasheet, design review table and design notes |
 
 ## Interfaces
 
