@@ -1,7 +1,7 @@
 * offset trim range and mid-scale carry step
 .include $ROOT/spice/tia.spice
 
-.param code=32
+.param code=32 half_on=0
 .param b5={floor(code/32)} b4={floor(code/16)-2*floor(code/32)}
 .param b3={floor(code/8)-2*floor(code/16)} b2={floor(code/4)-2*floor(code/8)}
 .param b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}
@@ -20,7 +20,7 @@ vbias_en benable 0 {vdd}
 rlna_en lna_en 0 100
 xbias iref bias_en lna_en vcm ib_ota ib_dac ib_comp vg_lna vcas vb_cd vb_cs vdd 0 bias
 
-* CODE LINES, HALF UNIT OFF
+* CODE LINES AND HALF UNIT
 vc5 c5 0 {vdd*b5}
 vc4 c4 0 {vdd*b4}
 vc3 c3 0 {vdd*b3}
@@ -33,7 +33,8 @@ rc3 c3 code3 100
 rc2 c2 code2 100
 rc1 c1 code1 100
 rc0 c0 code0 100
-rhalf half 0 100
+vhalf halfsrc 0 {vdd*half_on}
+rhalf halfsrc half 100
 
 xdac code5 code4 code3 code2 code1 code0 half bb_ip bb_in ib_dac bias_en vdd 0 dac
 xtia bb_ip bb_in bb_p bb_n vcm ib_ota bias_en vdd 0 tia
@@ -62,11 +63,20 @@ op
 let out = v(bb_p) - v(bb_n)
 set out63 = "$&out"
 
+* half unit on at mid-scale, as during the search
+alterparam code=32
+alterparam half_on=1
+reset
+op
+let out = v(bb_p) - v(bb_n)
+set out32h = "$&out"
+
 let range_pos_mv = 1000*($out63 - $out32)
 let range_neg_mv = 1000*($out32 - $out0)
 let carry_step_mv = 1000*($out32 - $out31)
 let lsb_mv = 1000*($out63 - $out0)/63
 let mid_mv = 1000*$out32
-print range_pos_mv range_neg_mv carry_step_mv lsb_mv mid_mv
+let half_step_mv = 1000*($out32h - $out32)
+print range_pos_mv range_neg_mv carry_step_mv lsb_mv mid_mv half_step_mv
 .endc
 .end

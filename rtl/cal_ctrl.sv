@@ -36,29 +36,24 @@ module cal_ctrl (
     return (index == 3'd4 || index == 3'd3) ? 5'd5 : 5'd4;
   endfunction
 
+  task automatic power_down();
+    state     <= OFF;
+    remaining <= '0;
+    bit_index <= '0;
+    bias_en   <= 1'b0;
+    lna_en    <= 1'b0;
+    comp_en   <= 1'b0;
+    strobe    <= 1'b0;
+    code      <= MidScale;
+    half      <= 1'b0;
+    ready     <= 1'b0;
+  endtask
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state     <= OFF;
-      remaining <= '0;
-      bit_index <= '0;
-      bias_en   <= 1'b0;
-      lna_en    <= 1'b0;
-      comp_en   <= 1'b0;
-      strobe    <= 1'b0;
-      code      <= MidScale;
-      half      <= 1'b0;
-      ready     <= 1'b0;
+      power_down();
     end else if (!wake) begin
-      state     <= OFF;
-      remaining <= '0;
-      bit_index <= '0;
-      bias_en   <= 1'b0;
-      lna_en    <= 1'b0;
-      comp_en   <= 1'b0;
-      strobe    <= 1'b0;
-      code      <= MidScale;
-      half      <= 1'b0;
-      ready     <= 1'b0;
+      power_down();
     end else begin
       case (state)
         OFF: begin
