@@ -16,7 +16,7 @@ On every wake-up a 6-bit current DAC, a clocked comparator and a small SystemVer
 
 ## Results
 
-Every figure below comes from `signoff run signoff/rx_channel.toml` on commit 501e9f0, simulated on the schematic (no layout is extracted yet, and no figure comes from the model). The worst value is taken over the corners tt, ss_cold, ss_hot and ff_hot, and over ten mismatch samples where the row has them.
+Every figure below comes from `signoff run signoff/rx_channel.toml` on commit 75ef79c, simulated on the schematic (no layout is extracted yet, and no figure comes from the model). The worst value is taken over the corners tt, ss_cold, ss_hot and ff_hot, and over ten mismatch samples where the row has them.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
@@ -29,6 +29,8 @@ Every figure below comes from `signoff run signoff/rx_channel.toml` on commit 50
 | wake-up time, logic acting | at most 5 us | 4.54 us | every corner | met |
 | offset after trim, 40 samples | at most 15 mV | 11.7 mV | ff_hot, sample 4 | met |
 | offset after trim, ±30 and ±70 mV injected | at most 15 mV | 1.04 mV | tt | met |
+| half-unit step at mid-scale | -1 to -2 mV | -1.48 to -1.56 mV | every corner | met |
+| offset after trim, injected, no mismatch | at most 2 mV | 1.04 mV | tt | met |
 | offset before trim (LO static) | reported | -1.4 to +1.6 mV | | stretch |
 | trim range above mid-scale | at least 80 mV | 88.3 mV | ss_cold, sample 1 | met |
 | trim range below mid-scale | at least 80 mV | 90.9 mV | ss_cold, sample 1 | met |

@@ -3,7 +3,7 @@
 The channel converts a 2.4 GHz IEEE 802.15.4 signal at a single-ended 50-ohm input into a differential baseband voltage at a 0.25 V common mode.
 It runs from one 1.8 V supply (1.62 to 1.98 V) from -40 to 85 C, and trims its own baseband offset on every wake-up.
 
-Every figure here comes from the CI run of commit 501e9f0 (`signoff run signoff/rx_channel.toml`), simulated on the schematic with estimated wire loads.
+Every figure here comes from the CI run of commit 75ef79c (`signoff run signoff/rx_channel.toml`), simulated on the schematic with estimated wire loads.
 No figure is from an extracted layout or from the model, since neither exists yet.
 
 ## Performance
