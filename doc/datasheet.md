@@ -33,7 +33,7 @@ The LNA and aux biases are enabled 4 cycles before `ready` and settle within 0.2
 
 ![Differential output during wake-up with about -70, -30, +30 and +70 mV of offset injected, tt](img/wakeup.png)
 
-The figure comes from `make plots`, which runs the `wakeup_inject` bench at tt on the schematic and plots its waveform files with `scripts/plots.py`.
+The figure comes from `make plots` on commit bccfd24, which runs the `wakeup_inject` bench at tt on the schematic and plots its waveform files with `scripts/plots.py`.
 
 ## Operating notes
 
