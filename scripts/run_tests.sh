@@ -2,6 +2,10 @@
 # Runs every sign-off configuration whole and prints the open items.
 set -u
 status=0
+if [ $# -eq 0 ]; then
+    echo "error: no sign-off configuration was given" >&2
+    exit 1
+fi
 for config in "$@"; do
     echo "== signoff run $config"
     signoff run "$config" | tee "build/$(basename "$config" .toml).signoff.log"
