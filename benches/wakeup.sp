@@ -4,7 +4,7 @@
 .include $ROOT/spice/tia.spice
 .include $ROOT/spice/rx_channel.spice
 
-.param tclk={1/10.24e6} twake=0.2u tstop=6u
+.param tclk={1/10.24e6} twake=0.2u
 .param inject_ua=0
 
 * SUPPLY AND REFERENCE
