@@ -1,33 +1,24 @@
 * balun imbalance and aux phasing, LNA and mixer as the load
 .include $ROOT/spice/transformer.spice
 .include $ROOT/spice/inductors.spice
+.include $ROOT/benches/sources.spice
 
 * SUPPLY AND REFERENCE
 * one bias cell per copy, so the copies share no decoupled node
 vdd vdd 0 {vdd}
-vrefsup refsup 0 {vdd}
-vref rtop 0 1.2
-xrref rtop rbot 0 sky130_fd_pr__res_high_po w=0.35 l=119.6
-vrsense rbot 0 0
-fref_a refsup iref_a vrsense 1
-fref_b refsup iref_b vrsense 1
+xref_a iref_a ref_source
+xref_b iref_b ref_source
 rbias_en bias_en benable 100
 vbias_en benable 0 {vdd}
 rlna_en lna_en lenable 100
 vlna_en lenable 0 {vdd}
-xload_a1 ib_ota_a ib_ota_a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload_a2 ib_dac_a ib_dac_a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload_a3 ib_comp_a ib_comp_a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload_b1 ib_ota_b ib_ota_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload_b2 ib_dac_b ib_dac_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload_b3 ib_comp_b ib_comp_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xloads_a ib_ota_a ib_dac_a ib_comp_a vdd bias_loads
+xloads_b ib_ota_b ib_dac_b ib_comp_b vdd bias_loads
 xbias_a iref_a bias_en lna_en vcm_a ib_ota_a ib_dac_a ib_comp_a vg_a vcas_a vb_cd_a vb_cs_a vdd 0 bias
 xbias_b iref_b bias_en lna_en vcm_b ib_ota_b ib_dac_b ib_comp_b vg_b vcas_b vb_cd_b vb_cs_b vdd 0 bias
 
 * LO held static, lo_ip high
-vlo_ip loipsrc 0 {vdd}
-rlo_ip loipsrc lo_ip 50
-rlo_off lo_off 0 50
+xlo lo_ip lo_off lo_off lo_off lo_static
 
 * COPY A, WHOLE BALUN
 vrf_a rfsrc_a 0 dc 0 ac 2

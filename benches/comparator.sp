@@ -1,15 +1,12 @@
 * comparator input offset
+.include $ROOT/benches/sources.spice
 .param tclk={1/10.24e6} tedge=0.5n
 .param cm=0.25 span=24m ncycles=120 tstart=1u
 .param tramp={ncycles*tclk}
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
-vrefsup refsup 0 {vdd}
-vref rtop 0 1.2
-xrref rtop rbot 0 sky130_fd_pr__res_high_po w=0.35 l=119.6
-vrsense rbot 0 0
-fref refsup iref vrsense 1
+xref iref ref_source
 
 * BIAS, AS DURING THE SEARCH
 rbias_en bias_en benable 100

@@ -3,6 +3,7 @@
 .include $ROOT/spice/inductors.spice
 .include $ROOT/spice/tia.spice
 .include $ROOT/spice/rx_channel.spice
+.include $ROOT/benches/sources.spice
 
 .param flo=2.44e9 tlo={1/flo} tedge=30p
 .param vavail=1m
@@ -11,11 +12,7 @@
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
-vrefsup refsup 0 {vdd}
-vref rtop 0 1.2
-xrref rtop rbot 0 sky130_fd_pr__res_high_po w=0.35 l=119.6
-vrsense rbot 0 0
-fref refsup iref vrsense 1
+xref iref ref_source
 
 * CONTROLS
 rbias_en bias_en benable 100
@@ -40,14 +37,7 @@ rrf rfsrc rf_in 50
 
 * LO, four 25% phases from 50 ohm
 * lo_ip is centred on t = 0 mod tlo, where the advanced tone puts the switch current's peak
-vlo_ip loipsrc 0 dc {vdd} pulse(0 {vdd} {7*tlo/8-tedge/2} {tedge} {tedge} {tlo/4-tedge} {tlo})
-vlo_qp loqpsrc 0 pulse(0 {vdd} {tlo/8-tedge/2} {tedge} {tedge} {tlo/4-tedge} {tlo})
-vlo_in loinsrc 0 pulse(0 {vdd} {3*tlo/8-tedge/2} {tedge} {tedge} {tlo/4-tedge} {tlo})
-vlo_qn loqnsrc 0 pulse(0 {vdd} {5*tlo/8-tedge/2} {tedge} {tedge} {tlo/4-tedge} {tlo})
-rlo_ip loipsrc lo_ip 50
-rlo_qp loqpsrc lo_qp 50
-rlo_in loinsrc lo_in 50
-rlo_qn loqnsrc lo_qn 50
+xlo lo_ip lo_in lo_qp lo_qn lo_running flo={flo} tedge={tedge}
 
 * CHANNEL
 * ammeters between the mixer and the TIA inputs read the circulating current

@@ -2,14 +2,11 @@
 .include $ROOT/spice/transformer.spice
 .include $ROOT/spice/inductors.spice
 .include $ROOT/spice/rx_channel.spice
+.include $ROOT/benches/sources.spice
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
-vrefsup refsup 0 {vdd}
-vref rtop 0 1.2
-xrref rtop rbot 0 sky130_fd_pr__res_high_po w=0.35 l=119.6
-vrsense rbot 0 0
-fref refsup iref vrsense 1
+xref iref ref_source
 
 * CONTROLS
 rbias_en bias_en benable 100
@@ -18,23 +15,14 @@ rlna_en lna_en lenable 100
 vlna_en lenable 0 {vdd}
 
 * bias current loads, as the receiving blocks' diode PMOS
-xload_ota ib_ota ib_ota vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload_dac ib_dac ib_dac vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload_comp ib_comp ib_comp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xloads ib_ota ib_dac ib_comp vdd bias_loads
 
 * RF SOURCE
 vrf rfsrc 0 dc 0 ac 2
 rrf rfsrc rf_in 50
 
 * LO held static, lo_ip high
-vlo_ip loipsrc 0 {vdd}
-vlo_in loinsrc 0 0
-vlo_qp loqpsrc 0 0
-vlo_qn loqnsrc 0 0
-rlo_ip loipsrc lo_ip 50
-rlo_in loinsrc lo_in 50
-rlo_qp loqpsrc lo_qp 50
-rlo_qn loqnsrc lo_qn 50
+xlo lo_ip lo_in lo_qp lo_qn lo_static
 
 * FRONT END
 xbias iref bias_en lna_en vcm ib_ota ib_dac ib_comp vg_lna vcas vb_cd vb_cs vdd 0 bias

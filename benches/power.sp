@@ -3,6 +3,7 @@
 .include $ROOT/spice/inductors.spice
 .include $ROOT/spice/tia.spice
 .include $ROOT/spice/rx_channel.spice
+.include $ROOT/benches/sources.spice
 
 .param flo=2.44e9 tlo={1/flo} tedge=30p
 .param on=1
@@ -10,11 +11,7 @@
 * SUPPLY AND REFERENCE
 * the reference and the LO drivers have supplies of their own, so vdd carries the channel alone
 vdd vdd 0 {vdd}
-vrefsup refsup 0 {vdd}
-vref rtop 0 {1.2*on}
-xrref rtop rbot 0 sky130_fd_pr__res_high_po w=0.35 l=119.6
-vrsense rbot 0 0
-fref refsup iref vrsense 1
+xref iref ref_source vref={1.2*on}
 
 * CONTROLS
 rbias_en bias_en benable 100
@@ -36,14 +33,7 @@ rc0 code0 0 100
 rrf rf_in 0 50
 
 * LO, four 25% phases from 50 ohm, held low in power-down
-vlo_ip loipsrc 0 pulse(0 {vdd*on} {7*tlo/8-tedge/2} {tedge} {tedge} {tlo/4-tedge} {tlo})
-vlo_qp loqpsrc 0 pulse(0 {vdd*on} {tlo/8-tedge/2} {tedge} {tedge} {tlo/4-tedge} {tlo})
-vlo_in loinsrc 0 pulse(0 {vdd*on} {3*tlo/8-tedge/2} {tedge} {tedge} {tlo/4-tedge} {tlo})
-vlo_qn loqnsrc 0 pulse(0 {vdd*on} {5*tlo/8-tedge/2} {tedge} {tedge} {tlo/4-tedge} {tlo})
-rlo_ip loipsrc lo_ip 50
-rlo_qp loqpsrc lo_qp 50
-rlo_in loinsrc lo_in 50
-rlo_qn loqnsrc lo_qn 50
+xlo lo_ip lo_in lo_qp lo_qn lo_running flo={flo} tedge={tedge} on={on}
 
 xrx rf_in lo_ip lo_in lo_qp lo_qn iref bias_en lna_en comp_en
 + code5 code4 code3 code2 code1 code0 half strobe comp bb_p bb_n vdd 0 rx_channel

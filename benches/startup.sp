@@ -1,5 +1,6 @@
 * bias and TIA start-up from power-down
 .include $ROOT/spice/tia.spice
+.include $ROOT/benches/sources.spice
 
 .param en_start=0 init_high=0 t_en=0.2u
 .param tia_init={init_high*vdd}
@@ -9,11 +10,7 @@
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
-vrefsup refsup 0 {vdd}
-vref rtop 0 1.2
-xrref rtop rbot 0 sky130_fd_pr__res_high_po w=0.35 l=119.6
-vrsense rbot 0 0
-fref refsup iref vrsense 1
+xref iref ref_source
 
 * CONTROLS
 vbias_en benable 0 pulse({vdd*en_start} {vdd} {t_en} 100p 100p 1 2)

@@ -1,14 +1,11 @@
 * TIA differential and common-mode loop gain
 .include $ROOT/spice/tia.spice
 .include $ROOT/spice/inductors.spice
+.include $ROOT/benches/sources.spice
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
-vrefsup refsup 0 {vdd}
-vref rtop 0 1.2
-xrref rtop rbot 0 sky130_fd_pr__res_high_po w=0.35 l=119.6
-vrsense rbot 0 0
-fref refsup iref vrsense 1
+xref iref ref_source
 
 * CONTROLS
 * static levels through the source resistance; an edge does not enter an .ac run
@@ -29,11 +26,7 @@ rcode0 code0 0 50
 xbias iref en lna_en vcm ib_ota ib_dac ib_comp vg_lna vcas vb_cd vb_cs vdd 0 bias
 
 * MIXER AS THE SOURCE, LO STATIC WITH lo_ip HIGH
-vlo_ip lo_ip_src 0 {vdd}
-rlo_ip lo_ip_src lo_ip 50
-rlo_in lo_in 0 50
-rlo_qp lo_qp 0 50
-rlo_qn lo_qn 0 50
+xlo lo_ip lo_in lo_qp lo_qn lo_static
 cw_lo_ip lo_ip 0 10f
 cw_lo_in lo_in 0 10f
 cw_lo_qp lo_qp 0 10f

@@ -1,5 +1,6 @@
 * offset trim range and mid-scale carry step
 .include $ROOT/spice/tia.spice
+.include $ROOT/benches/sources.spice
 
 .param code=32 half_on=0
 .param b5={floor(code/32)} b4={floor(code/16)-2*floor(code/32)}
@@ -8,11 +9,7 @@
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
-vrefsup refsup 0 {vdd}
-vref rtop 0 1.2
-xrref rtop rbot 0 sky130_fd_pr__res_high_po w=0.35 l=119.6
-vrsense rbot 0 0
-fref refsup iref vrsense 1
+xref iref ref_source
 
 * BIAS, AS DURING THE SEARCH
 rbias_en bias_en benable 100

@@ -3,17 +3,14 @@
 .include $ROOT/spice/inductors.spice
 .include $ROOT/spice/tia.spice
 .include $ROOT/spice/rx_channel.spice
+.include $ROOT/benches/sources.spice
 
 .param tclk={1/10.24e6} twake=0.2u
 .param inject_ua=0
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
-vrefsup refsup 0 {vdd}
-vref rtop 0 1.2
-xrref rtop rbot 0 sky130_fd_pr__res_high_po w=0.35 l=119.6
-vrsense rbot 0 0
-fref refsup iref vrsense 1
+xref iref ref_source
 
 * CLOCK, RESET AND WAKE
 vclk clk_a 0 pulse(0 {vdd} {tclk/2} 1n 1n {tclk/2-1n} {tclk})
@@ -34,11 +31,7 @@ cready ready 0 5f
 
 * RF INPUT AND LO, STATIC WITH ONE PHASE ON
 rrf rf_in 0 50
-vlo_ip loipsrc 0 {vdd}
-rlo_ip loipsrc lo_ip 50
-rlo_in lo_in 0 50
-rlo_qp lo_qp 0 50
-rlo_qn lo_qn 0 50
+xlo lo_ip lo_in lo_qp lo_qn lo_static
 
 * CHANNEL
 * the RF section has its own supply ammeter, so the LNA current can be held settled before ready
