@@ -23,7 +23,7 @@ xlo lo_ip lo_off lo_off lo_off lo_static
 * COPY A, WHOLE BALUN
 vrf_a rfsrc_a 0 dc 0 ac 2
 rrf_a rfsrc_a rf_a 50
-xxfmr_a rf_a sec_p_a vg_a sec_n_a transformer
+xxfmr_a rf_a sec_p_a tap_a vg_a sec_n_a transformer
 xaux_a rf_a sec_p_a sec_n_a vb_cd_a vb_cs_a vdd 0 balun_aux
 xlna_a sec_p_a sec_n_a deg_p_a deg_n_a lna_p_a lna_n_a vcas_a lna_en vdd 0 lna
 xdeg_a 0 deg_p_a deg_n_a lna_deg
@@ -43,7 +43,7 @@ cw_lna_n_a lna_n_a 0 15f
 * COPY B, AUX OUTPUTS OPEN
 vrf_b rfsrc_b 0 dc 0 ac 2
 rrf_b rfsrc_b rf_b 50
-xxfmr_b rf_b sec_p_b vg_b sec_n_b transformer
+xxfmr_b rf_b sec_p_b tap_b vg_b sec_n_b transformer
 xaux_b rf_b open_p open_n vb_cd_b vb_cs_b vdd 0 balun_aux
 ropen_p open_p 0 1g
 ropen_n open_n 0 1g

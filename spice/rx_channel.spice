@@ -3,7 +3,7 @@
 * RF SECTION
 * Balun, LNA with its inductor models, I and Q mixer quads, Q-side termination
 .subckt rx_rf rf_in lo_ip lo_in lo_qp lo_qn bb_ip bb_in vcm vg_lna vcas vb_cd vb_cs lna_en vdd vss
-xxfmr rf_in sec_p vg_lna sec_n transformer
+xxfmr rf_in sec_p sec_tap vg_lna sec_n transformer
 xaux rf_in sec_p sec_n vb_cd vb_cs vdd vss balun_aux
 xlna sec_p sec_n deg_p deg_n lna_p lna_n vcas lna_en vdd vss lna
 xdeg vss deg_p deg_n lna_deg
