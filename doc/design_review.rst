@@ -74,16 +74,16 @@ The status says what the latest run in this tree showed; a row whose run is not 
      - blocks receiving within 5 us
      - The LNA and aux bias settle within 0.3 us of ``lna_en``. ``wakeup`` holds the RF section's supply current within 1% of final before ``ready`` and counts it in ``wake_us``.
      - ``wakeup`` prints ``lna_settle_us``
-     - closed on the schematic: ``startup`` 0.49 us and ``wakeup`` 4.54 us at ss_cold (CI run of 501e9f0); the operating-point table is still to be written0
+     - closed on the schematic: the RF supply current settles 0.10 us before ``ready`` at ss_cold (``lna_settled_before_ready``, CI run of 75ef79c)
    * - R11
      - A half-weight unit that adds LSB/2 biases the search by one LSB, because the search keeps a bit while the output is below zero. The error becomes -1.4 to -4.2 mV, and the bit-4 residue at ss is 1.1 mV, not 0.7 mV.
      - blocks offset after trim at 3 sigma
      - Code polarity fixed (a higher code raises ``bb_p - bb_n``; a bit is kept when ``comp`` is low) and the half unit subtracts LSB/2 during the search. Budget 9 + 1.4 + 1.0 + 1.1 = 12.5 mV.
      - ``trim`` prints the half-unit step; ``wakeup`` samples
-     - closed on the schematic: ``startup`` 0.49 us and ``wakeup`` 4.54 us at ss_cold (CI run of 501e9f0); the operating-point table is still to be written1
+     - closed on the schematic: the half-unit step is -1.48 to -1.56 mV at every corner (``half_unit_step``, CI run of 75ef79c)
    * - R12
      - With the LO static the offset before trim is a few millivolts and the search ends within a few codes of 32, so swapped DAC bits pass every row.
      - hides wrong bit weights
      - Wake-up runs with a baseband current injected at the TIA inputs, giving about ±30 and ±70 mV before trim, each held to 15 mV after trim.
      - ``wakeup_inject`` at tt
-     - closed on the schematic: ``startup`` 0.49 us and ``wakeup`` 4.54 us at ss_cold (CI run of 501e9f0); the operating-point table is still to be written2
+     - closed on the schematic: the search ends within 1.04 mV with ±30 and ±70 mV injected at tt (``offset_after_trim_injected``, CI run of 75ef79c)
