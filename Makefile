@@ -8,22 +8,35 @@ CORNER   ?= tt
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all build netlist rtl main sim test plots check-tools clean
+.PHONY: all build netlist layout layout-png rtl main sim test plots check-tools clean
 
 all: build main
 
-build: check-tools netlist rtl
+build: check-tools netlist rtl layout
 
 check-tools:
 	@scripts/check_tools.sh
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/netlist/rf_core.spice
 
 build/netlist/%.spice: cells/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	    -o build/netlist -N $*.spice $< > build/netlist/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "error: xschem wrote no subcircuit $* (see build/netlist/$*.log)"; rm -f $@; exit 1; }
+
+build/netlist/rf_core.spice: spice/rf_core.spice $(NETLISTS)
+	cat $< build/netlist/balun_aux.spice build/netlist/lna.spice build/netlist/mixer.spice > $@
+
+# LAYOUT
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/rf_core.gds build/netlist/rf_core.spice
+
+build/layout/rf_core.gds: layout/rf_core.tcl
+	@mkdir -p build/layout && rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null > rf_core.log 2>&1
+	@test -s $@ || { echo "error: magic wrote no $@ (see build/layout/rf_core.log)"; exit 1; }
 
 rtl: build/rtl/cal_ctrl.vvp
 
