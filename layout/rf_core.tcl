@@ -92,7 +92,6 @@ proc mim_pair {name x_in side y_edge {single 0}} {
     } else {
         set py [expr {$y_edge - $my1}]
     }
-    load rf_core
     place $name $px $py h
     if {!$single} {
         place $name [expr {-$px}] $py
@@ -110,9 +109,10 @@ proc pin {name layer x0 y0 x1 y1} {
 # An nfet of several equal rows sharing guard rings, centred at xc with its first row at y0.
 # Drains take the even stripes and sources the odd ones; drain rails face the gaps after even
 # rows and source rails the others, so neighbouring rows share a plate. The drain strap runs
-# outside the ring on side d_dir (-1 left, 1 right), the source strap on the other side, and
-# the gate bars meet on the ring side gate_dir. Gives the strap and gate x and the y extent.
-proc device_rows {name w nf rows xc y0 d_dir gate_dir} {
+# at distance reach from the centre on side d_dir (-1 left, 1 right), the source strap on the
+# other side, and the gate bars meet on the ring side gate_dir. Gives the strap and gate x and
+# the y extent.
+proc device_rows {name w nf rows xc y0 d_dir gate_dir reach} {
     lassign [extent $name psubdiffcont] rx0 ry0 rx ry
     set rx [expr {$rx - 0.085}]
     set ry [expr {$ry - 0.085}]
@@ -121,10 +121,9 @@ proc device_rows {name w nf rows xc y0 d_dir gate_dir} {
     set g [expr {$w < 1.6 ? 0.09 : 0.15}]
     set xl [expr {$xc - $nf * $::pitch / 2.0}]
     set xr [expr {$xc + $nf * $::pitch / 2.0}]
-    set xd [expr {$xc + $d_dir * ($rx + 0.8)}]
-    set xs [expr {$xc - $d_dir * ($rx + 0.8)}]
+    set xd [expr {$xc + $d_dir * $reach}]
+    set xs [expr {$xc - $d_dir * $reach}]
     set xg [expr {$xc + $gate_dir * $rx}]
-    load rf_core
     for {set j 0} {$j < $rows} {incr j} {
         set y [expr {$y0 + $j * $pitch_y}]
         place $name $xc $y
@@ -170,7 +169,7 @@ set lna_rx [expr {[lindex $ring 2] - 0.085}]    ;# guard ring centre lines
 set lna_ry [expr {[lindex $ring 3] - 0.085}]
 
 set cex_size 14.5                     ;# Cex, gate to source
-set tune_size 22                      ;# output tuning
+set tune_size 22                      ;# output tuning, at most 24 below the mixer
 set dec_size 15.5                     ;# cascode gate decoupling
 device lna_cex sky130_fd_pr__cap_mim_m3_1 [list w $cex_size l $cex_size]
 device lna_tune sky130_fd_pr__cap_mim_m3_1 [list w $tune_size l $tune_size]
@@ -293,9 +292,9 @@ foreach {xc track} [list $outer [lindex $gate_tracks 0] $inner [lindex $gate_tra
 # source and output straps
 foreach {xc strack otrack} [list $outer [lindex $source_tracks 0] [lindex $out_tracks 0] \
                                  $inner [lindex $source_tracks 2] [lindex $out_tracks 2]] {
-    set ys [expr {$strack + 0.45}]
-    rm m2 [expr {$xc - 0.5}] [expr {$ys - 0.3}] [expr {$xc + 0.5}] -0.5
-    viam via2 [expr {$xc - 0.4}] [expr {$ys - 0.2}] [expr {$xc + 0.4}] [expr {$ys + 0.2}]
+    set y_src [expr {$strack + 0.45}]
+    rm m2 [expr {$xc - 0.5}] [expr {$y_src - 0.3}] [expr {$xc + 0.5}] -0.5
+    viam via2 [expr {$xc - 0.4}] [expr {$y_src - 0.2}] [expr {$xc + 0.4}] [expr {$y_src + 0.2}]
     set yo [expr {$otrack + 0.3}]
     rm m2 [expr {$xc - 0.5}] [expr {$row + 0.5}] [expr {$xc + 0.5}] [expr {$yo + 0.2}]
     viam via2 [expr {$xc - 0.4}] [expr {$yo - 0.15}] [expr {$xc + 0.4}] [expr {$yo + 0.15}]
@@ -379,7 +378,6 @@ via via2 [expr {$ex + 3.35}] $ep [expr {$ex + 3.35}] $ep
 r m3 [expr {$ex + 3.2}] $core_bottom [expr {$ex + 3.5}] [expr {$ep + 0.2}]
 r m1 [expr {$ex + 0.105}] [expr {$ep - 0.15}] [expr {$ex + 0.875}] [expr {$ep + 0.15}]
 via mcon [expr {$ex + 0.705}] [expr {$ep - 0.25}] [expr {$ex + 0.875}] [expr {$ep + 0.25}]
-set yv [expr {$ep + 1.29}]
 via mcon [expr {$ex - 0.3}] [expr {$ep + 1.165}] [expr {$ex + 0.3}] [expr {$ep + 1.335}]
 via mcon [expr {$ex + 3.7}] [expr {$ep + 1.245}] [expr {$ex + 4.3}] [expr {$ep + 1.415}]
 r m1 [expr {$ex - 6.0}] [expr {$ep + 1.11}] [expr {$ex + 4.36}] [expr {$ep + 1.47}]
@@ -420,7 +418,6 @@ set sw_col [expr {2 * $sw_rx}]
 set sw_half [expr {$sw_nf * $pitch / 2.0}]
 set sw_gate [expr {$sw_w / 2.0}]
 set lo_tracks {}
-set bb_straps {}
 foreach i {4 3 2 1} gate_track {0 1 2 3} {
     set xc [expr {-($i - 0.5) * $sw_col}]
     place mixer_switch $xc $ys
@@ -519,18 +516,20 @@ r m2 [expr {$core_left + 1.0}] [expr {$ey - 1.16}] [expr {$ex - 3.0}] [expr {$ey
 set y_vdd [expr {$ep + 1.29}]
 set y_vss [expr {$ey - 1.0}]
 
-# CS below CD; drains outwards from the stack, gates on the right
-lassign [device_rows aux_cs $aux_cs_w $aux_cs_nf $aux_cs_rows $aux_xc 9.0 1 1] \
+# CS below CD, gates on the right. CS's straps run just outside the wider of the two
+# devices and CD's one track further out, so that CD's reach the rails past CS.
+lassign [extent aux_cs psubdiffcont] - - cs_rx cs_ry
+lassign [extent aux_cd psubdiffcont] - - cd_rx cd_ry
+set reach [expr {max($cs_rx, $cd_rx) + 0.7}]
+lassign [device_rows aux_cs $aux_cs_w $aux_cs_nf $aux_cs_rows $aux_xc 9.0 1 1 $reach] \
     cs_xd cs_xs cs_xg cs_y0 cs_y1
-lassign [extent aux_cs psubdiffcont] - - - cs_ry
-lassign [extent aux_cd psubdiffcont] - - - cd_ry
 set cd_y0 [expr {$cs_y1 + 0.9 + $cd_ry - 0.085}]
-lassign [device_rows aux_cd $aux_cd_w $aux_cd_nf $aux_cd_rows $aux_xc $cd_y0 -1 1] \
+lassign [device_rows aux_cd $aux_cd_w $aux_cd_nf $aux_cd_rows $aux_xc $cd_y0 -1 1 [expr {$reach + 0.96}]] \
     cd_xd cd_xs cd_xg cd_yb cd_y1
 
 # rings: CD's to CS's in local interconnect, CS's to its source rail
 r li [expr {$aux_xc - 0.5}] [expr {$cs_y1 - 0.085}] [expr {$aux_xc + 0.5}] [expr {$cd_yb + 0.085}]
-set xring [expr {$cs_xs + 0.8}]
+set xring [expr {$aux_xc - $cs_rx + 0.085}]
 via mcon [expr {$xring - 0.085}] [expr {$cs_y0 + 0.3}] [expr {$xring + 0.085}] [expr {$cs_y0 + 0.7}]
 r m1 [expr {$cs_xs - 0.16}] [expr {$cs_y0 + 0.24}] [expr {$xring + 0.15}] [expr {$cs_y0 + 0.76}]
 via via1 [expr {$cs_xs - 0.13}] [expr {$cs_y0 + 0.37}] [expr {$cs_xs + 0.13}] [expr {$cs_y0 + 0.63}]
@@ -563,8 +562,8 @@ set xin [expr {$cin_x + $ax0 + 1.0}]
 r m4 $xin [expr {$cs_cap_y + $ay1 - 1.0}] [expr {$xin + 3.0}] [expr {$cd_cap_y + $ay0 + 1.0}]
 
 # gate lines on metal3 from each bottom plate down to its device's gate
-set x_gcs [expr {$cin_right + 3.0}]
-set x_gcd [expr {$cin_right + 4.5}]
+set x_gcs [expr {max($cin_right + 3.0, $cd_xs + 1.5)}]
+set x_gcd [expr {$x_gcs + 1.5}]
 lassign [extent aux_rb metal1] - rb_y0 - rb_y1
 set gate_cs_y [expr {9.0 + ($aux_cs_rows > 1 ? $cs_ry - 0.085 : $aux_cs_w / 2.0 + 0.3)}]
 set gate_cd_y [expr {$cd_y0 + ($aux_cd_rows > 1 ? $cd_ry - 0.085 : $aux_cd_w / 2.0 + 0.3)}]
@@ -644,6 +643,7 @@ foreach {x_line cx cy x0 x1 y1} [list $cd_xs $c3x $c3y $c3x0 $c3x1 $c3y1 $cs_xd 
 # PINS
 # LNA and aux pins on the bottom edge, bias, supply and rf_in on the left, LO and
 # baseband on the top. The pins of each pair are mirror images.
+r m1 -0.2 $core_bottom 0.2 1.7
 pin vss m1 -0.2 $core_bottom 0.2 [expr {$core_bottom + 0.5}]
 rm m4 [expr {$cx1 - 3.4}] $core_bottom [expr {$cx1 - 2.6}] [expr {$cy0 + 1.0}]
 rm m4 [expr {$csx0 - 0.08}] $core_bottom [expr {$csx1 + 0.08}] [expr {$csy0 + 1.0}]
@@ -670,7 +670,7 @@ foreach {name cx cy} [list aux_p $c3x $c3y aux_n $c4x $c4y] {
     pin $name m4 $x0 $core_bottom $x1 [expr {$core_bottom + 0.5}]
 }
 
-set y_in [expr {$cs_cap_y + $ay1 + 1.25}]
+set y_in [expr {$cs_cap_y + $ay0 + $aux_cin / 2.0}]
 r m4 $core_left [expr {$y_in - 0.5}] [expr {$xin + 0.5}] [expr {$y_in + 0.5}]
 pin rf_in m4 $core_left [expr {$y_in - 0.5}] [expr {$core_left + 0.5}] [expr {$y_in + 0.5}]
 foreach {name y} $bias_pins {
@@ -682,24 +682,15 @@ set core_top [expr {$ys + 13.5}]
 foreach {name track x} {lo_qp 0 -2.4 lo_qn 1 2.4 lo_ip 2 -1.2 lo_in 3 1.2} {
     set yt [lindex $lo_tracks $track]
     via via3 $x $yt $x $yt
-    pin $name m4 [expr {$x - 0.2}] $yt [expr {$x + 0.2}] $core_top
+    r m4 [expr {$x - 0.2}] $yt [expr {$x + 0.2}] $core_top
+    pin $name m4 [expr {$x - 0.2}] [expr {$core_top - 0.5}] [expr {$x + 0.2}] $core_top
 }
 foreach {name xa xb yb} $bb_tracks {
     set x [expr {$name in {bb_ip bb_qp} ? $xa : $xb}]
     via via3 [expr {$x - 0.16}] [expr {$yb - 0.16}] [expr {$x + 0.16}] [expr {$yb + 0.16}]
-    pin $name m4 [expr {$x - 0.3}] $yb [expr {$x + 0.3}] $core_top
+    r m4 [expr {$x - 0.3}] $yb [expr {$x + 0.3}] $core_top
+    pin $name m4 [expr {$x - 0.3}] [expr {$core_top - 0.5}] [expr {$x + 0.3}] $core_top
 }
-pin vss m1 -0.2 $core_bottom 0.2 1.7
-set xl [expr {$lna_left + 0.3}]
-pin sec_p m3 $lna_left -3.0 $xl -2.5
-pin sec_n m3 [expr -$lna_left] -3.0 [expr -$xl] -2.5
-pin deg_p m3 $lna_left -5.2 $xl -4.3
-pin deg_n m3 [expr -$lna_left] -5.2 [expr -$xl] -4.3
-pin lna_p m3 $lna_left 6.1 $xl 6.7
-pin lna_n m3 [expr -$lna_left] 6.1 [expr -$xl] 6.7
-pin lna_en m1 [expr {$ex - 1.75}] $core_bottom [expr {$ex - 1.45}] [expr {$core_bottom + 0.5}]
-pin vcas m3 [expr {$ex + 3.2}] $core_bottom [expr {$ex + 3.5}] [expr {$core_bottom + 0.5}]
-pin vdd m1 [expr {$ex - 6.0}] [expr {$ep + 1.11}] [expr {$ex - 5.5}] [expr {$ep + 1.47}]
 
 # OUTPUT
 select top cell

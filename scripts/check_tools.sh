@@ -2,7 +2,7 @@
 # Fails with a plain message when a tool or the kit is missing.
 set -u
 status=0
-for tool in xschem ngspice iverilog vvp signoff python3; do
+for tool in xschem ngspice iverilog vvp magic klayout signoff python3; do
     if ! command -v "$tool" >/dev/null 2>&1; then
         echo "error: $tool is not on PATH" >&2
         status=1
