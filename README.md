@@ -48,7 +48,7 @@ Every figure below comes from `signoff run signoff/rx_channel.toml` on commit 75
 
 ## Getting started
 
-The project needs the tools of this machine image: ngspice 45 with XSPICE d_cosim, Icarus Verilog 13, xschem, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command.
+The project needs the tools of this machine image: ngspice 45 with XSPICE d_cosim, Icarus Verilog 13, xschem, Magic, KLayout, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command.
 `signoff` judges every row of the specification against the benches; only a run that ends in `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
 
 ```
@@ -59,17 +59,19 @@ make test       # what CI runs: the build, signoff run on every configuration, a
 `make sim BENCH=noise CORNER=ss_hot` runs one bench at one corner.
 `.ci/run` installs what is missing and calls `make test`; on this 8-core machine `make test` took 846 s (about 14 minutes), and the whole `.ci/run` about 14 minutes on a fresh clone.
 
-The datasheet is `doc/datasheet.md`; `make plots` redraws its wake-up figure.
+The datasheet is `doc/datasheet.md`; `make plots` redraws its wake-up figure and `make layout-png` the picture of the drawn RF core (`doc/img/rf_core.png`).
 
 ## Layout of the tree
 
 | path | contents |
 |---|---|
 | `cells/` | leaf cells as xschem schematics: `balun_aux`, `lna`, `mixer`, `q_term`, `ota`, `dac`, `comparator`, `bias` |
-| `spice/` | written upper levels (`tia.spice`, `rx_channel.spice`) and the lumped transformer and inductor models |
+| `spice/` | written upper levels (`tia.spice`, `rx_channel.spice`, `rf_core.spice`) and the lumped transformer and inductor models |
+| `layout/` | `rf_core.tcl`, the Magic script that draws the RF core (aux stages, LNA, mixer quads) into `build/layout/` |
 | `rtl/` | `cal_ctrl.sv`, the wake-up sequencer and SAR controller |
 | `benches/` | one ngspice deck per bench, each printing `name = value` |
-| `signoff/` | `rx_channel.toml`, the locked limits and the pending list |
+| `signoff/` | `rx_channel.toml`, the locked limits, `rf_core.toml` for the drawn core, and the pending list |
+| `tests/faults/` | planted faults, applied by `signoff` to a copy of the project |
 | `doc/` | datasheet, design review table and design notes |
 
 ## Interfaces

@@ -39,6 +39,29 @@ Each entry is a design failure met while building the channel: what failed, its 
 - At ss_cold the RF supply current left its 1% band again for 75 ns after `ready`, so the row that holds the LNA settled before `ready` failed. When `comp_en` fell, the comparator opened its `ib_comp` path, the bias cell's sink fell into triode and kicked the mirror gate line shared by every bias output. The comparator's bias diode now stays on while the comparator is disabled (10 uA more while receiving), and the RF current settles 0.10 us before `ready` at ss_cold.
 - The comparator showed up to 6 mV of false offset. The time step was too coarse while the latch resolved, so the bench uses reltol=1e-4 and a 0.5 ns maximum step.
 
+## Layout
+
+The core is drawn by layout/rf_core.tcl with the kit's generators. The figures below come from `signoff run signoff/rf_core.toml` on commit defbd06, on the extracted layout, unless a note says otherwise.
+
+- The mid plate of each LNA column is wider than 3 um, so Magic's rule met2.3b asked 0.28 um to the source and output rails beside it, not the 0.2 um drawn. The rails now start 0.15 um from the row centres.
+- LVS matched 8 transistors against 4. Each device is drawn as two columns, and each column pair formed its own mid node, which is two stacks in parallel rather than one. The columns of each device now share their mid node through a pair of metal3 tracks over the mid plates.
+- The enable block's pull-downs reached vss only through the substrate, which signoff's LVS refuses. Their guard rings are now tied in metal to each other and to the array's ring.
+- The unused gate contacts of the single-finger devices were below the metal1 minimum area (met1.6). They are widened.
+- The swp via2s of the innermost switches sat beyond the metal3 plate that carries swp up from the coupling capacitors, and left metal3 slivers (met3.2). The plate now reaches 0.6 um from the axis.
+- The aux input capacitors were first placed inside another cell, because the helper that reads a device's extent left that cell open for editing. The helper now reopens rf_core.
+- source_cd lost its output capacitor: the metal3 line to the capacitor stopped short of the line to the stack resistor. Both now run up to the via under the device.
+- A trial resize of the aux stages (CD 3 rows of 42, CS 57 fingers, two 26 um input units, 4.5 and 9.2 um output capacitors, R1 2.85 by 1.1 um, 28 um bias resistors) failed DRC and LVS in a scratch copy: the CS device became wider than the CD one, so the CD's straps crossed it, and the smaller input capacitors pulled the gate lines over the devices. The straps now run outside the wider device and the gate lines stay right of them. The same trial then passed DRC and LVS with the core's outline, the LNA and the mixer unchanged.
+- The row on the core alone (`rf_gm`, at least 25 mS per side) reads 26.7, 23.7 and 30.2 mS at tt, ss_cold and ff_hot, against 32.6, 30.6 and 35.2 mS on the schematic (`signoff sim signoff/rf_core.toml core --schematic` at each corner). Most of the loss is capacitance on sec and deg, about 50 and 60 fF a side, which detunes the input. We reran the extracted deck of defbd06 in scratch copies with capacitors taken out:
+
+  | capacitors taken out | tt | ss_cold |
+  |---|---|---|
+  | none | 26.7 mS | 23.7 mS |
+  | wiring, keeping the capacitance Magic extracts between the plates of each MIM (4 to 9% of its value) | 29.4 mS | 26.1 mS |
+  | that plate capacitance, keeping the wiring | 28.6 mS | 25.3 mS |
+  | all of sec's but the Cex plate capacitance | 28.7 mS | 25.4 mS |
+
+  Routing alone cannot close the row at ss_cold. With Cex at 12 um, drawn and extracted in a scratch copy of defbd06 (`set cex_size 12` and a matching schematic), it reads 36.3, 33.0 and 39.6 mS. The row stays open (signoff/pending) until Cex changes.
+
 ## Benches
 
 - The gain bench's control block could not read `.param` values and a single-point `.ac` cannot be measured with `meas ... at=`. The bench takes values through `.csparam` and carries results between plots in variables.
