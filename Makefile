@@ -38,7 +38,7 @@ build/layout/rf_core.gds: layout/rf_core.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null > rf_core.log 2>&1
 	@test -s $@ || { echo "error: magic wrote no $@ (see build/layout/rf_core.log)"; exit 1; }
 
-# layout picture for the documents; klayout's own Python draws it
+# picture of the drawn core for the documents, drawn by KLayout's Python
 layout-png: build/layout/rf_core.gds
 	klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=doc/img/rf_core.png \
 	    -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp

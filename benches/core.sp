@@ -30,8 +30,8 @@ xtank vdd lna_p lna_n lna_load
 
 * BASEBAND LOADS
 * The mixer's RF current is read where it leaves the on switches, because the mixer
-* input is inside the core. On the schematic this reads 1.4% below the current into
-* the mixer's rf pins (the balun bench's gm_rf_ms) at tt, ss_cold and ff_hot.
+* input is inside the core. In the balun bench on the schematic this point read 1.4%
+* below gm_rf_ms, the current into the mixer's rf pins, at tt, ss_cold and ff_hot.
 vamm_ip mix_ip bb_ip 0
 vamm_in mix_in bb_in 0
 xti bb_ip bb_in vcm 0 q_term

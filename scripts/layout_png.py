@@ -1,4 +1,4 @@
-# Draws a GDS into a PNG; run as klayout -zz -r scripts/layout_png.py -rd gds=IN -rd png=OUT -rd lyp=LYP
+# Draws a GDS as a PNG: klayout -zz -r scripts/layout_png.py -rd gds=IN -rd png=OUT -rd lyp=LYP
 import pya
 
 WIDTH = 900
@@ -11,7 +11,7 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
 
-# hide implants, wells and markers so the drawn wiring reads
+# drawn layers only, so that implants and markers do not cover the wiring
 shown = ("diff", "tap", "poly", "li1", "met1", "met2", "met3", "met4", "capm", "nwell")
 for layer in view.each_layer():
     layer.visible = any(layer.name.startswith(key + ".drawing") for key in shown)

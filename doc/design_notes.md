@@ -41,7 +41,9 @@ Each entry is a design failure met while building the channel: what failed, its 
 
 ## Layout
 
-The core is drawn by layout/rf_core.tcl with the kit's generators. The figures below come from `signoff run signoff/rf_core.toml` on commit defbd06, on the extracted layout, unless a note says otherwise.
+The core is drawn by layout/rf_core.tcl with the kit's generators, 133.7 by 174.5 um. The LNA sits at the bottom on the core's axis, each device as two columns in the order p n | p n, with the cascodes above the pair. Its gate, source, mid and output tracks change sides at the axis, so each net of a pair has the mirror image of the other's wiring. The tuning and coupling capacitors stack above the LNA and the switch row (M5 M7 M1 M3 | M4 M2 M8 M6) sits on top. The aux stages fill a band on the left with room to grow by half, and every size in them, the LNA and the mixer is a variable at the head of its part of the script.
+
+The figures below come from `signoff run signoff/rf_core.toml` on commit defbd06, on the extracted layout, unless a note says otherwise.
 
 - The mid plate of each LNA column is wider than 3 um, so Magic's rule met2.3b asked 0.28 um to the source and output rails beside it, not the 0.2 um drawn. The rails now start 0.15 um from the row centres.
 - LVS matched 8 transistors against 4. Each device is drawn as two columns, and each column pair formed its own mid node, which is two stacks in parallel rather than one. The columns of each device now share their mid node through a pair of metal3 tracks over the mid plates.
