@@ -41,7 +41,7 @@ Each entry is a design failure met while building the channel: what failed, its 
 
 ## Layout
 
-The core is drawn by layout/rf_core.tcl with the kit's generators, 133.7 by 174.5 um. The LNA sits at the bottom on the core's axis, each device as two columns in the order p n | p n, with the cascodes above the pair. Its gate, source, mid and output tracks change sides at the axis, so each net of a pair has the mirror image of the other's wiring. The tuning and coupling capacitors stack above the LNA and the switch row (M5 M7 M1 M3 | M4 M2 M8 M6) sits on top. The aux stages fill a band on the left with room to grow by half, and every size in them, the LNA and the mixer is a variable at the head of its part of the script.
+The core is drawn by layout/rf_core.tcl with the kit's generators, 133.7 by 174.5 um. The LNA sits at the bottom on the core's axis, each device as two columns in the order p n | p n, with the cascodes above the pair. Its gate, source, mid and output tracks change sides at the axis, so each net of a pair has the mirror image of the other's wiring. The tuning and coupling capacitors stack above the LNA and the switch row (M5 M7 M1 M3 | M4 M2 M8 M6) sits on top. The aux stages fill a band on the left with room to grow by half. The LNA's and mixer's sizes are variables in the script's DEVICES section, and the aux stages' sit at the head of their own part.
 
 The figures below come from `signoff run signoff/rf_core.toml` on commit defbd06, on the extracted layout, unless a note says otherwise.
 
