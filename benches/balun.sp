@@ -21,42 +21,33 @@ xbias_b iref_b bias_en lna_en vcm_b ib_ota_b ib_dac_b ib_comp_b vg_b vcas_b vb_c
 xlo lo_ip lo_off lo_off lo_off lo_static
 
 * COPY A, WHOLE BALUN
+* CD output into the tap of the sec_p half, CS output into sec_n
 vrf_a rfsrc_a 0 dc 0 ac 2
 rrf_a rfsrc_a rf_a 50
 xxfmr_a rf_a sec_p_a tap_a vg_a sec_n_a transformer
-xaux_a rf_a sec_p_a sec_n_a vb_cd_a vb_cs_a vdd 0 balun_aux
-xlna_a sec_p_a sec_n_a deg_p_a deg_n_a lna_p_a lna_n_a vcas_a lna_en vdd 0 lna
+xcore_a rf_a tap_a sec_n_a sec_p_a sec_n_a vb_cd_a vb_cs_a deg_p_a deg_n_a lna_p_a lna_n_a vcas_a lna_en
++ lo_ip lo_off lo_off lo_off mix_ip_a mix_in_a bb_qp_a bb_qn_a vdd 0 rf_core
 xdeg_a 0 deg_p_a deg_n_a lna_deg
 xtank_a vdd tank_p_a tank_n_a lna_load
 vtank_p_a lna_p_a tank_p_a 0
 vtank_n_a lna_n_a tank_n_a 0
-vmix_p_a lna_p_a mix_p_a 0
-vmix_n_a lna_n_a mix_n_a 0
-xmix_a mix_p_a mix_n_a lo_ip lo_off lo_off lo_off bb_ip_a bb_in_a bb_qp_a bb_qn_a 0 mixer
+vsw_p_a mix_ip_a bb_ip_a 0
+vsw_n_a mix_in_a bb_in_a 0
 xti_a bb_ip_a bb_in_a vcm_a 0 q_term
 xtq_a bb_qp_a bb_qn_a vcm_a 0 q_term
-cw_sec_p_a sec_p_a 0 10f
-cw_sec_n_a sec_n_a 0 10f
-cw_lna_p_a lna_p_a 0 15f
-cw_lna_n_a lna_n_a 0 15f
 
 * COPY B, AUX OUTPUTS OPEN
 vrf_b rfsrc_b 0 dc 0 ac 2
 rrf_b rfsrc_b rf_b 50
 xxfmr_b rf_b sec_p_b tap_b vg_b sec_n_b transformer
-xaux_b rf_b open_p open_n vb_cd_b vb_cs_b vdd 0 balun_aux
+xcore_b rf_b open_p open_n sec_p_b sec_n_b vb_cd_b vb_cs_b deg_p_b deg_n_b lna_p_b lna_n_b vcas_b lna_en
++ lo_ip lo_off lo_off lo_off bb_ip_b bb_in_b bb_qp_b bb_qn_b vdd 0 rf_core
 ropen_p open_p 0 1g
 ropen_n open_n 0 1g
-xlna_b sec_p_b sec_n_b deg_p_b deg_n_b lna_p_b lna_n_b vcas_b lna_en vdd 0 lna
 xdeg_b 0 deg_p_b deg_n_b lna_deg
 xtank_b vdd lna_p_b lna_n_b lna_load
-xmix_b lna_p_b lna_n_b lo_ip lo_off lo_off lo_off bb_ip_b bb_in_b bb_qp_b bb_qn_b 0 mixer
 xti_b bb_ip_b bb_in_b vcm_b 0 q_term
 xtq_b bb_qp_b bb_qn_b vcm_b 0 q_term
-cw_sec_p_b sec_p_b 0 10f
-cw_sec_n_b sec_n_b 0 10f
-cw_lna_p_b lna_p_b 0 15f
-cw_lna_n_b lna_n_b 0 15f
 
 .control
 set num_threads=1
@@ -64,29 +55,39 @@ let vavail = 1
 op
 ac lin 1 2.44e9 2.44e9
 
+* IMBALANCE, AUX CONNECTED AND OPEN
 let imbalance_db = abs(db(v(sec_p_a)) - db(v(sec_n_a)))
 let imbalance_deg = 180 - abs(180/pi*cph(v(sec_p_a)/v(sec_n_a)))
+let imbalance_open_db = abs(db(v(sec_p_b)) - db(v(sec_n_b)))
+let imbalance_open_deg = 180 - abs(180/pi*cph(v(sec_p_b)/v(sec_n_b)))
 echo "imbalance_db = $&imbalance_db"
 echo "imbalance_deg = $&imbalance_deg"
+echo "imbalance_open_db = $&imbalance_open_db"
+echo "imbalance_open_deg = $&imbalance_open_deg"
 
-* Superposition: copy B (aux outputs open) is the transformer's part, A - B is the response to the aux output currents.
-let aux_p = v(sec_p_a) - v(sec_p_b)
+* AUX PART
+* Copy B is the transformer's part; A - B is what the aux stages add, compared at
+* each injection point.
+let aux_tap = v(tap_a) - v(tap_b)
 let aux_n = v(sec_n_a) - v(sec_n_b)
-let aux_phase_p_deg = 180/pi*cph(aux_p/v(sec_p_b))
+let aux_phase_tap_deg = 180/pi*cph(aux_tap/v(tap_b))
 let aux_phase_n_deg = 180/pi*cph(aux_n/v(sec_n_b))
+let tap_mag = abs(aux_phase_tap_deg)
+let n_mag = abs(aux_phase_n_deg)
+let aux_phase_deg = (tap_mag + n_mag + abs(tap_mag - n_mag))/2
 let aux_gain_db = db(v(sec_p_a) - v(sec_n_a)) - db(v(sec_p_b) - v(sec_n_b))
-echo "aux_phase_p_deg = $&aux_phase_p_deg"
+echo "aux_phase_tap_deg = $&aux_phase_tap_deg"
 echo "aux_phase_n_deg = $&aux_phase_n_deg"
+echo "aux_phase_deg = $&aux_phase_deg"
 echo "aux_gain_db = $&aux_gain_db"
 
-* RF current per side per available volt
-let gm_lna_ms = 1000*abs(i(vtank_p_a) + i(vmix_p_a))/vavail
-let gm_rf_ms = 1000*abs(i(vmix_p_a))/vavail
-let gm_rf_n_ms = 1000*abs(i(vmix_n_a))/vavail
-let switch_share_pct = 100*gm_rf_ms/gm_lna_ms
-echo "gm_lna_ms = $&gm_lna_ms"
+* RF CURRENT PER SIDE PER AVAILABLE VOLT
+* read where it leaves the on switches, since the mixer input is inside the core
+let gm_rf_ms = 1000*abs(i(vsw_p_a))/vavail
+let gm_rf_n_ms = 1000*abs(i(vsw_n_a))/vavail
+let gm_tank_ms = 1000*abs(i(vtank_p_a))/vavail
 echo "gm_rf_ms = $&gm_rf_ms"
 echo "gm_rf_n_ms = $&gm_rf_n_ms"
-echo "switch_share_pct = $&switch_share_pct"
+echo "gm_tank_ms = $&gm_tank_ms"
 .endc
 .end

@@ -32,6 +32,23 @@ vamm_in mix_in bb_in 0
 * TIA input replica on the I side
 xtia_in bb_ip bb_in vcm 0 q_term
 
+* COPY WITH THE AUX OUTPUTS OPEN
+* its own reference and bias, so the copies share no decoupled node
+xref_b iref_b ref_source
+xloads_b ib_ota_b ib_dac_b ib_comp_b vdd bias_loads
+xbias_b iref_b bias_en lna_en vcm_b ib_ota_b ib_dac_b ib_comp_b vg_b vcas_b vb_cd_b vb_cs_b vdd 0 bias
+vrf_b rfsrc_b 0 dc 0 ac 2
+rrf_b rfsrc_b rf_b 50
+xxfmr_b rf_b sec_p_b tap_b vg_b sec_n_b transformer
+xcore_b rf_b open_p open_n sec_p_b sec_n_b vb_cd_b vb_cs_b deg_p_b deg_n_b lna_p_b lna_n_b vcas_b lna_en
++ lo_ip lo_in lo_qp lo_qn bb_ip_b bb_in_b bb_qp_b bb_qn_b vdd 0 rf_core
+ropen_p open_p 0 1g
+ropen_n open_n 0 1g
+xdeg_b 0 deg_p_b deg_n_b lna_deg
+xtank_b vdd lna_p_b lna_n_b lna_load
+xti_b bb_ip_b bb_in_b vcm_b 0 q_term
+xtq_b bb_qp_b bb_qn_b vcm_b 0 q_term
+
 .control
 set num_threads=1
 op
@@ -43,40 +60,33 @@ let total = onoise_spectrum^2
 let source = onoise_rrf^2
 let nf_db = 10*log10(total/source)
 echo "nf_db = $&nf_db"
+set nf_with = $&nf_db
 
 * CONTRIBUTIONS
-* percent of the output noise power
-let lna_pair = onoise.m.xrf.xlna.xm1.msky130_fd_pr__nfet_01v8^2 + onoise.m.xrf.xlna.xm2.msky130_fd_pr__nfet_01v8^2
-let cascode = onoise.m.xrf.xlna.xm3.msky130_fd_pr__nfet_01v8^2 + onoise.m.xrf.xlna.xm4.msky130_fd_pr__nfet_01v8^2
-let aux_fet = onoise.m.xrf.xaux.xm1.msky130_fd_pr__nfet_01v8^2 + onoise.m.xrf.xaux.xm2.msky130_fd_pr__nfet_01v8^2
-let aux_poly = onoise_r.xrf.xaux.xr1.rbody^2 + onoise_r.xrf.xaux.xr1.rhead^2 + onoise_r.xrf.xaux.xr2.rbody^2 + onoise_r.xrf.xaux.xr2.rhead^2 + onoise_r.xrf.xaux.xr3.rbody^2 + onoise_r.xrf.xaux.xr3.rhead^2
+* percent of the output noise power; the core's devices are renumbered by extraction,
+* so they are counted together
 let tank = onoise_r.xrf.xload.rhalf_a^2 + onoise_r.xrf.xload.rhalf_b^2
-let xfmr = onoise_r.xrf.xxfmr.rprim^2 + onoise_r.xrf.xxfmr.rsec_p^2 + onoise_r.xrf.xxfmr.rsec_n^2
+let xfmr = onoise_r.xrf.xxfmr.rprim^2 + onoise_r.xrf.xxfmr.rsec_p^2 + onoise_r.xrf.xxfmr.rtap^2 + onoise_r.xrf.xxfmr.rsec_n^2
 let degen = onoise_r.xrf.xdeg.rhalf_a^2 + onoise_r.xrf.xdeg.rhalf_b^2
-let switch = onoise.m.xrf.xmix.xm1.msky130_fd_pr__nfet_01v8^2 + onoise.m.xrf.xmix.xm2.msky130_fd_pr__nfet_01v8^2
-let switch = switch + onoise.m.xrf.xmix.xm3.msky130_fd_pr__nfet_01v8^2 + onoise.m.xrf.xmix.xm4.msky130_fd_pr__nfet_01v8^2
-let switch = switch + onoise.m.xrf.xmix.xm5.msky130_fd_pr__nfet_01v8^2 + onoise.m.xrf.xmix.xm6.msky130_fd_pr__nfet_01v8^2
-let switch = switch + onoise.m.xrf.xmix.xm7.msky130_fd_pr__nfet_01v8^2 + onoise.m.xrf.xmix.xm8.msky130_fd_pr__nfet_01v8^2
-let rest = total - source - lna_pair - cascode - aux_fet - aux_poly - tank - xfmr - degen - switch
+let core = total - source - tank - xfmr - degen
 let noise_source_pct = 100*source/total
-let noise_lna_pair_pct = 100*lna_pair/total
-let noise_cascode_pct = 100*cascode/total
-let noise_aux_fet_pct = 100*aux_fet/total
-let noise_aux_poly_pct = 100*aux_poly/total
 let noise_tank_pct = 100*tank/total
 let noise_transformer_pct = 100*xfmr/total
 let noise_degeneration_pct = 100*degen/total
-let noise_switch_pct = 100*switch/total
-let noise_rest_pct = 100*rest/total
+let noise_core_pct = 100*core/total
 echo "noise_source_pct = $&noise_source_pct"
-echo "noise_lna_pair_pct = $&noise_lna_pair_pct"
-echo "noise_cascode_pct = $&noise_cascode_pct"
-echo "noise_aux_fet_pct = $&noise_aux_fet_pct"
-echo "noise_aux_poly_pct = $&noise_aux_poly_pct"
 echo "noise_tank_pct = $&noise_tank_pct"
 echo "noise_transformer_pct = $&noise_transformer_pct"
 echo "noise_degeneration_pct = $&noise_degeneration_pct"
-echo "noise_switch_pct = $&noise_switch_pct"
-echo "noise_rest_pct = $&noise_rest_pct"
+echo "noise_core_pct = $&noise_core_pct"
+
+* NOISE FIGURE WITH THE AUX OUTPUTS OPEN
+* a second noise run makes the plot noise2; the first figure is carried in a variable
+noise v(lna_p_b, lna_n_b) vrf_b lin 1 2.44e9 2.44e9 1
+setplot noise2
+let nf_open_db = 10*log10(onoise_spectrum^2/onoise_rrf_b^2)
+let aux_nf_cost_db = $nf_with - nf_open_db
+echo "nf_open_db = $&nf_open_db"
+echo "aux_nf_cost_db = $&aux_nf_cost_db"
 .endc
 .end

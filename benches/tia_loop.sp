@@ -1,6 +1,8 @@
 * TIA differential and common-mode loop gain
 .include $ROOT/spice/tia.spice
+.include $ROOT/spice/transformer.spice
 .include $ROOT/spice/inductors.spice
+.include $ROOT/spice/rx_channel.spice
 .include $ROOT/benches/sources.spice
 
 * SUPPLY AND REFERENCE
@@ -25,17 +27,10 @@ rcode0 code0 0 50
 * BIAS
 xbias iref en lna_en vcm ib_ota ib_dac ib_comp vg_lna vcas vb_cd vb_cs vdd 0 bias
 
-* MIXER AS THE SOURCE, LO STATIC WITH lo_ip HIGH
+* RF SECTION AS THE SOURCE, LNA OFF, LO STATIC WITH lo_ip HIGH
+rrf rf_in 0 50
 xlo lo_ip lo_in lo_qp lo_qn lo_static
-cw_lo_ip lo_ip 0 10f
-cw_lo_in lo_in 0 10f
-cw_lo_qp lo_qp 0 10f
-cw_lo_qn lo_qn 0 10f
-xmixer rf_p rf_n lo_ip lo_in lo_qp lo_qn in_p in_n bb_qp bb_qn 0 mixer
-xload vdd rf_p rf_n lna_load
-cw_rf_p rf_p 0 5f
-cw_rf_n rf_n 0 5f
-xqterm bb_qp bb_qn vcm 0 q_term
+xrf rf_in lo_ip lo_in lo_qp lo_qn in_p in_n vcm vg_lna vcas vb_cd vb_cs lna_en vdd 0 rx_rf
 
 * DAC AT THE INPUTS, MID-SCALE
 xdac code5 code4 code3 code2 code1 code0 half in_p in_n ib_dac en vdd 0 dac

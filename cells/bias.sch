@@ -196,13 +196,18 @@ C {devices/lab_pin.sym} 2380 800 0 0 {name=l110 lab=pgate}
 C {devices/lab_pin.sym} 2420 830 0 1 {name=l111 lab=vb_cs}
 C {devices/lab_pin.sym} 2420 800 0 1 {name=l112 lab=vdd}
 T {vb_cs, 30 uA: settles the aux gates within 0.3 us of lna_en} 2440 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 800 0 0 {name=M29 W=48 L=1 nf=6 mult=1 model=pfet_01v8 spiceprefix=X
-ad=6.96 as=9.28 pd=49.74 ps=66.32 nrd=0.006 nrs=0.006 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 800 0 0 {name=M29 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2720 770 0 1 {name=l113 lab=vdd}
-C {devices/lab_pin.sym} 2680 800 0 0 {name=l114 lab=pgate}
-C {devices/lab_pin.sym} 2720 830 0 1 {name=l115 lab=vb_cd}
+C {devices/lab_pin.sym} 2680 800 0 0 {name=l114 lab=en_b}
+C {devices/lab_pin.sym} 2720 830 0 1 {name=l115 lab=cd_top}
 C {devices/lab_pin.sym} 2720 800 0 1 {name=l116 lab=vdd}
-T {vb_cd, 30 uA: settles the aux gates within 0.3 us of lna_en} 2740 740 0 0 0.2 0.2 {}
+T {vb_cd supply switch, open in power-down} 2740 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2700 920 0 0 {name=R2 W=0.35 L=4 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2700 890 0 1 {name=l174 lab=cd_top}
+C {devices/lab_pin.sym} 2700 950 0 1 {name=l175 lab=vb_cd}
+C {devices/lab_pin.sym} 2680 920 0 0 {name=l176 lab=vss}
+T {4 k at 30 uA: vb_cd 0.12 V below VDD at every corner, since the current follows 1/R} 2720 880 0 0 0.2 0.2 {}
 T {VCM} 600 980 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po.sym} 600 1100 0 0 {name=R1 W=0.35 L=24.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 1070 0 1 {name=l117 lab=vcm}
@@ -231,14 +236,27 @@ T {LNA replica, 20 uA/um} 940 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 1100 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 1070 0 1 {name=l130 lab=vg_lna}
 C {devices/lab_pin.sym} 1060 1130 0 1 {name=l131 lab=vss}
-T {1.8 pF decoupling} 1080 1140 0 0 0.2 0.2 {}
+T {9 pF with C6 to C9: the secondary's centre tap is the common-mode return of the aux injection,
+and without it the CS part turns by about 30 degrees between the two halves} 1080 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 1100 0 0 {name=C6 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1160 1070 0 1 {name=l177 lab=vg_lna}
+C {devices/lab_pin.sym} 1160 1130 0 1 {name=l178 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 1100 0 0 {name=C7 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1260 1070 0 1 {name=l179 lab=vg_lna}
+C {devices/lab_pin.sym} 1260 1130 0 1 {name=l180 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 1100 0 0 {name=C8 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1360 1070 0 1 {name=l181 lab=vg_lna}
+C {devices/lab_pin.sym} 1360 1130 0 1 {name=l182 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 1100 0 0 {name=C9 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1460 1070 0 1 {name=l183 lab=vg_lna}
+C {devices/lab_pin.sym} 1460 1130 0 1 {name=l184 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1300 0 0 {name=M32 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 920 1270 0 1 {name=l132 lab=vg_lna}
-C {devices/lab_pin.sym} 880 1300 0 0 {name=l133 lab=lna_off}
+C {devices/lab_pin.sym} 880 1300 0 0 {name=l133 lab=en_b}
 C {devices/lab_pin.sym} 920 1330 0 1 {name=l134 lab=vss}
 C {devices/lab_pin.sym} 920 1300 0 1 {name=l135 lab=vss}
-T {sinks the 40 uA when off} 940 1240 0 0 0.2 0.2 {}
+T {sinks the 40 uA in power-down} 940 1240 0 0 0.2 0.2 {}
 T {VCAS} 2100 980 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 1100 0 0 {name=M33 W=10 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0}
@@ -265,13 +283,13 @@ C {devices/lab_pin.sym} 2120 1530 0 1 {name=l148 lab=vss}
 C {devices/lab_pin.sym} 2120 1500 0 1 {name=l149 lab=vss}
 T {vcas pulldown} 2140 1440 0 0 0.2 0.2 {}
 T {VB_CS} 2400 980 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 1100 0 0 {name=M36 W=3 L=0.15 nf=3 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.58 as=0.58 pd=5.16 ps=5.16 nrd=0.097 nrs=0.097 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1100 0 0 {name=M36 W=7 L=0.15 nf=7 mult=1 model=nfet_01v8 spiceprefix=X
+ad=1.16 as=1.16 pd=10.32 ps=10.32 nrd=0.041 nrs=0.041 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2420 1070 0 1 {name=l150 lab=vb_cs}
 C {devices/lab_pin.sym} 2380 1100 0 0 {name=l151 lab=vb_cs}
 C {devices/lab_pin.sym} 2420 1130 0 1 {name=l152 lab=vss}
 C {devices/lab_pin.sym} 2420 1100 0 1 {name=l153 lab=vss}
-T {aux CS replica, 10 uA/um at 30 uA} 2440 1040 0 0 0.2 0.2 {}
+T {aux CS replica, 4.3 uA/um at 30 uA, 1 um fingers} 2440 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2560 1100 0 0 {name=C4 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2560 1070 0 1 {name=l154 lab=vb_cs}
 C {devices/lab_pin.sym} 2560 1130 0 1 {name=l155 lab=vss}
@@ -279,24 +297,18 @@ T {0.5 pF} 2580 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 1300 0 0 {name=M37 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2420 1270 0 1 {name=l156 lab=vb_cs}
-C {devices/lab_pin.sym} 2380 1300 0 0 {name=l157 lab=lna_off}
+C {devices/lab_pin.sym} 2380 1300 0 0 {name=l157 lab=en_b}
 C {devices/lab_pin.sym} 2420 1330 0 1 {name=l158 lab=vss}
 C {devices/lab_pin.sym} 2420 1300 0 1 {name=l159 lab=vss}
-T {vb_cs pulldown} 2440 1240 0 0 0.2 0.2 {}
+T {vb_cs pulldown in power-down} 2440 1240 0 0 0.2 0.2 {}
 T {VB_CD} 2700 980 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 1100 0 0 {name=M38 W=30 L=0.15 nf=6 mult=1 model=nfet_01v8 spiceprefix=X
-ad=4.35 as=5.8 pd=31.74 ps=42.32 nrd=0.01 nrs=0.01 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 1100 0 0 {name=M38 W=12 L=1 nf=3 mult=1 model=nfet_01v8 spiceprefix=X
+ad=2.32 as=2.32 pd=17.16 ps=17.16 nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2720 1070 0 1 {name=l160 lab=vb_cd}
-C {devices/lab_pin.sym} 2680 1100 0 0 {name=l161 lab=vb_cd}
-C {devices/lab_pin.sym} 2720 1130 0 1 {name=l162 lab=vb_cd_mid}
+C {devices/lab_pin.sym} 2680 1100 0 0 {name=l161 lab=ngate}
+C {devices/lab_pin.sym} 2720 1130 0 1 {name=l162 lab=vss}
 C {devices/lab_pin.sym} 2720 1100 0 1 {name=l163 lab=vss}
-T {W=30 for 1.3 V at 30 uA} 2740 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 1300 0 0 {name=M39 W=30 L=0.15 nf=6 mult=1 model=nfet_01v8 spiceprefix=X
-ad=4.35 as=5.8 pd=31.74 ps=42.32 nrd=0.01 nrs=0.01 sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2720 1270 0 1 {name=l164 lab=vb_cd_mid}
-C {devices/lab_pin.sym} 2680 1300 0 0 {name=l165 lab=vb_cd_mid}
-C {devices/lab_pin.sym} 2720 1330 0 1 {name=l166 lab=vss}
-C {devices/lab_pin.sym} 2720 1300 0 1 {name=l167 lab=vss}
+T {30 uA sink, as ib_dac} 2740 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2860 1100 0 0 {name=C5 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2860 1070 0 1 {name=l168 lab=vb_cd}
 C {devices/lab_pin.sym} 2860 1130 0 1 {name=l169 lab=vss}
@@ -304,10 +316,10 @@ T {0.5 pF} 2880 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 1500 0 0 {name=M40 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2720 1470 0 1 {name=l170 lab=vb_cd}
-C {devices/lab_pin.sym} 2680 1500 0 0 {name=l171 lab=lna_off}
+C {devices/lab_pin.sym} 2680 1500 0 0 {name=l171 lab=en_b}
 C {devices/lab_pin.sym} 2720 1530 0 1 {name=l172 lab=vss}
 C {devices/lab_pin.sym} 2720 1500 0 1 {name=l173 lab=vss}
-T {vb_cd pulldown} 2740 1440 0 0 0.2 0.2 {}
+T {vb_cd pulldown in power-down} 2740 1440 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=iref}
 C {devices/ipin.sym} -400 40 0 0 {name=p2 lab=en}
 C {devices/ipin.sym} -400 80 0 0 {name=p3 lab=lna_en}

@@ -11,10 +11,11 @@ khalf lhalf_a lhalf_b 0.4
 
 * DEGENERATION
 * centre tap to vss, each half Q = 8 at 2.44 GHz
+* 0.9 nH sets the real part of the input with the aux stages' feedback through the transformer
 .subckt lna_deg ct a b
-lhalf_a a na 0.42n
-rhalf_a na ct 0.805
-lhalf_b ct nb 0.42n
-rhalf_b nb b 0.805
+lhalf_a a na 0.9n
+rhalf_a na ct 1.725
+lhalf_b ct nb 0.9n
+rhalf_b nb b 1.725
 khalf lhalf_a lhalf_b 0.4
 .ends lna_deg

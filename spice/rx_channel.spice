@@ -1,25 +1,15 @@
 * I-path receive channel
 
 * RF SECTION
-* Balun, LNA with its inductor models, I and Q mixer quads, Q-side termination
+* Balun, drawn core (aux stages, LNA, I and Q mixer quads) with its inductor models, Q-side termination.
+* The CD output goes to the tap of the sec_p half and the CS output to sec_n.
 .subckt rx_rf rf_in lo_ip lo_in lo_qp lo_qn bb_ip bb_in vcm vg_lna vcas vb_cd vb_cs lna_en vdd vss
 xxfmr rf_in sec_p sec_tap vg_lna sec_n transformer
-xaux rf_in sec_p sec_n vb_cd vb_cs vdd vss balun_aux
-xlna sec_p sec_n deg_p deg_n lna_p lna_n vcas lna_en vdd vss lna
+xcore rf_in sec_tap sec_n sec_p sec_n vb_cd vb_cs deg_p deg_n lna_p lna_n vcas lna_en
++ lo_ip lo_in lo_qp lo_qn bb_ip bb_in bb_qp bb_qn vdd vss rf_core
 xdeg vss deg_p deg_n lna_deg
 xload vdd lna_p lna_n lna_load
-xmix lna_p lna_n lo_ip lo_in lo_qp lo_qn bb_ip bb_in bb_qp bb_qn vss mixer
 xqterm bb_qp bb_qn vcm vss q_term
-
-* wire estimates, removed once the core is drawn
-cw_lo_ip lo_ip vss 20f
-cw_lo_in lo_in vss 20f
-cw_lo_qp lo_qp vss 20f
-cw_lo_qn lo_qn vss 20f
-cw_lna_p lna_p vss 15f
-cw_lna_n lna_n vss 15f
-cw_sec_p sec_p vss 10f
-cw_sec_n sec_n vss 10f
 .ends rx_rf
 
 * BASEBAND SECTION

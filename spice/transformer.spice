@@ -5,7 +5,7 @@
 * beside sec_p and its grounded end beside sec_n. Modified Wheeler gives 14.3 nH for the
 * whole secondary (13.95 nH here) and 0.85 nH for the primary, about 1 nH with its leads.
 * The sec_p half is tapped at a share tap of its turns from the centre tap, for the CD stage.
-.subckt transformer prim sec_p tap sec_ct sec_n tap=0.3
+.subckt transformer prim sec_p tap sec_ct sec_n tap=0.25
 
 * INDUCTANCE, LOSS AND COUPLING
 * Each winding has Q = 8 at 2.44 GHz. The tapped half is two pieces coupled at k_piece,
