@@ -52,5 +52,13 @@ let s11_2g44_db = s11_2g44
 let gm_rf_ms = gm_rf
 echo "s11_2g44_db = $&s11_2g44_db"
 echo "gm_rf_ms = $&gm_rf_ms"
+
+* WIDE BAND
+* The aux stages feed back to rf_in through the transformer, so the input must not
+* turn into a negative resistance anywhere from 0.1 to 10 GHz.
+ac dec 50 1e8 1e10
+let s11_wide = db(v(rf_in)/vavail - 1)
+let s11_wide_max_db = vecmax(s11_wide)
+echo "s11_wide_max_db = $&s11_wide_max_db"
 .endc
 .end

@@ -29,6 +29,17 @@ Each entry is a design failure met while building the channel: what failed, its 
 - The CS device sat in triode (drain at 83 mV) because the real `vb_cd` is 1.31 V, not the 1.68 V of an early replica, and the stack resistor was 800 ohm. It is now 450 ohm, which leaves the CS drain about 0.25 V.
 - The aux stack drew 0.83 mA, not 0.6 mA, because 5 um fingers did not match the W=1 um replica. The aux devices now use 1 um fingers and the LNA pair 2 um fingers, as their replicas do.
 
+### Transformer capacitance and the aux stages, second round
+
+- With no capacitance in the transformer model the passive balun was balanced to 0.00001 dB and 0.0001 degrees, so the imbalance rows tested nothing. The model now carries the capacitances of its stated planar geometry, and the passive balun (aux outputs open) shows 0.17 dB and 0.59 degrees at tt. The added 0.8 pF or so at the secondary detuned the match to -8.7 dB at 2.44 GHz with the old 14.5 um Cex.
+- Ideal current sources in place of the aux stages (scratch runs at tt on the schematic) showed two causes of the phase errors. A CD at a tap cannot inject much, because the tap already swings 0.55 to 0.7 times `rf_in`, close to the follower's own output, so its current is the small difference of two near-equal voltages. A CS alone at sec_n (5 mS) gave +2.9 dB, but its part landed -17 degrees at sec_n and +16 degrees at the tap. The split is the common-mode half of a single-ended injection returning through the centre tap, whose only decoupling was 1.8 pF. With 9 pF at the centre tap the same source gave -10 and -4 degrees. The tap decoupling is kept.
+- Three attempts at a transistor stage, each retuned (Cex, Ls, tap decoupling) by a scripted search at tt and checked at the other corners, all on the schematic:
+  1. The first cut's stack (CD on top, stack resistor, CS below) with the resistor split and its middle decoupled. The CS drain swings with sec_n, about 1.85 times `rf_in`, so R1 and the drain capacitance took about two thirds of the CS current: +0.4 to +0.75 dB at 0.4 mA. Not kept.
+  2. A current-reuse stack: PMOS CS on top, NMOS CD below with its drain on the CS output, an NMOS sink at the bottom. Both devices drive the output, but the sink's noise reaches it through the CD: +1.2 dB for 0.45 dB of NF at best, and 2.3 dB of NF with a short sink. Not kept.
+  3. The first cut's stack with an LVT follower, whose lower Vgs leaves room for a 1.3 kohm R1 at ss, -40 C, 1.62 V, an unsplit R1, the CS near weak inversion at 0.42 mA, and a 115 fF C4, whose lead puts the CS current in phase with the transformer's part. The searched optimum at tt alone gave +1.66 dB within 3 degrees for 0.47 dB of NF, but -25 to -37 degrees at the ss corners. Kept with a search over tt and ss_hot together: +0.98 dB, 0.0 and -2.8 degrees, 0.28 dB of NF and S11 -13.8 dB at tt; +0.72 to +1.00 dB, -37 to +23 degrees and 0.21 to 0.37 dB of NF over the corners (`signoff sim ... --schematic` on commit 1a1a82a).
+- What limits the gain is the stack element. With a noiseless ideal current source as the CS load (scratch run, tt), the same CS reached +2.5 dB within 10 degrees for 0.5 dB of NF. A resistor at the CS drain loses (1.85/R1) of the node voltage as current against the CS's gm, and the headroom at ss, -40 C, 1.62 V caps R1 near 1.3 kohm at 0.42 mA. A MOS load or sink adds its own noise in place of that loss. The phase spread over corners comes from C4's lead, which moves with the MIM and poly corners. The rows balun_aux_gain_tt, balun_aux_gain and balun_aux_phase stay open with these figures.
+- With the tap decoupled by 9 pF, switching vg_lna with `lna_en` would have cost about 0.1 us of the LNA's settling before `ready`. `lna_en` now switches only the cascode gates; vg_lna and the aux biases follow `bias_en`.
+
 ## Offset DAC and comparator
 
 - The units were 10% apart between bits. The kit bins pfet_01v8 by total width, so W=2 nf=1 and W=8 nf=4 land in different bins. Every unit-bearing device now has one size.
