@@ -5,10 +5,11 @@ CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH    ?= gain
 CORNER   ?= tt
+JOBS     ?= 3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all build netlist rtl main sim test plots check-tools clean
+.PHONY: all build netlist rtl main sim test check-scripts crossings op-table plots check-tools clean
 
 all: build main
 
@@ -37,8 +38,18 @@ main: build
 sim: build
 	signoff sim signoff/rx_channel.toml $(BENCH) --corner $(CORNER)
 
-test: build
+test: build check-scripts
 	scripts/run_tests.sh $(CONFIGS)
+
+check-scripts:
+	python3 -m unittest discover -s tests -p 'test_*.py'
+
+# outside CI: every block's shortest bench at the crossings of the ranges, at most JOBS runs at once
+crossings: build
+	python3 scripts/crossings.py --jobs $(JOBS)
+
+op-table: build
+	python3 scripts/op_table.py
 
 # datasheet curves; matplotlib comes from PyPI into a private environment
 plots: build
