@@ -124,7 +124,7 @@ def crossing_label(crossing):
             f"poly and MIM {passives}")
 
 
-def tabulate(runs, rows, crossings):
+def tabulate(runs, rows, crossings, benches=BENCHES):
     """Every figure of every run, with the rows that judge it.
 
     Returns the lines per crossing, the misses, the failed runs and the
@@ -141,7 +141,7 @@ def tabulate(runs, rows, crossings):
     for crossing in crossings:
         name = crossing["name"]
         lines = []
-        for bench, block in BENCHES:
+        for bench, block in benches:
             result = runs.get((bench, name))
             if result is None:
                 failures.append((name, bench, "no report from signoff sim"))
