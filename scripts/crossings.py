@@ -60,6 +60,8 @@ def as_list(value):
 
 def applies(row, crossing):
     """Why a row does not hold at this crossing, or None when it does."""
+    if "min" not in row and "max" not in row:
+        return f"{row['name']} has no limit"
     if "statistic" in row:
         return f"{row['name']} is the {row['statistic']} of mismatch samples, which a nominal run does not give"
     corners = row.get("corners")
@@ -288,8 +290,11 @@ def main():
             print(" ".join(command), flush=True)
             with open(Path(OUT) / f"{tag}.log", "w") as log:
                 subprocess.run(command, stdout=log, stderr=subprocess.STDOUT)
+        record["commands"] = [" ".join(command) for _, command in plan]
         with open(Path(OUT) / "record.toml", "w") as handle:
-            handle.write(f'commit = "{record["commit"]}"\ndate = "{record["date"]}"\n')
+            handle.write(f'commit = "{record["commit"]}"\ndate = "{record["date"]}"\ncommands = [\n')
+            handle.writelines(f'    "{command}",\n' for command in record["commands"])
+            handle.write("]\n")
 
     text = ""
     netlists = set()
@@ -306,7 +311,8 @@ def main():
         raise SystemExit("error: no signoff sim log says which netlists it simulated")
     if any(not netlist.startswith("Schematic of") for netlist in netlists):
         raise SystemExit("error: a run simulated something other than the schematics: " + "; ".join(netlists))
-    record["commands"] = [" ".join(command) for _, command in plan]
+    if "commands" not in record:
+        raise SystemExit("error: the run record lists no command")
     record["netlist"] = "schematic of every block, with estimated wire loads (no extracted layout, no model)"
 
     try:

@@ -84,6 +84,7 @@ class Judging(unittest.TestCase):
         self.assertIn("tt only", crossings.applies(by_name["receive_power"], HOT))
         self.assertIn("85 C", crossings.applies(by_name["power_down_current"], COLD))
         self.assertIsNone(crossings.applies(by_name["power_down_current"], HOT))
+        self.assertIn("no limit", crossings.applies({"name": "offset_before_trim", "stretch": True}, HOT))
 
 
 class Tabulating(unittest.TestCase):

@@ -41,3 +41,10 @@ The figure comes from `make plots` on commit bccfd24, which runs the `wakeup_inj
 - During the search a half-weight unit moves the output by -LSB/2, so the search rounds. It is released with the final code.
 - The offset before trim in the LO-static wake-up bench stays within ±1.6 mV. With the LO running the mixer's switched conductance raises it, which the model is to show.
 - The reference current is 10 uA, made as 1.2 V across a poly resistor, so the DAC step follows Rf over the resistor corners.
+
+## Operating points at ss_cold
+
+The bias point of every signal-path device at ss_cold (ss, -40 C, 1.62 V, poly and MIM high) is tabulated in [op_table_ss_cold.md](op_table_ss_cold.md), which `make op-table` regenerates from the schematic through `signoff sim`.
+In the run of commit b427892 every device that must be saturated keeps at least 122 mV of Vds - Vdsat.
+The smallest margins are the comparator preamp tail (122 mV), the OTA tail (156 mV), the DAC common-mode sinks (167 mV) and the OTA second stage (176 mV).
+The OTA input pair sits 6 mV below threshold and the aux common-drain device 20 mV below, in moderate inversion.

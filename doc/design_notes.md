@@ -42,3 +42,12 @@ Each entry is a design failure met while building the channel: what failed, its 
 ## Benches
 
 - The gain bench's control block could not read `.param` values and a single-point `.ac` cannot be measured with `meas ... at=`. The bench takes values through `.csparam` and carries results between plots in variables.
+
+## Corner crossings
+
+The crossing runs (`make crossings JOBS=2` on commit 9d6cb94, schematic, results in `doc/crossings.md`) meet every row outside the front end. The front-end misses below are open, because the transformer, aux stages and LNA match are being redesigned.
+
+- S11 misses -8 dB at six of the seven crossings, from -4.35 dB (ff, 85 C, 1.98 V, poly and MIM high) to -7.27 dB (ss, 85 C, 1.62 V, low). Only ss, -40 C, 1.62 V with low passives meets it, at -8.49 dB. The same design also misses at the sign-off corners (tt -5.86 dB, ss_cold -5.11 dB, ss_hot -4.58 dB, ff_hot -6.90 dB from `signoff sim signoff/rx_channel.toml s11 noise balun --corner tt,ss_cold,ss_hot,ff_hot` on commit b427892, schematic), so the match has been off centre since the transformer model gained its capacitances.
+- Over the crossings S11 broadly follows the LNA's RF transconductance, from 20 mS at -4.35 dB to 45 mS at -8.49 dB. The reference is 1.2 V across a poly resistor, so high poly lowers every bias current and with it the real part of the degenerated input, and fast devices at 85 C lower it further. The redesigned match has to hold over this 2.2 to 1 spread, not only over the four sign-off corners.
+- The noise figure misses 6 dB at ff, 85 C, 1.62 V, typical passives (6.65 dB), at ff, -40 C, 1.98 V, high (6.60 dB) and at ff, 85 C, 1.98 V, high (7.98 dB). These are the crossings with the least RF transconductance (20 to 26 mS), where the switches carry 30 to 41% of the output noise. The sign-off corners miss too (tt 6.03 dB, ss_cold 6.49 dB, ss_hot 7.30 dB, same run as above).
+- The aux stages take gain away at five of the seven crossings (`aux_gain_db` from -0.07 to -0.39 dB), and their parts arrive 43 to 140 degrees from the transformer's. No row of the specification judges this, and it stays under the open aux phasing item.
