@@ -6,8 +6,8 @@ The channel's bias point at ss_cold (ss, -40 C, 1.62 V, poly and MIM high), simu
 
 | run | |
 |---|---|
-| commit | b427892 |
-| date | 2026-12-21 21:56 |
+| commit | 969a786 |
+| date | 2026-12-21 23:04 |
 | command | `signoff sim sweeps/rx_channel_sweeps.toml op_point --corner ss_cold --schematic --out build/op_table` |
 | netlist | schematic, estimated wire loads |
 
@@ -15,12 +15,12 @@ Vgs - Vth and Vds - Vdsat are taken in each device's own sense, so a PMOS reads 
 
 | block | device | instance | region | Id (uA) | Vgs - Vth (mV) | Vds - Vdsat (mV) |
 |---|---|---|---|---|---|---|
-| LNA | input pair, p side | `xrf.xlna.XM1` | saturation | 1609 | 67 | 488 |
-| LNA | input pair, n side | `xrf.xlna.XM2` | saturation | 1609 | 67 | 488 |
-| LNA | cascode, p side | `xrf.xlna.XM3` | saturation | 1609 | 40 | 964 |
-| LNA | cascode, n side | `xrf.xlna.XM4` | saturation | 1609 | 40 | 964 |
-| balun aux | common drain | `xrf.xaux.XM1` | saturation | 491.4 | -20 | 956 |
-| balun aux | common source | `xrf.xaux.XM2` | saturation | 491.4 | 22 | 297 |
+| LNA | input pair, p side | `xrf.xlna.XM1` | saturation | 1575 | 65 | 488 |
+| LNA | input pair, n side | `xrf.xlna.XM2` | saturation | 1575 | 65 | 488 |
+| LNA | cascode, p side | `xrf.xlna.XM3` | saturation | 1575 | 38 | 963 |
+| LNA | cascode, n side | `xrf.xlna.XM4` | saturation | 1575 | 38 | 963 |
+| balun aux | common drain | `xrf.xaux.XM1` | saturation | 291 | -29 | 936 |
+| balun aux | common source | `xrf.xaux.XM2` | saturation | 291 | -31 | 275 |
 | mixer | I switch on `lo_ip` (on) | `xrf.xmix.XM1` | triode | 9.845e-07 | 546 | -223 |
 | mixer | I switch on `lo_in` (off) | `xrf.xmix.XM3` | off | 4.334e-18 | -1074 | -34 |
 | OTA | input pair, p side | `xbb.xtia.xota.XM12` | saturation | 40.32 | -6 | 569 |
