@@ -168,7 +168,7 @@ set ring [extent lna_unit psubdiffcont]
 set lna_rx [expr {[lindex $ring 2] - 0.085}]    ;# guard ring centre lines
 set lna_ry [expr {[lindex $ring 3] - 0.085}]
 
-set cex_size 14.5                     ;# Cex, gate to source
+set cex_size 10.7                     ;# Cex, gate to source
 set tune_size 22                      ;# output tuning, at most 24 below the mixer
 set dec_size 15.5                     ;# cascode gate decoupling
 device lna_cex sky130_fd_pr__cap_mim_m3_1 [list w $cex_size l $cex_size]
@@ -476,28 +476,29 @@ r m1 -0.2 [expr {$row + $lna_ry - 0.15}] 0.2 [expr {$ys + $sw_ry - 0.3}]
 via mcon -0.3 [expr {$row + $lna_ry - 0.085}] 0.3 [expr {$row + $lna_ry + 0.085}]
 
 # BALUN AUX
-# Every size of the aux stages is set here. The stages fill a band on the left that is
-# about twice their present area: the devices stack up from the supply rails, the input
-# capacitors above them, and the output capacitors and the stack resistor below the rails.
+# Every size of the aux stages is set here. The stages fill a band on the left: the devices
+# stack up from the supply rails, the input capacitors above them, and the output capacitors
+# and the stack resistor below the rails.
 set aux_cd_w 1                        ;# CD device: finger width, fingers a row, rows
-set aux_cd_nf 42
-set aux_cd_rows 2
+set aux_cd_nf 45
+set aux_cd_rows 4
 set aux_cs_w 1                        ;# CS device
-set aux_cs_nf 38
-set aux_cs_rows 2
+set aux_cs_nf 40
+set aux_cs_rows 3
 set aux_r1_w 1.41                     ;# stack resistor, drain_cs to source_cd
-set aux_r1_l 0.75
+set aux_r1_l 3
 set aux_rb_w 0.35                     ;# gate bias resistors
 set aux_rb_l 19
 set aux_cin 30                        ;# input capacitors, square, units stacked
 set aux_cin_units 1
-set aux_ccd 3.7                       ;# CD output capacitor, square
-set aux_ccs 7.5                       ;# CS output capacitor, square
+set aux_ccd 10.2                      ;# CD output capacitor, square
+set aux_ccs 7.6                       ;# CS output capacitor, square
 
 proc res_generator {w} {
     return sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]]
 }
-device aux_cd sky130_fd_pr__nfet_01v8 [list w $aux_cd_w l 0.15 nf $aux_cd_nf]
+# The CD's gates are Magic's nfetlvt type, which writes the lvtn implant over each row.
+device aux_cd sky130_fd_pr__nfet_01v8_lvt [list w $aux_cd_w l 0.15 nf $aux_cd_nf]
 device aux_cs sky130_fd_pr__nfet_01v8 [list w $aux_cs_w l 0.15 nf $aux_cs_nf]
 device aux_r1 [res_generator $aux_r1_w] [list w $aux_r1_w l $aux_r1_l]
 device aux_rb [res_generator $aux_rb_w] [list w $aux_rb_w l $aux_rb_l]
