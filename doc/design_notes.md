@@ -41,9 +41,20 @@ Each entry is a design failure met while building the channel: what failed, its 
 
 ## Layout
 
-The core is drawn by layout/rf_core.tcl with the kit's generators, 133.7 by 174.5 um. The LNA sits at the bottom on the core's axis, each device as two columns in the order p n | p n, with the cascodes above the pair. Its gate, source, mid and output tracks change sides at the axis, so each net of a pair has the mirror image of the other's wiring. The tuning and coupling capacitors stack above the LNA and the switch row (M5 M7 M1 M3 | M4 M2 M8 M6) sits on top. The aux stages fill a band on the left with room to grow by half. The LNA's and mixer's sizes are variables in the script's DEVICES section, and the aux stages' sit at the head of their own part.
+The core is drawn by layout/rf_core.tcl with the kit's generators, 133.7 by 174.5 um. The LNA sits at the bottom on the core's axis, each device as two columns in the order p n | p n, with the cascodes above the pair. Its gate, source, mid and output tracks change sides at the axis, so each net of a pair has the mirror image of the other's wiring. The tuning and coupling capacitors stack above the LNA and the switch row (M5 M7 M1 M3 | M4 M2 M8 M6) sits on top. The aux stages fill a band on the left. The LVT follower is drawn as 4 rows of 45 fingers above the CS device's 3 rows of 40, with the input capacitors above them, and the stack resistor and the output capacitors sit below the supply rails. The LNA's and mixer's sizes are variables in the script's DEVICES section, and the aux stages' sit at the head of their own part.
 
-The figures below come from `signoff run signoff/rf_core.toml` on commit defbd06, on the extracted layout, unless a note says otherwise.
+Commit 6b743ec passes `signoff run signoff/rf_core.toml`: no DRC error in KLayout or Magic, LVS matched (36 devices, 23 ports) and `rf_gm` met at every corner. Magic extracts 1578 fF of wiring capacitance, which counts the capacitance between the plates of each MIM. Summed over the extracted capacitors of each net, a side carries 43 fF on sec, 52 fF on deg, 326 fF on the LNA output and 332 fF on swp. The row on the core alone (at least 25 mS per side) reads:
+
+| corner | extracted, 6b743ec | schematic |
+|---|---|---|
+| tt | 34.5 mS | 39.1 mS |
+| ss_cold | 30.8 mS | 37.2 mS |
+| ss_hot | 25.6 mS | 31.0 mS |
+| ff_hot | 38.0 mS | 40.2 mS |
+
+The schematic column comes from `signoff sim signoff/rf_core.toml core --schematic` at each corner on the same commit. ss_hot, where the margin is smallest, is judged since this commit.
+
+The failures below were met on commit defbd06 and its scratch copies, unless a note names another commit, and on the extracted layout unless it says otherwise.
 
 - The mid plate of each LNA column is wider than 3 um, so Magic's rule met2.3b asked 0.28 um to the source and output rails beside it, not the 0.2 um drawn. The rails now start 0.15 um from the row centres.
 - LVS matched 8 transistors against 4. Each device is drawn as two columns, and each column pair formed its own mid node, which is two stacks in parallel rather than one. The columns of each device now share their mid node through a pair of metal3 tracks over the mid plates.
@@ -62,7 +73,17 @@ The figures below come from `signoff run signoff/rf_core.toml` on commit defbd06
   | that plate capacitance, keeping the wiring | 28.6 mS | 25.3 mS |
   | all of sec's but the Cex plate capacitance | 28.7 mS | 25.4 mS |
 
-  Routing alone cannot close the row at ss_cold. With Cex at 12 um, drawn and extracted in a scratch copy of defbd06 (`set cex_size 12` and a matching schematic), it reads 36.3, 33.0 and 39.6 mS. The row stays open (signoff/pending) until Cex changes.
+  Routing alone cannot close the row at ss_cold. With Cex at 12 um, drawn and extracted in a scratch copy of defbd06 (`set cex_size 12` and a matching schematic), it reads 36.3, 33.0 and 39.6 mS. Cex is now 10.7 um and the row is met (table above).
+- On the extracted core of 6b743ec the RF current out of the on switches (`i(vsw_p_a)` of the balun bench at tt) peaks at 2.176 GHz, 10.8% below 2.44 GHz, where it reads 34.5 mS against 39.4 mS at the peak. The schematic peaks at 2.287 GHz. Swept from 2.2 to 2.7 GHz in a scratch copy of the bench, the current only falls, so the sweep was widened to 1.6 to 3.0 GHz. With only the tuning MIM (C3, C4 of lna) resized in the extracted netlist, it reads:
+
+  | tuning MIM | peak | at 2.44 GHz |
+  |---|---|---|
+  | 22 um | 2.176 GHz | 34.5 mS |
+  | 15 um | 2.201 GHz | 37.8 mS |
+  | 8 um | 2.217 GHz | 38.8 mS |
+  | 4 um | 2.221 GHz | 38.9 mS |
+
+  The tuning MIM cannot move the peak within 1% of 2.44 GHz. The output node is loaded by the mixer's coupling capacitors in series with the on switch and the baseband capacitors, so its differential impedance peaks at only 75 to 82 ohm, at 1.5 to 1.7 GHz, and the current follows the input instead. The gate-source voltage peaks at 2.220 GHz extracted and at 2.350 GHz on the schematic, whatever the tuning MIM, so the peak has to be moved in the input network (Cex, the secondary or the degeneration). The tuning MIM stays at 22 um and the item stays open (`lna_tuning` in signoff/pending).
 
 ## Benches
 
