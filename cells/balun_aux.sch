@@ -49,6 +49,6 @@ C {devices/lab_pin.sym} -640 100 0 0 {name=l21 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -120 0 0 {name=C3 model=cap_mim_m3_1 W=10.2 L=10.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -150 0 0 {name=l22 lab=source_cd}
 C {devices/lab_pin.sym} 200 -90 0 0 {name=l23 lab=out_p}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 80 0 0 {name=C4 model=cap_mim_m3_1 W=7.6 L=7.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 80 0 0 {name=C4 model=cap_mim_m3_1 W=6.0 L=6.0 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 50 0 0 {name=l24 lab=drain_cs}
 C {devices/lab_pin.sym} 200 110 0 0 {name=l25 lab=out_n}

@@ -44,10 +44,10 @@ C {devices/lab_pin.sym} -80 -170 0 1 {name=l13 lab=out_n}
 C {devices/lab_pin.sym} -120 -140 0 0 {name=l14 lab=cas_gate}
 C {devices/lab_pin.sym} -80 -110 0 1 {name=l15 lab=mid_n}
 C {devices/lab_pin.sym} -80 -140 0 1 {name=l16 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -300 120 0 0 {name=C1 model=cap_mim_m3_1 W=10.7 L=10.7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -300 120 0 0 {name=C1 model=cap_mim_m3_1 W=9.0 L=9.0 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -300 90 0 0 {name=l17 lab=in_p}
 C {devices/lab_pin.sym} -300 150 0 0 {name=l18 lab=deg_p}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -100 120 0 0 {name=C2 model=cap_mim_m3_1 W=10.7 L=10.7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -100 120 0 0 {name=C2 model=cap_mim_m3_1 W=9.0 L=9.0 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -100 90 0 0 {name=l19 lab=in_n}
 C {devices/lab_pin.sym} -100 150 0 0 {name=l20 lab=deg_n}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -240 0 0 {name=C3 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}

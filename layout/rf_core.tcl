@@ -168,7 +168,7 @@ set ring [extent lna_unit psubdiffcont]
 set lna_rx [expr {[lindex $ring 2] - 0.085}]    ;# guard ring centre lines
 set lna_ry [expr {[lindex $ring 3] - 0.085}]
 
-set cex_size 10.7                     ;# Cex, gate to source
+set cex_size 9.0                     ;# Cex, gate to source
 set tune_size 22                      ;# output tuning, at most 24 below the mixer
 set dec_size 15.5                     ;# cascode gate decoupling
 device lna_cex sky130_fd_pr__cap_mim_m3_1 [list w $cex_size l $cex_size]
@@ -492,7 +492,7 @@ set aux_rb_l 19
 set aux_cin 30                        ;# input capacitors, square, units stacked
 set aux_cin_units 1
 set aux_ccd 10.2                      ;# CD output capacitor, square
-set aux_ccs 7.6                       ;# CS output capacitor, square
+set aux_ccs 6.0                       ;# CS output capacitor, square
 
 proc res_generator {w} {
     return sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]]

@@ -39,6 +39,7 @@ Each entry is a design failure met while building the channel: what failed, its 
   3. The first cut's stack with an LVT follower, whose lower Vgs leaves room for a 1.3 kohm R1 at ss, -40 C, 1.62 V, an unsplit R1, the CS near weak inversion at 0.42 mA, and a 115 fF C4, whose lead puts the CS current in phase with the transformer's part. The searched optimum at tt alone gave +1.66 dB within 3 degrees for 0.47 dB of NF, but -25 to -37 degrees at the ss corners. Kept with a search over tt and ss_hot together: +0.98 dB, 0.0 and -2.8 degrees, 0.28 dB of NF and S11 -13.8 dB at tt; +0.72 to +1.00 dB, -37 to +23 degrees and 0.21 to 0.37 dB of NF over the corners (`signoff sim ... --schematic` on commit 1a1a82a).
 - What limits the gain is the stack element. With a noiseless ideal current source as the CS load (scratch run, tt), the same CS reached +2.5 dB within 10 degrees for 0.5 dB of NF. A resistor at the CS drain loses (1.85/R1) of the node voltage as current against the CS's gm, and the headroom at ss, -40 C, 1.62 V caps R1 near 1.3 kohm at 0.42 mA. A MOS load or sink adds its own noise in place of that loss. The phase spread over corners comes from C4's lead, which moves with the MIM and poly corners. The rows balun_aux_gain_tt, balun_aux_gain and balun_aux_phase stay open with these figures.
 - With the tap decoupled by 9 pF, switching vg_lna with `lna_en` would have cost about 0.1 us of the LNA's settling before `ready`. `lna_en` now switches only the cascode gates; vg_lna and the aux biases follow `bias_en`.
+- On the extracted core the aux parts arrived -46 degrees at tt, against 0 and -3 on the schematic, and the input resonance fell to 2.22 GHz. The CS drain carries 36 fF of wiring to ground and 12 fF to its own gate, and sec and deg carry about 45 and 50 fF each. Cex went from 10.7 to 9.0 um and C4 from 7.6 to 6.0 um, which leaves the RF current 0.25 dB below its 2.31 GHz peak at 2.44 GHz, S11 -12.7 dB, NF 4.10 dB and the aux parts at -27 and -29 degrees at tt (extracted, `signoff sim` on the schematic sizes of this note). Over the corners the aux parts now range from -63 (ss_hot) to -4 degrees (ff_hot).
 
 ## Offset DAC and comparator
 
