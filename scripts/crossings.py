@@ -266,6 +266,24 @@ def commands(crossings, jobs):
     return result
 
 
+
+def describe_netlists(lines):
+    """Says which cells ran from their extracted layout, from the configuration and signoff's own lines."""
+    import tomllib
+    with open("signoff/rx_channel.toml", "rb") as handle:
+        config = tomllib.load(handle)
+    drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+    for line in lines:
+        if not line.startswith("Schematic of "):
+            raise SystemExit(f"error: unrecognised netlist line from signoff sim: {line}")
+        listed = line.removeprefix("Schematic of ").replace(" and ", ", ").split(", ")
+        if any(name in listed for name in drawn):
+            raise SystemExit(f"error: a drawn cell ran as a schematic: {line}")
+    text = "schematics of the other cells (no model)"
+    if drawn:
+        text = "extracted layout (capacitance only) of " + ", ".join(drawn) + "; " + text
+    return text
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--jobs", type=int, default=3)
@@ -309,11 +327,9 @@ def main():
                 netlists.add(line.split(";")[0].removeprefix("Not a sign-off. "))
     if not netlists:
         raise SystemExit("error: no signoff sim log says which netlists it simulated")
-    if any(not netlist.startswith("Schematic of") for netlist in netlists):
-        raise SystemExit("error: a run simulated something other than the schematics: " + "; ".join(netlists))
     if "commands" not in record:
         raise SystemExit("error: the run record lists no command")
-    record["netlist"] = "schematic of every block, with estimated wire loads (no extracted layout, no model)"
+    record["netlist"] = describe_netlists(netlists)
 
     try:
         runs = read_runs(text, {bench for bench, _ in BENCHES})

@@ -14,14 +14,14 @@ HEADROOM_MIN = 0.05
 
 # key, block, role, instance in the channel, polarity, region it must hold
 DEVICES = [
-    ("lna_in_p", "LNA", "input pair, p side", "xrf.xlna.XM1", "n", "saturation"),
-    ("lna_in_n", "LNA", "input pair, n side", "xrf.xlna.XM2", "n", "saturation"),
-    ("lna_cas_p", "LNA", "cascode, p side", "xrf.xlna.XM3", "n", "saturation"),
-    ("lna_cas_n", "LNA", "cascode, n side", "xrf.xlna.XM4", "n", "saturation"),
-    ("aux_cd", "balun aux", "common drain", "xrf.xaux.XM1", "n", "saturation"),
-    ("aux_cs", "balun aux", "common source", "xrf.xaux.XM2", "n", "saturation"),
-    ("mix_on", "mixer", "I switch on `lo_ip` (on)", "xrf.xmix.XM1", "n", "triode"),
-    ("mix_off", "mixer", "I switch on `lo_in` (off)", "xrf.xmix.XM3", "n", "off"),
+    ("lna_in_p", "LNA", "input pair, p side", "xrf.xcore.xlna.XM1", "n", "saturation"),
+    ("lna_in_n", "LNA", "input pair, n side", "xrf.xcore.xlna.XM2", "n", "saturation"),
+    ("lna_cas_p", "LNA", "cascode, p side", "xrf.xcore.xlna.XM3", "n", "saturation"),
+    ("lna_cas_n", "LNA", "cascode, n side", "xrf.xcore.xlna.XM4", "n", "saturation"),
+    ("aux_cd", "balun aux", "common drain", "xrf.xcore.xaux.XM1", "n", "saturation"),
+    ("aux_cs", "balun aux", "common source", "xrf.xcore.xaux.XM2", "n", "saturation"),
+    ("mix_on", "mixer", "I switch on `lo_ip` (on)", "xrf.xcore.xmix.XM1", "n", "triode"),
+    ("mix_off", "mixer", "I switch on `lo_in` (off)", "xrf.xcore.xmix.XM3", "n", "off"),
     ("ota_in_p", "OTA", "input pair, p side", "xbb.xtia.xota.XM12", "p", "saturation"),
     ("ota_in_n", "OTA", "input pair, n side", "xbb.xtia.xota.XM13", "p", "saturation"),
     ("ota_tail", "OTA", "tail", "xbb.xtia.xota.XM11", "p", "saturation"),
@@ -89,7 +89,7 @@ def markdown(record, points):
     out.append("# Operating points at ss_cold")
     out.append("")
     out.append("The channel's bias point at ss_cold (ss, -40 C, 1.62 V, poly and MIM high), simulated on the "
-               "schematic with estimated wire loads. Every block is enabled, as in the finish phase of the "
+               "schematic, the drawn core's leaves included, without wiring. Every block is enabled, as in the finish phase of the "
                "wake-up: `bias_en`, `lna_en` and `comp_en` high, `strobe` low, `lo_ip` held high with the other "
                "LO phases low, the DAC at mid-scale (code 32) with the half unit off, and `rf_in` terminated "
                "in 50 ohm.")
@@ -99,7 +99,7 @@ def markdown(record, points):
     out.append(f"| commit | {record['commit']} |")
     out.append(f"| date | {record['date']} |")
     out.append(f"| command | `{record['command']}` |")
-    out.append("| netlist | schematic, estimated wire loads |")
+    out.append("| netlist | schematic of every cell (`--schematic`), no wiring |")
     out.append("")
     out.append("Vgs - Vth and Vds - Vdsat are taken in each device's own sense, so a PMOS reads like an NMOS. "
                f"A device that must be saturated is listed below the table when Vds - Vdsat is under "

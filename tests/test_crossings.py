@@ -1,5 +1,6 @@
 import math
 import sys
+import os
 import tempfile
 import tomllib
 import unittest
@@ -178,6 +179,19 @@ class Files(unittest.TestCase):
             empty.write_text('include = "signoff/rx_channel.toml"\n')
             with self.assertRaises(ValueError):
                 crossings.load_crossings(empty)
+
+    def test_netlist_record(self):
+        previous = os.getcwd()
+        os.chdir(ROOT)
+        try:
+            text = crossings.describe_netlists(["Schematic of bias, q_term"])
+            self.assertTrue(text.startswith("extracted layout (capacitance only) of rf_core"))
+            with self.assertRaises(SystemExit):
+                crossings.describe_netlists(["Schematic of bias, rf_core and 2 more"])
+            with self.assertRaises(SystemExit):
+                crossings.describe_netlists(["garbled line"])
+        finally:
+            os.chdir(previous)
 
 
 if __name__ == "__main__":
