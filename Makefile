@@ -32,12 +32,17 @@ build/netlist/rf_core.spice: spice/rf_core.spice $(NETLISTS)
 # LAYOUT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/rf_core.gds build/netlist/rf_core.spice
+layout: build/layout/rf_core.gds build/netlist/rf_core.spice build/extracted/rf_core_merged.spice
 
 build/layout/rf_core.gds: layout/rf_core.tcl
 	@mkdir -p build/layout && rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null > rf_core.log 2>&1
 	@test -s $@ || { echo "error: magic wrote no $@ (see build/layout/rf_core.log)"; exit 1; }
+
+# the extraction that the channel simulates: Magic's, through signoff, with the fingers merged
+build/extracted/rf_core_merged.spice: build/layout/rf_core.gds build/netlist/rf_core.spice scripts/merge_fingers.py
+	signoff extract signoff/rf_core.toml rf_core > build/layout/extract.log 2>&1 || { cat build/layout/extract.log; exit 1; }
+	python3 scripts/merge_fingers.py build/extracted/rf_core.spice $@
 
 # picture of the drawn core for the documents, drawn by KLayout's Python
 layout-png: build/layout/rf_core.gds
