@@ -8,7 +8,7 @@ CORNER   ?= tt
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all build netlist rtl main sim test plots check-tools clean
+.PHONY: all build netlist rtl main sim test check-scripts mc plots check-tools clean
 
 all: build main
 
@@ -37,8 +37,21 @@ main: build
 sim: build
 	signoff sim signoff/rx_channel.toml $(BENCH) --corner $(CORNER)
 
-test: build
+test: build check-scripts
 	scripts/run_tests.sh $(CONFIGS)
+
+check-scripts:
+	python3 -m unittest discover -s tests -p 'test_*.py'
+
+# offset after trim over 50 mismatch samples, outside CI; the table goes into doc/monte_carlo.md
+MC_CORNERS := tt,ss_hot
+MC_SAMPLES := 50
+MC_COMMAND := signoff sim signoff/rx_channel.toml wakeup --corner $(MC_CORNERS) --samples $(MC_SAMPLES) -j 3 --out build/mc
+
+mc: build check-scripts
+	$(MC_COMMAND); status=$$?; \
+	python3 scripts/mc_summary.py build/mc --corners $(MC_CORNERS) --samples $(MC_SAMPLES) \
+	    --command "$(MC_COMMAND)" --status $$status --doc doc/monte_carlo.md && exit $$status
 
 # datasheet curves; matplotlib comes from PyPI into a private environment
 plots: build

@@ -1,8 +1,11 @@
-* comparator input offset
+* comparator input offset on the TIA output
+.include $ROOT/spice/tia.spice
 .include $ROOT/benches/sources.spice
-.param tclk={1/10.24e6} tedge=0.5n
-.param cm=0.25 span=24m ncycles=120 tstart=1u
+
+.param tclk={1/10.24e6} tstart=0.3u
+.param span=20m ncycles=64 rinj=100k rf_nom=2.5k
 .param tramp={ncycles*tclk}
+.param vinj={span/2*rinj/(2*rf_nom)}
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
@@ -14,46 +17,59 @@ vbias_en benable 0 {vdd}
 rlna_en lna_en 0 100
 xbias iref bias_en lna_en vcm ib_ota ib_dac ib_comp vg_lna vcas vb_cd vb_cs vdd 0 bias
 
+* LOGIC-LIKE DRIVERS
+* The strobe and the enable pass through the same bridges as the wake-up bench's
+* logic outputs.
+vstrobe strobe_a 0 pulse(0 {vdd} {tclk/4} 0.5n 0.5n {tclk/2-0.5n} {tclk})
+vhigh high_a 0 {vdd}
+ain [strobe_a high_a] [strobe_d high_d] to_logic
+.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+aout [strobe_d high_d] [strobe comp_en] to_cells
+.model to_cells dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=0.2n t_fall=0.2n
+
+* TIA
+xtia in_p in_n bb_p bb_n vcm ib_ota bias_en vdd 0 tia
+
 * INPUT RAMP
-* Both sides move about the 0.25 V common mode. One decision per clock, so the
-* step per decision is span/ncycles.
-vinp inp_src 0 pwl(0 {cm-span/4} {tstart} {cm-span/4} {tstart+tramp} {cm+span/4})
-vinn inn_src 0 pwl(0 {cm+span/4} {tstart} {cm+span/4} {tstart+tramp} {cm-span/4})
-rinp inp_src in_p 200
-rinn inn_src in_n 200
+* Opposite currents into the TIA inputs sweep bb_p - bb_n by about span. The
+* offset is read at the comparator's own inputs, so Rf and the TIA offset do not enter.
+vramp_p ramp_p 0 pwl(0 {0.25-vinj} {tstart} {0.25-vinj} {tstart+tramp} {0.25+vinj})
+vramp_n ramp_n 0 pwl(0 {0.25+vinj} {tstart} {0.25+vinj} {tstart+tramp} {0.25-vinj})
+rinj_p ramp_p in_p {rinj}
+rinj_n ramp_n in_n {rinj}
 
-* STROBE AND ENABLE FROM THE LOGIC
-vstrobe strobe_src 0 pulse(0 {vdd} {tstart-tclk/4} {tedge} {tedge} {tclk/2-tedge} {tclk})
-rstrobe strobe_src strobe 100
-rcomp_en comp_en cenable 100
-vcomp_en cenable 0 {vdd}
-
-vdd_comp vdd_comp 0 {vdd}
-xdut in_p in_n strobe out ib_comp comp_en vdd_comp 0 comparator
+* COMPARATOR
+vamm_comp vdd vdd_comp 0
+xdut bb_p bb_n strobe out ib_comp comp_en vdd_comp 0 comparator
 cout out 0 5f
 
-* The latch resolves within 2 ns of the strobe. Coarser steps or the default
+* The latch resolves within a few ns of the strobe. Coarser steps or the default
 * reltol there bias the decision by several millivolts.
 .option reltol=1e-4
 
 .control
 set num_threads=1
-save in_p in_n out strobe vdd i(vdd_comp)
-tran 0.2n 12.95u 0 0.5n
+save vdd bb_p bb_n out strobe i(vamm_comp)
+tran 0.2n 6.8u 0 0.5n
 
-* first rising decision after the ramp starts; these numbers repeat the .param values
+* decision of each strobe, one per clock; these numbers repeat the .param values
 let tclk = 1/10.24e6
-let tstart = 1u
-let step = 24m/120
+let tstart = 0.3u
 let vhalf = v(vdd)[0]/2
-let vdiff = v(in_p) - v(in_n)
-meas tran t_flip when v(out)=$&vhalf rise=1 td=1u
-meas tran v_flip find vdiff at=t_flip
-let offset_mv = 1000*(v_flip - step/2)
-let t_strobe = tstart - tclk/4 + 0.25n + floor((t_flip - tstart + tclk/4)/tclk)*tclk
-let decide_ns = 1e9*(t_flip - t_strobe)
-meas tran i_comp avg i(vdd_comp) from=2u to=12u
-let comp_ua = -1e6*i_comp
-print offset_mv decide_ns comp_ua
+let vdiff = v(bb_p) - v(bb_n)
+meas tran t_strobe0 when v(strobe)=$&vhalf rise=1
+meas tran t_flip when v(out)=$&vhalf rise=1 td=$&tstart
+
+* input just before the strobe that flipped, and before the one ahead of it
+let t_last = t_strobe0 + floor((t_flip - t_strobe0)/tclk)*tclk - 1n
+let t_prior = t_last - tclk
+meas tran v_last find vdiff at=$&t_last
+meas tran v_prior find vdiff at=$&t_prior
+let offset_mv = 500*(v_last + v_prior)
+let step_mv = 1000*(v_last - v_prior)
+let decide_ns = 1e9*(t_flip - t_last - 1n)
+meas tran i_comp avg i(vamm_comp) from=1u to=6.5u
+let comp_ua = 1e6*i_comp
+print offset_mv step_mv decide_ns comp_ua
 .endc
 .end

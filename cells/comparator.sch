@@ -81,16 +81,16 @@ C {devices/lab_pin.sym} -880 90 0 1 {name=l41 lab=vdd}
 C {devices/lab_pin.sym} -920 120 0 0 {name=l42 lab=tail_g}
 C {devices/lab_pin.sym} -880 150 0 1 {name=l43 lab=tail}
 C {devices/lab_pin.sym} -880 120 0 1 {name=l44 lab=vdd}
-T {10 uA tail, saturated at 0.19 V} -860 60 0 0 0.2 0.2 {}
+T {10 uA tail, 0.28 V across it at ss cold} -860 60 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} -900 280 0 0 {name=MIP L=1 W=20 nf=4 mult=1 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -900 280 0 0 {name=MIP L=1 W=80 nf=16 mult=1 ad=11.6 as=13.05 pd=84.64 ps=95.22 nrd=0.0036 nrs=0.0036 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -880 250 0 1 {name=l45 lab=tail}
 C {devices/lab_pin.sym} -920 280 0 0 {name=l46 lab=in_p}
 C {devices/lab_pin.sym} -880 310 0 1 {name=l47 lab=pre_a}
 C {devices/lab_pin.sym} -880 280 0 1 {name=l48 lab=tail}
-T {20 um2 for 1.3 mV; well on source for headroom} -860 220 0 0 0.2 0.2 {}
+T {80 um2, 0.76 mV per device; well on source for headroom} -860 220 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} -600 280 0 0 {name=MIN L=1 W=20 nf=4 mult=1 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -600 280 0 0 {name=MIN L=1 W=80 nf=16 mult=1 ad=11.6 as=13.05 pd=84.64 ps=95.22 nrd=0.0036 nrs=0.0036 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -580 250 0 1 {name=l49 lab=tail}
 C {devices/lab_pin.sym} -620 280 0 0 {name=l50 lab=in_n}
 C {devices/lab_pin.sym} -580 310 0 1 {name=l51 lab=pre_b}
@@ -117,42 +117,42 @@ C {devices/lab_pin.sym} -80 -530 0 1 {name=l61 lab=latch_s}
 C {devices/lab_pin.sym} -80 -560 0 1 {name=l62 lab=vdd}
 T {clocked tail} -60 -620 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} -100 -400 0 0 {name=M1 L=0.5 W=4 nf=2 mult=1 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -100 -400 0 0 {name=M1 L=1 W=8 nf=4 mult=1 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -80 -430 0 1 {name=l63 lab=latch_s}
 C {devices/lab_pin.sym} -120 -400 0 0 {name=l64 lab=pre_a}
 C {devices/lab_pin.sym} -80 -370 0 1 {name=l65 lab=x_a}
 C {devices/lab_pin.sym} -80 -400 0 1 {name=l66 lab=vdd}
-T {2 um2, offset divided by preamp gain} -60 -460 0 0 0.2 0.2 {}
+T {8 um2, offset divided by preamp gain} -60 -460 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 200 -400 0 0 {name=M2 L=0.5 W=4 nf=2 mult=1 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -400 0 0 {name=M2 L=1 W=8 nf=4 mult=1 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -430 0 1 {name=l67 lab=latch_s}
 C {devices/lab_pin.sym} 180 -400 0 0 {name=l68 lab=pre_b}
 C {devices/lab_pin.sym} 220 -370 0 1 {name=l69 lab=x_b}
 C {devices/lab_pin.sym} 220 -400 0 1 {name=l70 lab=vdd}
 T {matches M1} 240 -460 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} -100 -260 0 0 {name=M3 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -100 -260 0 0 {name=M3 L=0.3 W=4 nf=2 mult=1 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -80 -290 0 1 {name=l71 lab=x_a}
 C {devices/lab_pin.sym} -120 -260 0 0 {name=l72 lab=latch_b}
 C {devices/lab_pin.sym} -80 -230 0 1 {name=l73 lab=latch_a}
 C {devices/lab_pin.sym} -80 -260 0 1 {name=l74 lab=vdd}
 T {regeneration} -60 -320 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 200 -260 0 0 {name=M4 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -260 0 0 {name=M4 L=0.3 W=4 nf=2 mult=1 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -290 0 1 {name=l75 lab=x_b}
 C {devices/lab_pin.sym} 180 -260 0 0 {name=l76 lab=latch_a}
 C {devices/lab_pin.sym} 220 -230 0 1 {name=l77 lab=latch_b}
 C {devices/lab_pin.sym} 220 -260 0 1 {name=l78 lab=vdd}
 T {matches M3} 240 -320 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} -100 -120 0 0 {name=M5 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -100 -120 0 0 {name=M5 L=0.3 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -80 -150 0 1 {name=l79 lab=latch_a}
 C {devices/lab_pin.sym} -120 -120 0 0 {name=l80 lab=latch_b}
 C {devices/lab_pin.sym} -80 -90 0 1 {name=l81 lab=vss}
 C {devices/lab_pin.sym} -80 -120 0 1 {name=l82 lab=vss}
 T {regeneration} -60 -180 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 200 -120 0 0 {name=M6 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -120 0 0 {name=M6 L=0.3 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -150 0 1 {name=l83 lab=latch_b}
 C {devices/lab_pin.sym} 180 -120 0 0 {name=l84 lab=latch_a}
 C {devices/lab_pin.sym} 220 -90 0 1 {name=l85 lab=vss}

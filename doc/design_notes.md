@@ -38,6 +38,9 @@ Each entry is a design failure met while building the channel: what failed, its 
 - The DAC took 4.07 us after `en` to settle within 1%, while the search starts 1.56 us after wake-up. Its 10 uA diode current slewed 45 to 70 pF of unit gate line down from VDD. The units are now W=2 L=8 instances (about 10 pF of line) fed from a 30 uA diode, and the DAC settles 0.44 us after `en` at tt and 0.48 us at ss_cold.
 - At ss_cold the RF supply current left its 1% band again for 75 ns after `ready`, so the row that holds the LNA settled before `ready` failed. When `comp_en` fell, the comparator opened its `ib_comp` path, the bias cell's sink fell into triode and kicked the mirror gate line shared by every bias output. The comparator's bias diode now stays on while the comparator is disabled (10 uA more while receiving), and the RF current settles 0.10 us before `ready` at ss_cold.
 - The comparator showed up to 6 mV of false offset. The time step was too coarse while the latch resolved, so the bench uses reltol=1e-4 and a 0.5 ns maximum step.
+- Offset after trim reached 8.6 mV at tt and 11.7 mV at ff_hot on sample 4, with 4.1 mV sigma over ten samples at tt, while the comparator bench read 2.41 mV sigma. The comparator was no worse in the channel than on its bench. ngspice draws device shifts in netlist order, so sample 4 is a different comparator in each deck, and in the wake-up deck its preamp pair is a 2.9-sigma draw (6.2 mV). The 20 um2 preamp pair carried 1.7 mV of the comparator's 2.4 mV sigma. The pair is now 80 um2, the latch input pair 8 um2 and the cross-coupled pairs L = 0.3 um, which gives 1.08 mV sigma on the bench and brings sample 4 to 2.6 mV after trim at every corner. The separation is in doc/monte_carlo.md.
+- The comparator bench drove the comparator from 200-ohm sources with an ideal strobe, so it could not show the TIA's output impedance, its common mode or kickback into it. It now reads the TIA output, swept by opposite currents into the TIA inputs, and takes its strobe and enable through the wake-up bench's bridges.
+- With the DAC and the mixer also in the new comparator bench and 100 strobes, one run took 344 s of CPU against the 20 s target. Both reach the comparator only through the TIA inputs, where 10 pF of shunt capacitance holds them, so they were left out, and the sweep was cut to 64 strobes over 20 mV. A run now takes about 40 s of CPU, still twice the target.
 
 ## Benches
 
