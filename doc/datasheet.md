@@ -45,6 +45,6 @@ The figure comes from `make plots` on commit bccfd24, which runs the `wakeup_inj
 ## Operating points at ss_cold
 
 The bias point of every signal-path device at ss_cold (ss, -40 C, 1.62 V, poly and MIM high) is tabulated in [op_table_ss_cold.md](op_table_ss_cold.md), which `make op-table` regenerates from the schematic through `signoff sim`.
-In the run of commit b427892 every device that must be saturated keeps at least 122 mV of Vds - Vdsat.
-The smallest margins are the comparator preamp tail (122 mV), the OTA tail (156 mV), the DAC common-mode sinks (167 mV) and the OTA second stage (176 mV).
-The OTA input pair sits 6 mV below threshold and the aux common-drain device 20 mV below, in moderate inversion.
+In the run of commit 4157268 every device that must be saturated keeps at least 156 mV of Vds - Vdsat.
+The smallest margins are the OTA tail (156 mV), the DAC common-mode sinks (167 mV), the OTA second stage (176 mV) and the comparator preamp tail (189 mV).
+The OTA input pair sits 6 mV below threshold, and the aux common-drain and common-source devices about 30 mV below, in moderate and weak inversion as sized.
