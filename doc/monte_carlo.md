@@ -13,7 +13,19 @@ specification's limit is 15 mV on every sample.
 lowest and highest values are signed.
 
 <!-- begin of the table written by scripts/mc_summary.py from a make mc run -->
+Run of `signoff sim signoff/rx_channel.toml wakeup --corner tt,ss_hot --samples 50 -j 3 --out build/mc` on commit b9ff801 with uncommitted changes, 2026-12-22, simulated on the schematic.
+signoff sim exited with status 0 (every run finished and every row held).
+Offsets after trim are in mV.
+
+| corner | samples | mean | sigma | lowest | highest | worst magnitude | mean magnitude | abs(mean) + 3 sigma |
+|---|---|---|---|---|---|---|---|---|
+| tt | 50 | +0.10 | 1.61 | -3.31 | +2.99 | 3.31 (sample 33, -3.31) | 1.37 | 4.94 |
+| ss_hot | 50 | +0.17 | 1.62 | -3.33 | +3.10 | 3.33 (sample 33, -3.33) | 1.38 | 5.03 |
 <!-- end of the table written by scripts/mc_summary.py -->
+
+The uncommitted changes of that run were to this file alone. Both corners stay inside the design's 10 mV aim at
+about 5 mV, and the worst of the 100 samples is 3.33 mV against the specification's 15 mV. Sample 33 is the worst at
+both corners, because a sample keeps its draw from corner to corner.
 
 ## Comparator offset in the channel
 
@@ -23,10 +35,10 @@ RF section, the OTA and the DAC ahead of it. Sample 4 shows it: its preamp pair 
 comparator bench of 6e0750c and by +6.18 mV in the wake-up deck (`delvto` read from both decks at tt).
 
 We separated the comparator's part with a scratch deck that keeps the wake-up deck's device order, so each sample
-draws exactly what the wake-up bench draws. The code was forced to mid-scale with the half unit, opposite currents
-into the TIA inputs swept `bb_p - bb_n` by 0.3 mV per strobe, and the strobe came every clock with 0.2 ns edges. The
-comparator read either the TIA output (in the channel) or a 200-ohm ramp with the TIA idle (isolated). All runs
-are on the schematic at tt, with samples 1 to 10 of the CI run.
+draws what the wake-up bench draws (the comparator's `delvto` agree). The code was forced to mid-scale with the
+half unit, opposite currents into the TIA inputs swept `bb_p - bb_n` by 0.3 mV per strobe, and the strobe came
+every clock with 0.2 ns edges. The comparator read either the TIA output (in the channel) or a 200-ohm ramp with
+the TIA idle (isolated). All runs are on the schematic at tt, with samples 1 to 10 of the CI run.
 
 | sample | before: in the channel | before: isolated | before: after trim | after: in the channel | after: after trim |
 |---|---|---|---|---|---|
@@ -42,16 +54,20 @@ are on the schematic at tt, with samples 1 to 10 of the CI run.
 | 10 | -4.28 | -4.63 | -4.00 | -1.89 | -0.93 |
 | sigma | 3.87 | | 4.09 | 1.70 | 1.67 |
 
-All figures are in mV. "Before" is the comparator of 6e0750c and "after" the present one, and the after-trim
-figures come from `signoff sim signoff/rx_channel.toml wakeup --corner tt --samples 10 -j 3`.
+All figures are in mV. "Before" is the comparator of 6e0750c and "after" that of b9ff801. The after-trim figures
+come from `signoff sim signoff/rx_channel.toml wakeup --corner tt --samples 10 -j 3`. The scratch deck that
+swept the comparator is not kept in the project.
 
 - In the channel and isolated, the same draw agrees within 0.36 mV (0.23 mV sigma), which is about the 0.3 mV
   step of the sweep. The comparator therefore sees no offset from the TIA's source impedance, from its common
-  mode (0.225 to 0.253 V against 0.25 V) or from kickback. The kick at the TIA output peaks at 7 uV before and
-  25 uV after the change, and it is gone within half a clock.
+  mode (0.225 to 0.253 V against 0.25 V) or from kickback. On sample 4 the kick at the TIA output peaks at 7 uV
+  before and 25 uV after the change, and it is gone within half a clock.
 - After trim less the comparator's offset in the channel stays within -0.9 to +0.5 mV before and -1.7 to +1.3 mV
-  after, which is the rounding of the search. That is where the TIA and the DAC enter.
-- On the isolated sample 4 one decision, 0.6 mV above the threshold, came out reversed. The TIA output did not show
+  after, which is the rounding of the search. That is where the TIA and the DAC enter. The residue unsettled at the
+  strobe is inside this band and was not separated from the rounding.
+- The strobe edge does not enter either. With the present comparator and bench, the old bench's strobe (0.5 ns
+  edges through 100 ohm) and the bridge's 0.2 ns strobe give the same offset within 1 uV on samples 1 to 10.
+- On the isolated sample 4 one decision, 0.7 mV above the threshold, came out reversed. The TIA output did not show
   this.
 - The old comparator's offset followed its device shifts closely. A fit over the 30 samples of its bench gives
   1.06 times the preamp pair's shift, -0.15 times the latch input pair's, -0.02 times the PMOS cross pair's and
@@ -63,12 +79,15 @@ The fix is in the comparator. The preamp pair grew from 20 to 80 um2, the latch 
 cross-coupled pairs from L = 0.15 to 0.3 um at twice the width. Each device keeps its place in the netlist, so each
 sample draws the same normalized shifts as before and only their scale changed.
 
-| figure (tt, schematic) | before | after |
+| figure (schematic, tt unless named) | before | after |
 |---|---|---|
 | comparator bench of 6e0750c (200-ohm source), sigma of 30 samples | 2.41 mV | |
 | present comparator bench (TIA source), sigma of 30 samples | 2.00 mV | 1.08 mV |
 | comparator in the channel, samples 1 to 10 | 3.87 mV | 1.70 mV |
 | offset after trim, samples 1 to 10 | 4.09 mV sigma, 8.63 mV worst | 1.67 mV sigma, 2.97 mV worst |
+| offset after trim, samples 1 to 10 at the four corners, worst | 11.7 mV (ff_hot, CI run of 75ef79c) | 2.92 mV (ss_hot) |
 
 The bench figures come from `signoff sim signoff/rx_channel.toml comparator --corner tt --samples 30 -j 3`, with
-the comparator of 6e0750c and the present one on the present bench.
+the comparators of 6e0750c and b9ff801 on the bench of b9ff801. The corner figure after the change comes from
+`signoff sim signoff/rx_channel.toml wakeup --corner ss_cold,ss_hot,ff_hot --samples 10 -j 3` together with the tt
+run above.
