@@ -1,7 +1,7 @@
 Design review
 =============
 
-The channel plan was reviewed twice by readers who had only the requirements and the plan.
+The channel plan was reviewed twice by readers who had only the requirements and the plan, and the balun change once more by a reader who had only the requirements and the changed part of the plan.
 Each row below is a fault that they showed with a concrete case, the fix that the design carries, and the run that covers it.
 The status says what the latest run in this tree showed; a row whose run is not built yet says so.
 
@@ -87,3 +87,57 @@ The status says what the latest run in this tree showed; a row whose run is not 
      - Wake-up runs with a baseband current injected at the TIA inputs, giving about ±30 and ±70 mV before trim, each held to 15 mV after trim.
      - ``wakeup_inject`` at tt
      - closed on the schematic: the search ends within 1.04 mV with ±30 and ±70 mV injected at tt (``offset_after_trim_injected``, CI run of 75ef79c)
+   * - R13
+     - The follower swings about 0.85 times ``rf_in`` while the gate it feeds swings about 2 times, so a coupling capacitor small enough to leave the gate alone lands its part about 85 degrees off, and one large enough for 15 degrees pulls ``sec_p`` down by 2.9 dB.
+     - blocks the aux gain and phase targets
+     - The CD injects at a tap of the ``sec_p`` half, 0.25 of its turns from the centre tap, modelled in the transformer.
+     - ``balun`` prints the aux gain and the phase at each injection point, every corner
+     - @R13@
+   * - R14
+     - "NF no higher than the passive balun" cannot hold at +2 dB: an ideal 5.1 mS in-phase current source already adds 0.66·γ of the source noise.
+     - target unreachable as written
+     - The target is NF within 0.7 dB of the balun with the aux outputs open, with the 6 dB row kept with margin.
+     - ``noise`` prints ``nf_open_db`` and ``aux_nf_cost_db``; row ``balun_aux_nf_cost``
+     - @R14@
+   * - R15
+     - +2 dB needs the CS to net about 3.3 times ``rf_in`` at its drain, which a stack resistor at ss, -40 C, 1.62 V cannot give without raising the current past the power limit.
+     - blocks the target at the ss corners
+     - The CS runs near weak inversion (3.5 uA/um), the follower is an LVT device so its source sits higher, and the stack resistor is as large as the headroom allows (1.3 kohm).
+     - ``balun`` at ss_cold and ss_hot; the operating-point table; the crossing runs
+     - @R15@
+   * - R16
+     - The offset budget assumed the comparator bench's 2.4 mV sigma, while the worst of forty samples needed 8 to 10 mV of comparator offset in the channel.
+     - costs the offset row its margin
+     - The comparator's offset was measured against its own draw in the channel and on its bench; the preamp and latch pairs were enlarged, and the bench now reads the TIA output through the logic's bridges.
+     - ``make mc``: 50 wake-up samples at tt and ss_hot (doc/monte_carlo.md); ``comparator_offset``
+     - @R16@
+   * - R17
+     - The transformer model had no capacitance, so the passive balun was balanced to 0.00001 dB and 0.0001 degrees and the imbalance rows tested nothing.
+     - hides imbalance
+     - The model carries the capacitances of a stated planar geometry (primary to each secondary half, each winding to substrate, turn to turn), from the kit's met5 figures.
+     - ``balun`` prints the imbalance with the aux outputs open and connected
+     - @R17@
+   * - R18
+     - The changed plan's own figures miss its aux targets (0.72 to 1.00 dB against 1.5 and 2 dB, phases out to -37 and +23 degrees). A sweep of 48 sizings of the same structure (aux current 1.5 to 3 times, C3 and C4 over 4:1) met no gain target, spread the phase by 66 degrees or more over five corners, and reached 1.97 dB at tt only with 0.99 dB of NF cost and S11 -7.15 dB at ss_hot.
+     - the aux targets are out of reach for this structure
+     - None within the structure. The reviewer proposes re-basing the targets on what the specification's rows need; the targets are the plan's and stay as they are, with the rows open.
+     - ``balun_aux_gain_tt``, ``balun_aux_gain``, ``balun_aux_phase``
+     - @R18@
+   * - R19
+     - The stack current is set by DIBL rather than by the reference: the replica diode sits at 0.7 to 0.8 V of Vds and the CS at 0.31 to 0.62 V, so the current runs from 0.29 mA (ss_cold) to 0.53 mA (ff_hot) and moves by 27% from 1.62 to 1.98 V at tt, which moves the aux phase by 15 degrees.
+     - about half of the aux phase spread
+     - A Vds-matched replica (a scaled copy of the stack) for constant gm.
+     - ``balun`` at 1.62 and 1.98 V; the crossing runs
+     - @R19@
+   * - R20
+     - The plan's corners leave out ff at 1.98 V and -40 C and ff at 85 C and 1.62 V, where the aux transconductance is highest and S11 at 2.405 GHz came to -8.25 dB on the reviewer's rebuild.
+     - S11 at risk after extraction
+     - The S11 row takes the worst value from 2.405 to 2.480 GHz, and the crossing runs include both ff crossings on the extracted core.
+     - ``s11``; ``make crossings`` (doc/crossings.md)
+     - @R20@
+   * - R21
+     - Opening the supply switch of ``vb_cd`` in power-down would leave it undriven.
+     - low
+     - ``vb_cd`` is also pulled to ground by an NMOS on ``en_b`` in power-down, with the switch open.
+     - ``power`` (power-down current at 85 C)
+     - @R21@
