@@ -6,11 +6,11 @@ Each block's shortest bench runs once, nominal and without mismatch samples, at 
 
 | run | |
 |---|---|
-| commit | 9d6cb94 |
-| date | 2026-12-21 21:38 |
-| command | `signoff sim sweeps/rx_channel_sweeps.toml s11 noise balun gain tia_loop startup trim comparator wakeup power --corner ss_cold_typ,ss_cold_low,ff_cold_high --samples 0 --at temp=-40 -j 2 --out build/crossings/temp_-40` |
-| command | `signoff sim sweeps/rx_channel_sweeps.toml s11 noise balun gain tia_loop startup trim comparator wakeup power --corner ff_hot_lowv_typ,ff_hot_lowv_low,ss_hot_low,ff_hot_high --samples 0 --at temp=85 -j 2 --out build/crossings/temp_85` |
-| netlist | schematic of every block, with estimated wire loads (no extracted layout, no model) |
+| commit | 4157268 |
+| date | 2026-12-21 23:57 |
+| command | `signoff sim sweeps/rx_channel_sweeps.toml s11 noise balun gain tia_loop startup trim comparator wakeup power --corner ss_cold_typ,ss_cold_low,ff_cold_high --samples 0 --at temp=-40 -j 5 --out build/crossings/temp_-40` |
+| command | `signoff sim sweeps/rx_channel_sweeps.toml s11 noise balun gain tia_loop startup trim comparator wakeup power --corner ff_hot_lowv_typ,ff_hot_lowv_low,ss_hot_low,ff_hot_high --samples 0 --at temp=85 -j 5 --out build/crossings/temp_85` |
+| netlist | extracted layout (capacitance only) of rf_core; schematics of the other cells (no model) |
 
 ## Crossings
 
@@ -28,32 +28,41 @@ Each block's shortest bench runs once, nominal and without mismatch samples, at 
 
 | crossing | row | figure | value | limit | status |
 |---|---|---|---|---|---|
-| ss_cold_typ | s11 | s11.s11_max_db | -6.4414 | at most -8 dB | missed |
-| ff_hot_lowv_typ | s11 | s11.s11_max_db | -5.2626 | at most -8 dB | missed |
-| ff_hot_lowv_typ | noise_figure | noise.nf_db | 6.6488 | at most 6 dB | missed |
-| ff_hot_lowv_low | s11 | s11.s11_max_db | -6.7455 | at most -8 dB | missed |
-| ss_hot_low | s11 | s11.s11_max_db | -7.2727 | at most -8 dB | missed |
-| ff_cold_high | s11 | s11.s11_max_db | -4.8022 | at most -8 dB | missed |
-| ff_cold_high | noise_figure | noise.nf_db | 6.6011 | at most 6 dB | missed |
-| ff_hot_high | s11 | s11.s11_max_db | -4.352 | at most -8 dB | missed |
-| ff_hot_high | noise_figure | noise.nf_db | 7.9841 | at most 6 dB | missed |
+| ss_cold_typ | balun_aux_phase | balun.aux_phase_deg | 35.979 | at most 15 deg | missed |
+| ss_cold_typ | balun_aux_gain | balun.aux_gain_db | 0.70044 | at least 1.5 dB | missed |
+| ff_hot_lowv_typ | balun_aux_phase | balun.aux_phase_deg | 44.005 | at most 15 deg | missed |
+| ff_hot_lowv_typ | balun_aux_gain | balun.aux_gain_db | 0.63526 | at least 1.5 dB | missed |
+| ff_hot_lowv_low | balun_aux_phase | balun.aux_phase_deg | 33.601 | at most 15 deg | missed |
+| ff_hot_lowv_low | balun_aux_gain | balun.aux_gain_db | 0.6433 | at least 1.5 dB | missed |
+| ss_cold_low | balun_aux_phase | balun.aux_phase_deg | 25.733 | at most 15 deg | missed |
+| ss_cold_low | balun_aux_gain | balun.aux_gain_db | 0.68778 | at least 1.5 dB | missed |
+| ss_hot_low | balun_aux_phase | balun.aux_phase_deg | 35.025 | at most 15 deg | missed |
+| ss_hot_low | balun_aux_gain | balun.aux_gain_db | 0.66069 | at least 1.5 dB | missed |
+| ff_cold_high | balun_aux_phase | balun.aux_phase_deg | 19.198 | at most 15 deg | missed |
+| ff_cold_high | balun_aux_gain | balun.aux_gain_db | 1.0446 | at least 1.5 dB | missed |
+| ff_hot_high | balun_aux_phase | balun.aux_phase_deg | 37.194 | at most 15 deg | missed |
+| ff_hot_high | balun_aux_gain | balun.aux_gain_db | 0.83263 | at least 1.5 dB | missed |
 
 ## Worst over the crossings
 
 | row | figure | limit | worst | crossing | status |
 |---|---|---|---|---|---|
-| balun_gain_imbalance | balun.imbalance_db | at most 1.5 dB | 0.099029 | ss_cold_typ | met |
-| balun_phase_imbalance | balun.imbalance_deg | at most 12 deg | 1.0441 | ss_cold_typ | met |
-| bias_startup | startup.settle_us | at most 1.5 us | 0.54095 | ff_hot_high | met |
-| cmfb_phase_margin | tia_loop.pm_cm_deg | at least 45 deg | 66.39 | ss_hot_low | met |
-| conversion_gain | gain.conv_gain_db | at least 25 dB | 30.688 | ff_hot_high | met |
+| balun_aux_gain (project) | balun.aux_gain_db | at least 1.5 dB | 0.63526 | ff_hot_lowv_typ | missed |
+| balun_aux_nf_cost (project) | noise.aux_nf_cost_db | at most 0.7 dB | -0.078891 | ss_cold_typ | met |
+| balun_aux_phase (project) | balun.aux_phase_deg | at most 15 deg | 44.005 | ff_hot_lowv_typ | missed |
+| balun_gain_imbalance | balun.imbalance_db | at most 1.5 dB | 0.37139 | ff_hot_high | met |
+| balun_phase_imbalance | balun.imbalance_deg | at most 12 deg | 0.4242 | ss_hot_low | met |
+| bias_startup | startup.settle_us | at most 1.5 us | 0.53709 | ff_hot_high | met |
+| cmfb_phase_margin | tia_loop.pm_cm_deg | at least 45 deg | 66.062 | ss_hot_low | met |
+| conversion_gain | gain.conv_gain_db | at least 25 dB | 34.315 | ff_hot_high | met |
 | half_unit_step (project) | trim.half_step_mv | at least -2 mV, at most -1 mV | -1.561 | ff_hot_high | met |
-| lna_settled_before_ready (project) | wakeup.lna_margin_us | at least 0 us | 0.094257 | ff_hot_high | met |
-| noise_figure | noise.nf_db | at most 6 dB | 7.9841 | ff_hot_high | missed |
+| lna_settled_before_ready (project) | wakeup.lna_margin_us | at least 0 us | 0.16091 | ff_cold_high | met |
+| noise_figure | noise.nf_db | at most 6 dB | 4.9657 | ff_hot_high | met |
 | offset_after_trim | wakeup.offset_trim_mv | at most 15 mV | 1.552 | ff_hot_high | met |
-| power_down_current | power.pd_ua | at most 2 uA | 1.1828 | ff_hot_high | met, stretch |
-| s11 | s11.s11_max_db | at most -8 dB | -4.352 | ff_hot_high | missed |
-| tia_phase_margin | tia_loop.pm_dm_deg | at least 45 deg | 64.304 | ss_hot_low | met |
+| power_down_current | power.pd_ua | at most 2 uA | 1.2753 | ff_hot_high | met, stretch |
+| s11 | s11.s11_max_db | at most -8 dB | -10.531 | ss_cold_low | met |
+| s11_wideband (project) | s11.s11_wide_max_db | at most 0 dB | -0.68614 | ff_cold_high | met |
+| tia_phase_margin | tia_loop.pm_dm_deg | at least 45 deg | 63.744 | ss_hot_low | met |
 | tia_release_from_vdd (project) | startup.stuck_high | at most 0 | 0 | ss_cold_typ | met |
 | trim_range_negative | trim.range_neg_mv | at least 80 mV | 93.969 | ss_cold_low | met |
 | trim_range_positive | trim.range_pos_mv | at least 80 mV | 91.101 | ss_cold_low | met |
@@ -63,55 +72,55 @@ Each block's shortest bench runs once, nominal and without mismatch samples, at 
 
 | bench | block | figure | value | row | limit | status |
 |---|---|---|---|---|---|---|
-| s11 | front end | s11_max_db | -6.4414 | s11 | at most -8 dB | missed |
-| s11 | front end | s11_2g44_db | -7.074 |  |  | reported |
-| s11 | front end | gm_rf_ms | 36.316 |  |  | reported |
-| noise | front end | nf_db | 5.5298 | noise_figure | at most 6 dB | met |
-| noise | front end | noise_source_pct | 27.991 |  |  | reported |
-| noise | front end | noise_lna_pair_pct | 19.509 |  |  | reported |
-| noise | front end | noise_cascode_pct | 0.71342 |  |  | reported |
-| noise | front end | noise_aux_fet_pct | 15.29 |  |  | reported |
-| noise | front end | noise_aux_poly_pct | 2.436 |  |  | reported |
-| noise | front end | noise_tank_pct | 1.8591 |  |  | reported |
-| noise | front end | noise_transformer_pct | 9.0537 |  |  | reported |
-| noise | front end | noise_degeneration_pct | 0.23725 |  |  | reported |
-| noise | front end | noise_switch_pct | 21.118 |  |  | reported |
-| noise | front end | noise_rest_pct | 1.7919 |  |  | reported |
-| balun | front end | imbalance_db | 0.099029 | balun_gain_imbalance | at most 1.5 dB | met |
-| balun | front end | imbalance_deg | 1.0441 | balun_phase_imbalance | at most 12 deg | met |
-| balun | front end | aux_phase_p_deg | -74.967 |  |  | reported |
-| balun | front end | aux_phase_n_deg | -57.747 |  |  | reported |
-| balun | front end | aux_gain_db | 0.12966 |  |  | reported |
-| balun | front end | gm_lna_ms | 31.125 |  |  | reported |
-| balun | front end | gm_rf_ms | 36.873 |  |  | reported |
-| balun | front end | gm_rf_n_ms | 37.501 |  |  | reported |
-| balun | front end | switch_share_pct | 118.47 |  |  | reported |
-| gain | mixer and TIA | rf_phase_deg | 130.16 |  |  | reported |
-| gain | mixer and TIA | gm_rf_ms | 36.527 |  |  | reported |
-| gain | mixer and TIA | zt_1mhz_ohm | 4286.6 |  |  | reported |
-| gain | mixer and TIA | ip_pos | 1.3018e-05 |  |  | reported |
-| gain | mixer and TIA | in_pos | -1.5182e-05 |  |  | reported |
-| gain | mixer and TIA | ip_neg | -1.519e-05 |  |  | reported |
-| gain | mixer and TIA | in_neg | 1.3025e-05 |  |  | reported |
-| gain | mixer and TIA | ibb_ua | 14.104 |  |  | reported |
-| gain | mixer and TIA | conv_gain_db | 35.629 | conversion_gain | at least 25 dB | met |
-| tia_loop | TIA | ugf_dm | 2.3644e+07 |  |  | reported |
-| tia_loop | TIA | ph_dm | -113.37 |  |  | reported |
-| tia_loop | TIA | pm_dm_deg | 66.634 | tia_phase_margin | at least 45 deg | met |
-| tia_loop | TIA | ugf_dm_mhz | 23.643 |  |  | reported |
+| s11 | front end | s11_max_db | -13.206 | s11 | at most -8 dB | met |
+| s11 | front end | s11_2g44_db | -15.05 |  |  | reported |
+| s11 | front end | gm_rf_ms | 41.016 |  |  | reported |
+| s11 | front end | s11_wide_max_db | -0.68617 | s11_wideband (project) | at most 0 dB | met |
+| noise | front end | nf_db | 3.7639 | noise_figure | at most 6 dB | met |
+| noise | front end | noise_source_pct | 42.035 |  |  | reported |
+| noise | front end | noise_tank_pct | 2.0652 |  |  | reported |
+| noise | front end | noise_transformer_pct | 14.178 |  |  | reported |
+| noise | front end | noise_degeneration_pct | 0.76101 |  |  | reported |
+| noise | front end | noise_core_pct | 40.961 |  |  | reported |
+| noise | front end | nf_open_db | 3.8428 |  |  | reported |
+| noise | front end | aux_nf_cost_db | -0.078891 | balun_aux_nf_cost (project) | at most 0.7 dB | met |
+| balun | front end | imbalance_db | 0.33126 | balun_gain_imbalance | at most 1.5 dB | met |
+| balun | front end | imbalance_deg | 0.34361 | balun_phase_imbalance | at most 12 deg | met |
+| balun | front end | imbalance_open_db | 0.16839 |  |  | reported |
+| balun | front end | imbalance_open_deg | 0.58636 |  |  | reported |
+| balun | front end | aux_phase_tap_deg | -33.865 |  |  | reported |
+| balun | front end | aux_phase_n_deg | -35.979 |  |  | reported |
+| balun | front end | aux_phase_deg | 35.979 | balun_aux_phase (project) | at most 15 deg | missed |
+| balun | front end | aux_gain_db | 0.70044 | balun_aux_gain (project) | at least 1.5 dB | missed |
+| balun | front end | gm_rf_ms | 41.016 |  |  | reported |
+| balun | front end | gm_rf_n_ms | 41.761 |  |  | reported |
+| balun | front end | gm_tank_ms | 29.571 |  |  | reported |
+| gain | mixer and TIA | rf_phase_deg | 148.38 |  |  | reported |
+| gain | mixer and TIA | gm_rf_ms | 41.091 |  |  | reported |
+| gain | mixer and TIA | zt_1mhz_ohm | 4287.2 |  |  | reported |
+| gain | mixer and TIA | ip_pos | 1.527e-05 |  |  | reported |
+| gain | mixer and TIA | in_pos | -1.7654e-05 |  |  | reported |
+| gain | mixer and TIA | ip_neg | -1.7688e-05 |  |  | reported |
+| gain | mixer and TIA | in_neg | 1.5304e-05 |  |  | reported |
+| gain | mixer and TIA | ibb_ua | 16.479 |  |  | reported |
+| gain | mixer and TIA | conv_gain_db | 36.982 | conversion_gain | at least 25 dB | met |
+| tia_loop | TIA | ugf_dm | 2.3311e+07 |  |  | reported |
+| tia_loop | TIA | ph_dm | -113.95 |  |  | reported |
+| tia_loop | TIA | pm_dm_deg | 66.048 | tia_phase_margin | at least 45 deg | met |
+| tia_loop | TIA | ugf_dm_mhz | 23.311 |  |  | reported |
 | tia_loop | TIA | t_dm_dc_db | 69.097 |  |  | reported |
-| tia_loop | TIA | ugf_cm | 1.881e+07 |  |  | reported |
-| tia_loop | TIA | ph_cm | -109.06 |  |  | reported |
-| tia_loop | TIA | pm_cm_deg | 70.944 | cmfb_phase_margin | at least 45 deg | met |
-| tia_loop | TIA | ugf_cm_mhz | 18.81 |  |  | reported |
+| tia_loop | TIA | ugf_cm | 1.8765e+07 |  |  | reported |
+| tia_loop | TIA | ph_cm | -109.37 |  |  | reported |
+| tia_loop | TIA | pm_cm_deg | 70.632 | cmfb_phase_margin | at least 45 deg | met |
+| tia_loop | TIA | ugf_cm_mhz | 18.765 |  |  | reported |
 | tia_loop | TIA | t_cm_dc_db | 32.966 |  |  | reported |
-| startup | bias and TIA | settle_us | 0.44493 | bias_startup | at most 1.5 us | met |
+| startup | bias and TIA | settle_us | 0.4525 | bias_startup | at most 1.5 us | met |
 | startup | bias and TIA | ib_ota_ua | 10.246 |  |  | reported |
 | startup | bias and TIA | ib_dac_ua | 30.206 |  |  | reported |
 | startup | bias and TIA | ib_comp_ua | 10.296 |  |  | reported |
 | startup | bias and TIA | tail_ua | 91.6 |  |  | reported |
 | startup | bias and TIA | out_cm_v | 0.24353 |  |  | reported |
-| startup | bias and TIA | settle_vdd_us | 0.16146 |  |  | reported |
+| startup | bias and TIA | settle_vdd_us | 0.16123 |  |  | reported |
 | startup | bias and TIA | stuck_high | 0 | tia_release_from_vdd (project) | at most 0 | met |
 | startup | bias and TIA | out_cm_vdd_v | 0.24353 |  |  | reported |
 | trim | DAC | range_pos_mv | 91.582 | trim_range_positive | at least 80 mV | met |
@@ -120,82 +129,85 @@ Each block's shortest bench runs once, nominal and without mismatch samples, at 
 | trim | DAC | lsb_mv | 2.9534 |  |  | reported |
 | trim | DAC | mid_mv | 1.4495 |  |  | reported |
 | trim | DAC | half_step_mv | -1.4788 | half_unit_step (project) | at least -2 mV, at most -1 mV | met |
-| comparator | comparator | t_flip | 6.9366e-06 |  |  | reported |
-| comparator | comparator | v_flip | 0.0001663 |  |  | reported |
-| comparator | comparator | i_comp | -2.0621e-05 |  |  | reported |
-| comparator | comparator | offset_mv | 0.066296 |  |  | reported (comparator_offset is the sigma of mismatch samples, which a nominal run does not give) |
-| comparator | comparator | decide_ns | 3.7008 |  |  | reported |
-| comparator | comparator | comp_ua | 20.621 |  |  | reported |
+| comparator | comparator | t_strobe0 | 2.4928e-08 |  |  | reported |
+| comparator | comparator | t_flip | 3.5511e-06 |  |  | reported |
+| comparator | comparator | v_last | 0.00010343 |  |  | reported |
+| comparator | comparator | v_prior | -0.00019105 |  |  | reported |
+| comparator | comparator | i_comp | 2.1144e-05 |  |  | reported |
+| comparator | comparator | offset_mv | -0.04381 |  |  | reported (comparator_offset is the sigma of mismatch samples, which a nominal run does not give) |
+| comparator | comparator | step_mv | 0.29448 |  |  | reported |
+| comparator | comparator | decide_ns | 10.559 |  |  | reported |
+| comparator | comparator | comp_ua | 21.144 |  |  | reported |
 | wakeup | whole loop | t_strobe1 | 2.1015e-06 |  |  | reported |
-| wakeup | whole loop | vpre | -2.884e-05 |  |  | reported |
+| wakeup | whole loop | vpre | -2.8866e-05 |  |  | reported |
 | wakeup | whole loop | t_ready | 4.7382e-06 |  |  | reported |
 | wakeup | whole loop | t_lna_en | 4.3476e-06 |  |  | reported |
 | wakeup | whole loop | code_final | 32 |  |  | reported |
 | wakeup | whole loop | wake_us | 4.5382 | wakeup_time | at most 5 us | met |
 | wakeup | whole loop | ready_us | 4.5382 |  |  | reported |
-| wakeup | whole loop | lna_settle_us | 0.22819 |  |  | reported |
-| wakeup | whole loop | lna_margin_us | 0.16243 | lna_settled_before_ready (project) | at least 0 us | met |
-| wakeup | whole loop | offset_pre_mv | -0.02884 |  |  | reported (offset_before_trim has no limit) |
+| wakeup | whole loop | lna_settle_us | 0.20269 |  |  | reported |
+| wakeup | whole loop | lna_margin_us | 0.18793 | lna_settled_before_ready (project) | at least 0 us | met |
+| wakeup | whole loop | offset_pre_mv | -0.028866 |  |  | reported (offset_before_trim has no limit) |
 | wakeup | whole loop | offset_signed_mv | 1.4495 |  |  | reported |
 | wakeup | whole loop | offset_trim_mv | 1.4495 | offset_after_trim | at most 15 mV | met |
-| power | whole channel | p_rx | 0.0080715 |  |  | reported |
-| power | whole channel | rx_mw | 8.0715 |  |  | reported (receive_power holds at tt only) |
-| power | whole channel | idd_pd | -2.4292e-10 |  |  | reported |
-| power | whole channel | pd_ua | 0.00024292 |  |  | reported (power_down_current holds at 85 C) |
+| power | whole channel | p_rx | 0.0074604 |  |  | reported |
+| power | whole channel | rx_mw | 7.4604 |  |  | reported (receive_power holds at tt only) |
+| power | whole channel | idd_pd | -2.4304e-10 |  |  | reported |
+| power | whole channel | pd_ua | 0.00024304 |  |  | reported (power_down_current holds at 85 C) |
 
 ## ff_hot_lowv_typ: ff, 85 C, 1.62 V, poly and MIM typical
 
 | bench | block | figure | value | row | limit | status |
 |---|---|---|---|---|---|---|
-| s11 | front end | s11_max_db | -5.2626 | s11 | at most -8 dB | missed |
-| s11 | front end | s11_2g44_db | -5.7438 |  |  | reported |
-| s11 | front end | gm_rf_ms | 24.428 |  |  | reported |
-| noise | front end | nf_db | 6.6488 | noise_figure | at most 6 dB | missed |
-| noise | front end | noise_source_pct | 21.633 |  |  | reported |
-| noise | front end | noise_lna_pair_pct | 23.684 |  |  | reported |
-| noise | front end | noise_cascode_pct | 1.0768 |  |  | reported |
-| noise | front end | noise_aux_fet_pct | 7.8608 |  |  | reported |
-| noise | front end | noise_aux_poly_pct | 1.7973 |  |  | reported |
-| noise | front end | noise_tank_pct | 3.062 |  |  | reported |
-| noise | front end | noise_transformer_pct | 6.9302 |  |  | reported |
-| noise | front end | noise_degeneration_pct | 0.17635 |  |  | reported |
-| noise | front end | noise_switch_pct | 32.337 |  |  | reported |
-| noise | front end | noise_rest_pct | 1.4431 |  |  | reported |
-| balun | front end | imbalance_db | 0.0149 | balun_gain_imbalance | at most 1.5 dB | met |
-| balun | front end | imbalance_deg | 0.73334 | balun_phase_imbalance | at most 12 deg | met |
-| balun | front end | aux_phase_p_deg | -131.83 |  |  | reported |
-| balun | front end | aux_phase_n_deg | -128.66 |  |  | reported |
-| balun | front end | aux_gain_db | -0.35081 |  |  | reported |
-| balun | front end | gm_lna_ms | 24.18 |  |  | reported |
-| balun | front end | gm_rf_ms | 24.771 |  |  | reported |
-| balun | front end | gm_rf_n_ms | 24.914 |  |  | reported |
-| balun | front end | switch_share_pct | 102.44 |  |  | reported |
-| gain | mixer and TIA | rf_phase_deg | 129.67 |  |  | reported |
-| gain | mixer and TIA | gm_rf_ms | 24.58 |  |  | reported |
-| gain | mixer and TIA | zt_1mhz_ohm | 4744.5 |  |  | reported |
-| gain | mixer and TIA | ip_pos | 7.9127e-06 |  |  | reported |
-| gain | mixer and TIA | in_pos | -9.2477e-06 |  |  | reported |
-| gain | mixer and TIA | ip_neg | -9.2597e-06 |  |  | reported |
-| gain | mixer and TIA | in_neg | 7.9237e-06 |  |  | reported |
-| gain | mixer and TIA | ibb_ua | 8.5859 |  |  | reported |
-| gain | mixer and TIA | conv_gain_db | 32.2 | conversion_gain | at least 25 dB | met |
-| tia_loop | TIA | ugf_dm | 1.6332e+07 |  |  | reported |
-| tia_loop | TIA | ph_dm | -114.35 |  |  | reported |
-| tia_loop | TIA | pm_dm_deg | 65.654 | tia_phase_margin | at least 45 deg | met |
-| tia_loop | TIA | ugf_dm_mhz | 16.332 |  |  | reported |
+| s11 | front end | s11_max_db | -12.986 | s11 | at most -8 dB | met |
+| s11 | front end | s11_2g44_db | -13.987 |  |  | reported |
+| s11 | front end | gm_rf_ms | 31.519 |  |  | reported |
+| s11 | front end | s11_wide_max_db | -0.68619 | s11_wideband (project) | at most 0 dB | met |
+| noise | front end | nf_db | 4.47 | noise_figure | at most 6 dB | met |
+| noise | front end | noise_source_pct | 35.727 |  |  | reported |
+| noise | front end | noise_tank_pct | 2.8773 |  |  | reported |
+| noise | front end | noise_transformer_pct | 12.054 |  |  | reported |
+| noise | front end | noise_degeneration_pct | 0.61529 |  |  | reported |
+| noise | front end | noise_core_pct | 48.726 |  |  | reported |
+| noise | front end | nf_open_db | 4.6281 |  |  | reported |
+| noise | front end | aux_nf_cost_db | -0.1581 | balun_aux_nf_cost (project) | at most 0.7 dB | met |
+| balun | front end | imbalance_db | 0.32527 | balun_gain_imbalance | at most 1.5 dB | met |
+| balun | front end | imbalance_deg | 0.37852 | balun_phase_imbalance | at most 12 deg | met |
+| balun | front end | imbalance_open_db | 0.16805 |  |  | reported |
+| balun | front end | imbalance_open_deg | 0.57669 |  |  | reported |
+| balun | front end | aux_phase_tap_deg | -42.84 |  |  | reported |
+| balun | front end | aux_phase_n_deg | -44.005 |  |  | reported |
+| balun | front end | aux_phase_deg | 44.005 | balun_aux_phase (project) | at most 15 deg | missed |
+| balun | front end | aux_gain_db | 0.63526 | balun_aux_gain (project) | at least 1.5 dB | missed |
+| balun | front end | gm_rf_ms | 31.519 |  |  | reported |
+| balun | front end | gm_rf_n_ms | 32.004 |  |  | reported |
+| balun | front end | gm_tank_ms | 27.973 |  |  | reported |
+| gain | mixer and TIA | rf_phase_deg | 149.66 |  |  | reported |
+| gain | mixer and TIA | gm_rf_ms | 31.587 |  |  | reported |
+| gain | mixer and TIA | zt_1mhz_ohm | 4745.6 |  |  | reported |
+| gain | mixer and TIA | ip_pos | 1.0933e-05 |  |  | reported |
+| gain | mixer and TIA | in_pos | -1.2469e-05 |  |  | reported |
+| gain | mixer and TIA | ip_neg | -1.2503e-05 |  |  | reported |
+| gain | mixer and TIA | in_neg | 1.0965e-05 |  |  | reported |
+| gain | mixer and TIA | ibb_ua | 11.718 |  |  | reported |
+| gain | mixer and TIA | conv_gain_db | 34.903 | conversion_gain | at least 25 dB | met |
+| tia_loop | TIA | ugf_dm | 1.6121e+07 |  |  | reported |
+| tia_loop | TIA | ph_dm | -114.84 |  |  | reported |
+| tia_loop | TIA | pm_dm_deg | 65.16 | tia_phase_margin | at least 45 deg | met |
+| tia_loop | TIA | ugf_dm_mhz | 16.121 |  |  | reported |
 | tia_loop | TIA | t_dm_dc_db | 64.007 |  |  | reported |
-| tia_loop | TIA | ugf_cm | 1.3175e+07 |  |  | reported |
-| tia_loop | TIA | ph_cm | -110.96 |  |  | reported |
-| tia_loop | TIA | pm_cm_deg | 69.037 | cmfb_phase_margin | at least 45 deg | met |
-| tia_loop | TIA | ugf_cm_mhz | 13.175 |  |  | reported |
+| tia_loop | TIA | ugf_cm | 1.3147e+07 |  |  | reported |
+| tia_loop | TIA | ph_cm | -111.25 |  |  | reported |
+| tia_loop | TIA | pm_cm_deg | 68.754 | cmfb_phase_margin | at least 45 deg | met |
+| tia_loop | TIA | ugf_cm_mhz | 13.147 |  |  | reported |
 | tia_loop | TIA | t_cm_dc_db | 34.687 |  |  | reported |
-| startup | bias and TIA | settle_us | 0.47875 | bias_startup | at most 1.5 us | met |
+| startup | bias and TIA | settle_us | 0.47888 | bias_startup | at most 1.5 us | met |
 | startup | bias and TIA | ib_ota_ua | 9.3528 |  |  | reported |
 | startup | bias and TIA | ib_dac_ua | 27.154 |  |  | reported |
 | startup | bias and TIA | ib_comp_ua | 9.3691 |  |  | reported |
 | startup | bias and TIA | tail_ua | 88.809 |  |  | reported |
 | startup | bias and TIA | out_cm_v | 0.25203 |  |  | reported |
-| startup | bias and TIA | settle_vdd_us | 0.097912 |  |  | reported |
+| startup | bias and TIA | settle_vdd_us | 0.097928 |  |  | reported |
 | startup | bias and TIA | stuck_high | 0 | tia_release_from_vdd (project) | at most 0 | met |
 | startup | bias and TIA | out_cm_vdd_v | 0.25203 |  |  | reported |
 | trim | DAC | range_pos_mv | 93.232 | trim_range_positive | at least 80 mV | met |
@@ -204,82 +216,85 @@ Each block's shortest bench runs once, nominal and without mismatch samples, at 
 | trim | DAC | lsb_mv | 3.0071 |  |  | reported |
 | trim | DAC | mid_mv | 1.4922 |  |  | reported |
 | trim | DAC | half_step_mv | -1.5046 | half_unit_step (project) | at least -2 mV, at most -1 mV | met |
-| comparator | comparator | t_flip | 6.6414e-06 |  |  | reported |
-| comparator | comparator | v_flip | -0.00046365 |  |  | reported |
-| comparator | comparator | i_comp | -1.9394e-05 |  |  | reported |
-| comparator | comparator | offset_mv | -0.56365 |  |  | reported (comparator_offset is the sigma of mismatch samples, which a nominal run does not give) |
-| comparator | comparator | decide_ns | 1.4976 |  |  | reported |
-| comparator | comparator | comp_ua | 19.394 |  |  | reported |
+| comparator | comparator | t_strobe0 | 2.4874e-08 |  |  | reported |
+| comparator | comparator | t_flip | 3.544e-06 |  |  | reported |
+| comparator | comparator | v_last | 7.4655e-05 |  |  | reported |
+| comparator | comparator | v_prior | -0.0002581 |  |  | reported |
+| comparator | comparator | i_comp | 1.9933e-05 |  |  | reported |
+| comparator | comparator | offset_mv | -0.091723 |  |  | reported (comparator_offset is the sigma of mismatch samples, which a nominal run does not give) |
+| comparator | comparator | step_mv | 0.33276 |  |  | reported |
+| comparator | comparator | decide_ns | 3.4759 |  |  | reported |
+| comparator | comparator | comp_ua | 19.933 |  |  | reported |
 | wakeup | whole loop | t_strobe1 | 2.1015e-06 |  |  | reported |
-| wakeup | whole loop | vpre | -1.2167e-05 |  |  | reported |
+| wakeup | whole loop | vpre | -1.22e-05 |  |  | reported |
 | wakeup | whole loop | t_ready | 4.7382e-06 |  |  | reported |
 | wakeup | whole loop | t_lna_en | 4.3476e-06 |  |  | reported |
-| wakeup | whole loop | code_final | 31 |  |  | reported |
+| wakeup | whole loop | code_final | 32 |  |  | reported |
 | wakeup | whole loop | wake_us | 4.5382 | wakeup_time | at most 5 us | met |
 | wakeup | whole loop | ready_us | 4.5382 |  |  | reported |
-| wakeup | whole loop | lna_settle_us | 0.23619 |  |  | reported |
-| wakeup | whole loop | lna_margin_us | 0.15443 | lna_settled_before_ready (project) | at least 0 us | met |
-| wakeup | whole loop | offset_pre_mv | -0.012167 |  |  | reported (offset_before_trim has no limit) |
-| wakeup | whole loop | offset_signed_mv | -1.4922 |  |  | reported |
+| wakeup | whole loop | lna_settle_us | 0.18936 |  |  | reported |
+| wakeup | whole loop | lna_margin_us | 0.20126 | lna_settled_before_ready (project) | at least 0 us | met |
+| wakeup | whole loop | offset_pre_mv | -0.0122 |  |  | reported (offset_before_trim has no limit) |
+| wakeup | whole loop | offset_signed_mv | 1.4922 |  |  | reported |
 | wakeup | whole loop | offset_trim_mv | 1.4922 | offset_after_trim | at most 15 mV | met |
-| power | whole channel | p_rx | 0.0061484 |  |  | reported |
-| power | whole channel | rx_mw | 6.1484 |  |  | reported (receive_power holds at tt only) |
-| power | whole channel | idd_pd | -5.7911e-07 |  |  | reported |
-| power | whole channel | pd_ua | 0.57911 | power_down_current | at most 2 uA | met, stretch |
+| power | whole channel | p_rx | 0.0059606 |  |  | reported |
+| power | whole channel | rx_mw | 5.9606 |  |  | reported (receive_power holds at tt only) |
+| power | whole channel | idd_pd | -6.2404e-07 |  |  | reported |
+| power | whole channel | pd_ua | 0.62404 | power_down_current | at most 2 uA | met, stretch |
 
 ## ff_hot_lowv_low: ff, 85 C, 1.62 V, poly and MIM low
 
 | bench | block | figure | value | row | limit | status |
 |---|---|---|---|---|---|---|
-| s11 | front end | s11_max_db | -6.7455 | s11 | at most -8 dB | missed |
-| s11 | front end | s11_2g44_db | -7.4796 |  |  | reported |
-| s11 | front end | gm_rf_ms | 31.493 |  |  | reported |
-| noise | front end | nf_db | 5.4517 | noise_figure | at most 6 dB | met |
-| noise | front end | noise_source_pct | 28.499 |  |  | reported |
-| noise | front end | noise_lna_pair_pct | 20.976 |  |  | reported |
-| noise | front end | noise_cascode_pct | 1.0043 |  |  | reported |
-| noise | front end | noise_aux_fet_pct | 8.2305 |  |  | reported |
-| noise | front end | noise_aux_poly_pct | 1.9169 |  |  | reported |
-| noise | front end | noise_tank_pct | 2.5807 |  |  | reported |
-| noise | front end | noise_transformer_pct | 9.2548 |  |  | reported |
-| noise | front end | noise_degeneration_pct | 0.25528 |  |  | reported |
-| noise | front end | noise_switch_pct | 25.426 |  |  | reported |
-| noise | front end | noise_rest_pct | 1.857 |  |  | reported |
-| balun | front end | imbalance_db | 0.039865 | balun_gain_imbalance | at most 1.5 dB | met |
-| balun | front end | imbalance_deg | 0.74979 | balun_phase_imbalance | at most 12 deg | met |
-| balun | front end | aux_phase_p_deg | -121.96 |  |  | reported |
-| balun | front end | aux_phase_n_deg | -118.79 |  |  | reported |
-| balun | front end | aux_gain_db | -0.25668 |  |  | reported |
-| balun | front end | gm_lna_ms | 30.371 |  |  | reported |
-| balun | front end | gm_rf_ms | 31.987 |  |  | reported |
-| balun | front end | gm_rf_n_ms | 32.14 |  |  | reported |
-| balun | front end | switch_share_pct | 105.32 |  |  | reported |
-| gain | mixer and TIA | rf_phase_deg | 141.38 |  |  | reported |
-| gain | mixer and TIA | gm_rf_ms | 31.825 |  |  | reported |
-| gain | mixer and TIA | zt_1mhz_ohm | 4243.4 |  |  | reported |
-| gain | mixer and TIA | ip_pos | 1.0585e-05 |  |  | reported |
-| gain | mixer and TIA | in_pos | -1.2192e-05 |  |  | reported |
-| gain | mixer and TIA | ip_neg | -1.2206e-05 |  |  | reported |
-| gain | mixer and TIA | in_neg | 1.0599e-05 |  |  | reported |
-| gain | mixer and TIA | ibb_ua | 11.396 |  |  | reported |
-| gain | mixer and TIA | conv_gain_db | 33.689 | conversion_gain | at least 25 dB | met |
-| tia_loop | TIA | ugf_dm | 2.1083e+07 |  |  | reported |
-| tia_loop | TIA | ph_dm | -115.49 |  |  | reported |
-| tia_loop | TIA | pm_dm_deg | 64.507 | tia_phase_margin | at least 45 deg | met |
-| tia_loop | TIA | ugf_dm_mhz | 21.082 |  |  | reported |
+| s11 | front end | s11_max_db | -11.071 | s11 | at most -8 dB | met |
+| s11 | front end | s11_2g44_db | -12.393 |  |  | reported |
+| s11 | front end | gm_rf_ms | 35.758 |  |  | reported |
+| s11 | front end | s11_wide_max_db | -0.6862 | s11_wideband (project) | at most 0 dB | met |
+| noise | front end | nf_db | 4.0409 | noise_figure | at most 6 dB | met |
+| noise | front end | noise_source_pct | 39.437 |  |  | reported |
+| noise | front end | noise_tank_pct | 2.6179 |  |  | reported |
+| noise | front end | noise_transformer_pct | 13.495 |  |  | reported |
+| noise | front end | noise_degeneration_pct | 0.729 |  |  | reported |
+| noise | front end | noise_core_pct | 43.721 |  |  | reported |
+| noise | front end | nf_open_db | 4.2201 |  |  | reported |
+| noise | front end | aux_nf_cost_db | -0.17912 | balun_aux_nf_cost (project) | at most 0.7 dB | met |
+| balun | front end | imbalance_db | 0.27858 | balun_gain_imbalance | at most 1.5 dB | met |
+| balun | front end | imbalance_deg | 0.39719 | balun_phase_imbalance | at most 12 deg | met |
+| balun | front end | imbalance_open_db | 0.15518 |  |  | reported |
+| balun | front end | imbalance_open_deg | 0.56907 |  |  | reported |
+| balun | front end | aux_phase_tap_deg | -29.433 |  |  | reported |
+| balun | front end | aux_phase_n_deg | -33.601 |  |  | reported |
+| balun | front end | aux_phase_deg | 33.601 | balun_aux_phase (project) | at most 15 deg | missed |
+| balun | front end | aux_gain_db | 0.6433 | balun_aux_gain (project) | at least 1.5 dB | missed |
+| balun | front end | gm_rf_ms | 35.759 |  |  | reported |
+| balun | front end | gm_rf_n_ms | 36.223 |  |  | reported |
+| balun | front end | gm_tank_ms | 32.737 |  |  | reported |
+| gain | mixer and TIA | rf_phase_deg | 160.02 |  |  | reported |
+| gain | mixer and TIA | gm_rf_ms | 35.958 |  |  | reported |
+| gain | mixer and TIA | zt_1mhz_ohm | 4244.1 |  |  | reported |
+| gain | mixer and TIA | ip_pos | 1.2738e-05 |  |  | reported |
+| gain | mixer and TIA | in_pos | -1.4593e-05 |  |  | reported |
+| gain | mixer and TIA | ip_neg | -1.4638e-05 |  |  | reported |
+| gain | mixer and TIA | in_neg | 1.2783e-05 |  |  | reported |
+| gain | mixer and TIA | ibb_ua | 13.688 |  |  | reported |
+| gain | mixer and TIA | conv_gain_db | 35.282 | conversion_gain | at least 25 dB | met |
+| tia_loop | TIA | ugf_dm | 2.0777e+07 |  |  | reported |
+| tia_loop | TIA | ph_dm | -116.05 |  |  | reported |
+| tia_loop | TIA | pm_dm_deg | 63.951 | tia_phase_margin | at least 45 deg | met |
+| tia_loop | TIA | ugf_dm_mhz | 20.777 |  |  | reported |
 | tia_loop | TIA | t_dm_dc_db | 63.558 |  |  | reported |
-| tia_loop | TIA | ugf_cm | 1.6708e+07 |  |  | reported |
-| tia_loop | TIA | ph_cm | -112.73 |  |  | reported |
-| tia_loop | TIA | pm_cm_deg | 67.268 | cmfb_phase_margin | at least 45 deg | met |
-| tia_loop | TIA | ugf_cm_mhz | 16.707 |  |  | reported |
+| tia_loop | TIA | ugf_cm | 1.6668e+07 |  |  | reported |
+| tia_loop | TIA | ph_cm | -113.05 |  |  | reported |
+| tia_loop | TIA | pm_cm_deg | 66.945 | cmfb_phase_margin | at least 45 deg | met |
+| tia_loop | TIA | ugf_cm_mhz | 16.668 |  |  | reported |
 | tia_loop | TIA | t_cm_dc_db | 34.486 |  |  | reported |
-| startup | bias and TIA | settle_us | 0.4246 | bias_startup | at most 1.5 us | met |
+| startup | bias and TIA | settle_us | 0.42562 | bias_startup | at most 1.5 us | met |
 | startup | bias and TIA | ib_ota_ua | 10.946 |  |  | reported |
 | startup | bias and TIA | ib_dac_ua | 31.742 |  |  | reported |
 | startup | bias and TIA | ib_comp_ua | 10.966 |  |  | reported |
 | startup | bias and TIA | tail_ua | 103.75 |  |  | reported |
 | startup | bias and TIA | out_cm_v | 0.25154 |  |  | reported |
-| startup | bias and TIA | settle_vdd_us | 0.082301 |  |  | reported |
+| startup | bias and TIA | settle_vdd_us | 0.082047 |  |  | reported |
 | startup | bias and TIA | stuck_high | 0 | tia_release_from_vdd (project) | at most 0 | met |
 | startup | bias and TIA | out_cm_vdd_v | 0.25154 |  |  | reported |
 | trim | DAC | range_pos_mv | 93.038 | trim_range_positive | at least 80 mV | met |
@@ -288,82 +303,85 @@ Each block's shortest bench runs once, nominal and without mismatch samples, at 
 | trim | DAC | lsb_mv | 3.0008 |  |  | reported |
 | trim | DAC | mid_mv | 1.4882 |  |  | reported |
 | trim | DAC | half_step_mv | -1.5015 | half_unit_step (project) | at least -2 mV, at most -1 mV | met |
-| comparator | comparator | t_flip | 6.8368e-06 |  |  | reported |
-| comparator | comparator | v_flip | -6.2757e-05 |  |  | reported |
-| comparator | comparator | i_comp | -2.253e-05 |  |  | reported |
-| comparator | comparator | offset_mv | -0.16276 |  |  | reported (comparator_offset is the sigma of mismatch samples, which a nominal run does not give) |
-| comparator | comparator | decide_ns | 1.6251 |  |  | reported |
-| comparator | comparator | comp_ua | 22.53 |  |  | reported |
+| comparator | comparator | t_strobe0 | 2.4874e-08 |  |  | reported |
+| comparator | comparator | t_flip | 3.5438e-06 |  |  | reported |
+| comparator | comparator | v_last | 0.00012932 |  |  | reported |
+| comparator | comparator | v_prior | -0.00015477 |  |  | reported |
+| comparator | comparator | i_comp | 2.3098e-05 |  |  | reported |
+| comparator | comparator | offset_mv | -0.012725 |  |  | reported (comparator_offset is the sigma of mismatch samples, which a nominal run does not give) |
+| comparator | comparator | step_mv | 0.28409 |  |  | reported |
+| comparator | comparator | decide_ns | 3.3259 |  |  | reported |
+| comparator | comparator | comp_ua | 23.098 |  |  | reported |
 | wakeup | whole loop | t_strobe1 | 2.1015e-06 |  |  | reported |
-| wakeup | whole loop | vpre | -1.3277e-05 |  |  | reported |
+| wakeup | whole loop | vpre | -1.3295e-05 |  |  | reported |
 | wakeup | whole loop | t_ready | 4.7382e-06 |  |  | reported |
 | wakeup | whole loop | t_lna_en | 4.3476e-06 |  |  | reported |
 | wakeup | whole loop | code_final | 32 |  |  | reported |
 | wakeup | whole loop | wake_us | 4.5382 | wakeup_time | at most 5 us | met |
 | wakeup | whole loop | ready_us | 4.5382 |  |  | reported |
-| wakeup | whole loop | lna_settle_us | 0.18036 |  |  | reported |
-| wakeup | whole loop | lna_margin_us | 0.21026 | lna_settled_before_ready (project) | at least 0 us | met |
-| wakeup | whole loop | offset_pre_mv | -0.013277 |  |  | reported (offset_before_trim has no limit) |
+| wakeup | whole loop | lna_settle_us | 0.14786 |  |  | reported |
+| wakeup | whole loop | lna_margin_us | 0.24276 | lna_settled_before_ready (project) | at least 0 us | met |
+| wakeup | whole loop | offset_pre_mv | -0.013295 |  |  | reported (offset_before_trim has no limit) |
 | wakeup | whole loop | offset_signed_mv | 1.4882 |  |  | reported |
 | wakeup | whole loop | offset_trim_mv | 1.4882 | offset_after_trim | at most 15 mV | met |
-| power | whole channel | p_rx | 0.0072494 |  |  | reported |
-| power | whole channel | rx_mw | 7.2494 |  |  | reported (receive_power holds at tt only) |
-| power | whole channel | idd_pd | -5.7911e-07 |  |  | reported |
-| power | whole channel | pd_ua | 0.57911 | power_down_current | at most 2 uA | met, stretch |
+| power | whole channel | p_rx | 0.0069901 |  |  | reported |
+| power | whole channel | rx_mw | 6.9901 |  |  | reported (receive_power holds at tt only) |
+| power | whole channel | idd_pd | -6.7037e-07 |  |  | reported |
+| power | whole channel | pd_ua | 0.67037 | power_down_current | at most 2 uA | met, stretch |
 
 ## ss_cold_low: ss, -40 C, 1.62 V, poly and MIM low
 
 | bench | block | figure | value | row | limit | status |
 |---|---|---|---|---|---|---|
-| s11 | front end | s11_max_db | -8.4902 | s11 | at most -8 dB | met |
-| s11 | front end | s11_2g44_db | -9.5076 |  |  | reported |
-| s11 | front end | gm_rf_ms | 45.197 |  |  | reported |
-| noise | front end | nf_db | 4.6556 | noise_figure | at most 6 dB | met |
-| noise | front end | noise_source_pct | 34.233 |  |  | reported |
-| noise | front end | noise_lna_pair_pct | 16.395 |  |  | reported |
-| noise | front end | noise_cascode_pct | 0.67055 |  |  | reported |
-| noise | front end | noise_aux_fet_pct | 14.625 |  |  | reported |
-| noise | front end | noise_aux_poly_pct | 2.4215 |  |  | reported |
-| noise | front end | noise_tank_pct | 1.5855 |  |  | reported |
-| noise | front end | noise_transformer_pct | 11.29 |  |  | reported |
-| noise | front end | noise_degeneration_pct | 0.32416 |  |  | reported |
-| noise | front end | noise_switch_pct | 16.272 |  |  | reported |
-| noise | front end | noise_rest_pct | 2.1834 |  |  | reported |
-| balun | front end | imbalance_db | 0.084609 | balun_gain_imbalance | at most 1.5 dB | met |
-| balun | front end | imbalance_deg | 1.0362 | balun_phase_imbalance | at most 12 deg | met |
-| balun | front end | aux_phase_p_deg | -55.4 |  |  | reported |
-| balun | front end | aux_phase_n_deg | -42.995 |  |  | reported |
-| balun | front end | aux_gain_db | 0.1796 |  |  | reported |
-| balun | front end | gm_lna_ms | 37.32 |  |  | reported |
-| balun | front end | gm_rf_ms | 45.973 |  |  | reported |
-| balun | front end | gm_rf_n_ms | 46.697 |  |  | reported |
-| balun | front end | switch_share_pct | 123.19 |  |  | reported |
-| gain | mixer and TIA | rf_phase_deg | 140.94 |  |  | reported |
-| gain | mixer and TIA | gm_rf_ms | 45.67 |  |  | reported |
-| gain | mixer and TIA | zt_1mhz_ohm | 3804.6 |  |  | reported |
-| gain | mixer and TIA | ip_pos | 1.6749e-05 |  |  | reported |
-| gain | mixer and TIA | in_pos | -1.908e-05 |  |  | reported |
-| gain | mixer and TIA | ip_neg | -1.9089e-05 |  |  | reported |
-| gain | mixer and TIA | in_neg | 1.6755e-05 |  |  | reported |
-| gain | mixer and TIA | ibb_ua | 17.918 |  |  | reported |
-| gain | mixer and TIA | conv_gain_db | 36.672 | conversion_gain | at least 25 dB | met |
-| tia_loop | TIA | ugf_dm | 3.0449e+07 |  |  | reported |
-| tia_loop | TIA | ph_dm | -114.71 |  |  | reported |
-| tia_loop | TIA | pm_dm_deg | 65.29 | tia_phase_margin | at least 45 deg | met |
-| tia_loop | TIA | ugf_dm_mhz | 30.449 |  |  | reported |
+| s11 | front end | s11_max_db | -10.531 | s11 | at most -8 dB | met |
+| s11 | front end | s11_2g44_db | -11.938 |  |  | reported |
+| s11 | front end | gm_rf_ms | 45.317 |  |  | reported |
+| s11 | front end | s11_wide_max_db | -0.68618 | s11_wideband (project) | at most 0 dB | met |
+| noise | front end | nf_db | 3.4631 | noise_figure | at most 6 dB | met |
+| noise | front end | noise_source_pct | 45.05 |  |  | reported |
+| noise | front end | noise_tank_pct | 1.9465 |  |  | reported |
+| noise | front end | noise_transformer_pct | 15.4 |  |  | reported |
+| noise | front end | noise_degeneration_pct | 0.875 |  |  | reported |
+| noise | front end | noise_core_pct | 36.729 |  |  | reported |
+| noise | front end | nf_open_db | 3.5716 |  |  | reported |
+| noise | front end | aux_nf_cost_db | -0.10851 | balun_aux_nf_cost (project) | at most 0.7 dB | met |
+| balun | front end | imbalance_db | 0.28237 | balun_gain_imbalance | at most 1.5 dB | met |
+| balun | front end | imbalance_deg | 0.35915 | balun_phase_imbalance | at most 12 deg | met |
+| balun | front end | imbalance_open_db | 0.15526 |  |  | reported |
+| balun | front end | imbalance_open_deg | 0.57767 |  |  | reported |
+| balun | front end | aux_phase_tap_deg | -20.602 |  |  | reported |
+| balun | front end | aux_phase_n_deg | -25.733 |  |  | reported |
+| balun | front end | aux_phase_deg | 25.733 | balun_aux_phase (project) | at most 15 deg | missed |
+| balun | front end | aux_gain_db | 0.68778 | balun_aux_gain (project) | at least 1.5 dB | missed |
+| balun | front end | gm_rf_ms | 45.318 |  |  | reported |
+| balun | front end | gm_rf_n_ms | 45.988 |  |  | reported |
+| balun | front end | gm_tank_ms | 34.132 |  |  | reported |
+| gain | mixer and TIA | rf_phase_deg | 156.98 |  |  | reported |
+| gain | mixer and TIA | gm_rf_ms | 45.565 |  |  | reported |
+| gain | mixer and TIA | zt_1mhz_ohm | 3804.9 |  |  | reported |
+| gain | mixer and TIA | ip_pos | 1.7285e-05 |  |  | reported |
+| gain | mixer and TIA | in_pos | -1.9876e-05 |  |  | reported |
+| gain | mixer and TIA | ip_neg | -1.9919e-05 |  |  | reported |
+| gain | mixer and TIA | in_neg | 1.7327e-05 |  |  | reported |
+| gain | mixer and TIA | ibb_ua | 18.602 |  |  | reported |
+| gain | mixer and TIA | conv_gain_db | 36.998 | conversion_gain | at least 25 dB | met |
+| tia_loop | TIA | ugf_dm | 2.9944e+07 |  |  | reported |
+| tia_loop | TIA | ph_dm | -115.36 |  |  | reported |
+| tia_loop | TIA | pm_dm_deg | 64.644 | tia_phase_margin | at least 45 deg | met |
+| tia_loop | TIA | ugf_dm_mhz | 29.944 |  |  | reported |
 | tia_loop | TIA | t_dm_dc_db | 68.802 |  |  | reported |
-| tia_loop | TIA | ugf_cm | 2.3687e+07 |  |  | reported |
-| tia_loop | TIA | ph_cm | -110.8 |  |  | reported |
-| tia_loop | TIA | pm_cm_deg | 69.195 | cmfb_phase_margin | at least 45 deg | met |
-| tia_loop | TIA | ugf_cm_mhz | 23.687 |  |  | reported |
+| tia_loop | TIA | ugf_cm | 2.3624e+07 |  |  | reported |
+| tia_loop | TIA | ph_cm | -111.16 |  |  | reported |
+| tia_loop | TIA | pm_cm_deg | 68.839 | cmfb_phase_margin | at least 45 deg | met |
+| tia_loop | TIA | ugf_cm_mhz | 23.624 |  |  | reported |
 | tia_loop | TIA | t_cm_dc_db | 32.256 |  |  | reported |
-| startup | bias and TIA | settle_us | 0.40893 | bias_startup | at most 1.5 us | met |
+| startup | bias and TIA | settle_us | 0.4223 | bias_startup | at most 1.5 us | met |
 | startup | bias and TIA | ib_ota_ua | 12.001 |  |  | reported |
 | startup | bias and TIA | ib_dac_ua | 35.196 |  |  | reported |
 | startup | bias and TIA | ib_comp_ua | 12.063 |  |  | reported |
 | startup | bias and TIA | tail_ua | 107.16 |  |  | reported |
 | startup | bias and TIA | out_cm_v | 0.24301 |  |  | reported |
-| startup | bias and TIA | settle_vdd_us | 0.13495 |  |  | reported |
+| startup | bias and TIA | settle_vdd_us | 0.13347 |  |  | reported |
 | startup | bias and TIA | stuck_high | 0 | tia_release_from_vdd (project) | at most 0 | met |
 | startup | bias and TIA | out_cm_vdd_v | 0.24301 |  |  | reported |
 | trim | DAC | range_pos_mv | 91.101 | trim_range_positive | at least 80 mV | met |
@@ -372,82 +390,85 @@ Each block's shortest bench runs once, nominal and without mismatch samples, at 
 | trim | DAC | lsb_mv | 2.9376 |  |  | reported |
 | trim | DAC | mid_mv | 1.4344 |  |  | reported |
 | trim | DAC | half_step_mv | -1.4714 | half_unit_step (project) | at least -2 mV, at most -1 mV | met |
-| comparator | comparator | t_flip | 6.9366e-06 |  |  | reported |
-| comparator | comparator | v_flip | 0.00016793 |  |  | reported |
-| comparator | comparator | i_comp | -2.4042e-05 |  |  | reported |
-| comparator | comparator | offset_mv | 0.067927 |  |  | reported (comparator_offset is the sigma of mismatch samples, which a nominal run does not give) |
-| comparator | comparator | decide_ns | 3.7308 |  |  | reported |
-| comparator | comparator | comp_ua | 24.042 |  |  | reported |
+| comparator | comparator | t_strobe0 | 2.4874e-08 |  |  | reported |
+| comparator | comparator | t_flip | 3.5502e-06 |  |  | reported |
+| comparator | comparator | v_last | 0.00013855 |  |  | reported |
+| comparator | comparator | v_prior | -0.00011294 |  |  | reported |
+| comparator | comparator | i_comp | 2.4601e-05 |  |  | reported |
+| comparator | comparator | offset_mv | 0.012806 |  |  | reported (comparator_offset is the sigma of mismatch samples, which a nominal run does not give) |
+| comparator | comparator | step_mv | 0.25149 |  |  | reported |
+| comparator | comparator | decide_ns | 9.7359 |  |  | reported |
+| comparator | comparator | comp_ua | 24.601 |  |  | reported |
 | wakeup | whole loop | t_strobe1 | 2.1015e-06 |  |  | reported |
-| wakeup | whole loop | vpre | -3.6649e-05 |  |  | reported |
+| wakeup | whole loop | vpre | -3.6662e-05 |  |  | reported |
 | wakeup | whole loop | t_ready | 4.7382e-06 |  |  | reported |
 | wakeup | whole loop | t_lna_en | 4.3476e-06 |  |  | reported |
 | wakeup | whole loop | code_final | 32 |  |  | reported |
 | wakeup | whole loop | wake_us | 4.5382 | wakeup_time | at most 5 us | met |
 | wakeup | whole loop | ready_us | 4.5382 |  |  | reported |
-| wakeup | whole loop | lna_settle_us | 0.17636 |  |  | reported |
-| wakeup | whole loop | lna_margin_us | 0.21426 | lna_settled_before_ready (project) | at least 0 us | met |
-| wakeup | whole loop | offset_pre_mv | -0.036649 |  |  | reported (offset_before_trim has no limit) |
+| wakeup | whole loop | lna_settle_us | 0.15686 |  |  | reported |
+| wakeup | whole loop | lna_margin_us | 0.23376 | lna_settled_before_ready (project) | at least 0 us | met |
+| wakeup | whole loop | offset_pre_mv | -0.036662 |  |  | reported (offset_before_trim has no limit) |
 | wakeup | whole loop | offset_signed_mv | 1.4344 |  |  | reported |
 | wakeup | whole loop | offset_trim_mv | 1.4344 | offset_after_trim | at most 15 mV | met |
-| power | whole channel | p_rx | 0.0094248 |  |  | reported |
-| power | whole channel | rx_mw | 9.4248 |  |  | reported (receive_power holds at tt only) |
-| power | whole channel | idd_pd | -2.4293e-10 |  |  | reported |
-| power | whole channel | pd_ua | 0.00024293 |  |  | reported (power_down_current holds at 85 C) |
+| power | whole channel | p_rx | 0.0086734 |  |  | reported |
+| power | whole channel | rx_mw | 8.6734 |  |  | reported (receive_power holds at tt only) |
+| power | whole channel | idd_pd | -2.4304e-10 |  |  | reported |
+| power | whole channel | pd_ua | 0.00024304 |  |  | reported (power_down_current holds at 85 C) |
 
 ## ss_hot_low: ss, 85 C, 1.62 V, poly and MIM low
 
 | bench | block | figure | value | row | limit | status |
 |---|---|---|---|---|---|---|
-| s11 | front end | s11_max_db | -7.2727 | s11 | at most -8 dB | missed |
-| s11 | front end | s11_2g44_db | -8.0906 |  |  | reported |
-| s11 | front end | gm_rf_ms | 34.947 |  |  | reported |
-| noise | front end | nf_db | 5.2005 | noise_figure | at most 6 dB | met |
-| noise | front end | noise_source_pct | 30.196 |  |  | reported |
-| noise | front end | noise_lna_pair_pct | 20.686 |  |  | reported |
-| noise | front end | noise_cascode_pct | 0.99519 |  |  | reported |
-| noise | front end | noise_aux_fet_pct | 11.468 |  |  | reported |
-| noise | front end | noise_aux_poly_pct | 2.0772 |  |  | reported |
-| noise | front end | noise_tank_pct | 2.1764 |  |  | reported |
-| noise | front end | noise_transformer_pct | 9.8229 |  |  | reported |
-| noise | front end | noise_degeneration_pct | 0.27937 |  |  | reported |
-| noise | front end | noise_switch_pct | 20.435 |  |  | reported |
-| noise | front end | noise_rest_pct | 1.8644 |  |  | reported |
-| balun | front end | imbalance_db | 0.0032884 | balun_gain_imbalance | at most 1.5 dB | met |
-| balun | front end | imbalance_deg | 0.91753 | balun_phase_imbalance | at most 12 deg | met |
-| balun | front end | aux_phase_p_deg | -106.02 |  |  | reported |
-| balun | front end | aux_phase_n_deg | -96.501 |  |  | reported |
-| balun | front end | aux_gain_db | -0.068725 |  |  | reported |
-| balun | front end | gm_lna_ms | 34.676 |  |  | reported |
-| balun | front end | gm_rf_ms | 35.591 |  |  | reported |
-| balun | front end | gm_rf_n_ms | 35.873 |  |  | reported |
-| balun | front end | switch_share_pct | 102.64 |  |  | reported |
-| gain | mixer and TIA | rf_phase_deg | 142.13 |  |  | reported |
-| gain | mixer and TIA | gm_rf_ms | 35.259 |  |  | reported |
-| gain | mixer and TIA | zt_1mhz_ohm | 4005.7 |  |  | reported |
-| gain | mixer and TIA | ip_pos | 1.1581e-05 |  |  | reported |
-| gain | mixer and TIA | in_pos | -1.4503e-05 |  |  | reported |
-| gain | mixer and TIA | ip_neg | -1.4516e-05 |  |  | reported |
-| gain | mixer and TIA | in_neg | 1.1594e-05 |  |  | reported |
-| gain | mixer and TIA | ibb_ua | 13.049 |  |  | reported |
-| gain | mixer and TIA | conv_gain_db | 34.365 | conversion_gain | at least 25 dB | met |
-| tia_loop | TIA | ugf_dm | 2.2147e+07 |  |  | reported |
-| tia_loop | TIA | ph_dm | -115.7 |  |  | reported |
-| tia_loop | TIA | pm_dm_deg | 64.304 | tia_phase_margin | at least 45 deg | met |
-| tia_loop | TIA | ugf_dm_mhz | 22.147 |  |  | reported |
+| s11 | front end | s11_max_db | -10.822 | s11 | at most -8 dB | met |
+| s11 | front end | s11_2g44_db | -12.206 |  |  | reported |
+| s11 | front end | gm_rf_ms | 38.02 |  |  | reported |
+| s11 | front end | s11_wide_max_db | -0.68619 | s11_wideband (project) | at most 0 dB | met |
+| noise | front end | nf_db | 3.8473 | noise_figure | at most 6 dB | met |
+| noise | front end | noise_source_pct | 41.236 |  |  | reported |
+| noise | front end | noise_tank_pct | 2.3875 |  |  | reported |
+| noise | front end | noise_transformer_pct | 14.071 |  |  | reported |
+| noise | front end | noise_degeneration_pct | 0.79988 |  |  | reported |
+| noise | front end | noise_core_pct | 41.506 |  |  | reported |
+| noise | front end | nf_open_db | 3.9879 |  |  | reported |
+| noise | front end | aux_nf_cost_db | -0.14067 | balun_aux_nf_cost (project) | at most 0.7 dB | met |
+| balun | front end | imbalance_db | 0.28575 | balun_gain_imbalance | at most 1.5 dB | met |
+| balun | front end | imbalance_deg | 0.4242 | balun_phase_imbalance | at most 12 deg | met |
+| balun | front end | imbalance_open_db | 0.15517 |  |  | reported |
+| balun | front end | imbalance_open_deg | 0.57132 |  |  | reported |
+| balun | front end | aux_phase_tap_deg | -30.717 |  |  | reported |
+| balun | front end | aux_phase_n_deg | -35.025 |  |  | reported |
+| balun | front end | aux_phase_deg | 35.025 | balun_aux_phase (project) | at most 15 deg | missed |
+| balun | front end | aux_gain_db | 0.66069 | balun_aux_gain (project) | at least 1.5 dB | missed |
+| balun | front end | gm_rf_ms | 38.02 |  |  | reported |
+| balun | front end | gm_rf_n_ms | 38.508 |  |  | reported |
+| balun | front end | gm_tank_ms | 36.419 |  |  | reported |
+| gain | mixer and TIA | rf_phase_deg | 159.33 |  |  | reported |
+| gain | mixer and TIA | gm_rf_ms | 38.18 |  |  | reported |
+| gain | mixer and TIA | zt_1mhz_ohm | 4006.3 |  |  | reported |
+| gain | mixer and TIA | ip_pos | 1.3328e-05 |  |  | reported |
+| gain | mixer and TIA | in_pos | -1.6553e-05 |  |  | reported |
+| gain | mixer and TIA | ip_neg | -1.6596e-05 |  |  | reported |
+| gain | mixer and TIA | in_neg | 1.3371e-05 |  |  | reported |
+| gain | mixer and TIA | ibb_ua | 14.962 |  |  | reported |
+| gain | mixer and TIA | conv_gain_db | 35.555 | conversion_gain | at least 25 dB | met |
+| tia_loop | TIA | ugf_dm | 2.1821e+07 |  |  | reported |
+| tia_loop | TIA | ph_dm | -116.26 |  |  | reported |
+| tia_loop | TIA | pm_dm_deg | 63.744 | tia_phase_margin | at least 45 deg | met |
+| tia_loop | TIA | ugf_dm_mhz | 21.821 |  |  | reported |
 | tia_loop | TIA | t_dm_dc_db | 64.094 |  |  | reported |
-| tia_loop | TIA | ugf_cm | 1.7676e+07 |  |  | reported |
-| tia_loop | TIA | ph_cm | -113.61 |  |  | reported |
-| tia_loop | TIA | pm_cm_deg | 66.39 | cmfb_phase_margin | at least 45 deg | met |
-| tia_loop | TIA | ugf_cm_mhz | 17.676 |  |  | reported |
+| tia_loop | TIA | ugf_cm | 1.7634e+07 |  |  | reported |
+| tia_loop | TIA | ph_cm | -113.94 |  |  | reported |
+| tia_loop | TIA | pm_cm_deg | 66.062 | cmfb_phase_margin | at least 45 deg | met |
+| tia_loop | TIA | ugf_cm_mhz | 17.634 |  |  | reported |
 | tia_loop | TIA | t_cm_dc_db | 34.603 |  |  | reported |
-| startup | bias and TIA | settle_us | 0.4221 | bias_startup | at most 1.5 us | met |
+| startup | bias and TIA | settle_us | 0.42436 | bias_startup | at most 1.5 us | met |
 | startup | bias and TIA | ib_ota_ua | 11.628 |  |  | reported |
 | startup | bias and TIA | ib_dac_ua | 34.244 |  |  | reported |
 | startup | bias and TIA | ib_comp_ua | 11.66 |  |  | reported |
 | startup | bias and TIA | tail_ua | 110.55 |  |  | reported |
 | startup | bias and TIA | out_cm_v | 0.25281 |  |  | reported |
-| startup | bias and TIA | settle_vdd_us | 0.08282 |  |  | reported |
+| startup | bias and TIA | settle_vdd_us | 0.082472 |  |  | reported |
 | startup | bias and TIA | stuck_high | 0 | tia_release_from_vdd (project) | at most 0 | met |
 | startup | bias and TIA | out_cm_vdd_v | 0.25281 |  |  | reported |
 | trim | DAC | range_pos_mv | 93.934 | trim_range_positive | at least 80 mV | met |
@@ -456,82 +477,85 @@ Each block's shortest bench runs once, nominal and without mismatch samples, at 
 | trim | DAC | lsb_mv | 3.0294 |  |  | reported |
 | trim | DAC | mid_mv | 1.4937 |  |  | reported |
 | trim | DAC | half_step_mv | -1.5165 | half_unit_step (project) | at least -2 mV, at most -1 mV | met |
-| comparator | comparator | t_flip | 6.8377e-06 |  |  | reported |
-| comparator | comparator | v_flip | -1.0937e-05 |  |  | reported |
-| comparator | comparator | i_comp | -2.37e-05 |  |  | reported |
-| comparator | comparator | offset_mv | -0.11094 |  |  | reported (comparator_offset is the sigma of mismatch samples, which a nominal run does not give) |
-| comparator | comparator | decide_ns | 2.4641 |  |  | reported |
-| comparator | comparator | comp_ua | 23.7 |  |  | reported |
+| comparator | comparator | t_strobe0 | 2.4874e-08 |  |  | reported |
+| comparator | comparator | t_flip | 3.5449e-06 |  |  | reported |
+| comparator | comparator | v_last | 0.00013306 |  |  | reported |
+| comparator | comparator | v_prior | -0.00013295 |  |  | reported |
+| comparator | comparator | i_comp | 2.433e-05 |  |  | reported |
+| comparator | comparator | offset_mv | 5.695e-05 |  |  | reported (comparator_offset is the sigma of mismatch samples, which a nominal run does not give) |
+| comparator | comparator | step_mv | 0.26601 |  |  | reported |
+| comparator | comparator | decide_ns | 4.3709 |  |  | reported |
+| comparator | comparator | comp_ua | 24.33 |  |  | reported |
 | wakeup | whole loop | t_strobe1 | 2.1015e-06 |  |  | reported |
-| wakeup | whole loop | vpre | -2.2644e-05 |  |  | reported |
+| wakeup | whole loop | vpre | -2.2659e-05 |  |  | reported |
 | wakeup | whole loop | t_ready | 4.7382e-06 |  |  | reported |
 | wakeup | whole loop | t_lna_en | 4.3476e-06 |  |  | reported |
 | wakeup | whole loop | code_final | 32 |  |  | reported |
 | wakeup | whole loop | wake_us | 4.5382 | wakeup_time | at most 5 us | met |
 | wakeup | whole loop | ready_us | 4.5382 |  |  | reported |
-| wakeup | whole loop | lna_settle_us | 0.17436 |  |  | reported |
-| wakeup | whole loop | lna_margin_us | 0.21626 | lna_settled_before_ready (project) | at least 0 us | met |
-| wakeup | whole loop | offset_pre_mv | -0.022644 |  |  | reported (offset_before_trim has no limit) |
+| wakeup | whole loop | lna_settle_us | 0.15286 |  |  | reported |
+| wakeup | whole loop | lna_margin_us | 0.23776 | lna_settled_before_ready (project) | at least 0 us | met |
+| wakeup | whole loop | offset_pre_mv | -0.022659 |  |  | reported (offset_before_trim has no limit) |
 | wakeup | whole loop | offset_signed_mv | 1.4937 |  |  | reported |
 | wakeup | whole loop | offset_trim_mv | 1.4937 | offset_after_trim | at most 15 mV | met |
-| power | whole channel | p_rx | 0.0092272 |  |  | reported |
-| power | whole channel | rx_mw | 9.2272 |  |  | reported (receive_power holds at tt only) |
-| power | whole channel | idd_pd | -1.2205e-08 |  |  | reported |
-| power | whole channel | pd_ua | 0.012205 | power_down_current | at most 2 uA | met, stretch |
+| power | whole channel | p_rx | 0.0086277 |  |  | reported |
+| power | whole channel | rx_mw | 8.6277 |  |  | reported (receive_power holds at tt only) |
+| power | whole channel | idd_pd | -1.4074e-08 |  |  | reported |
+| power | whole channel | pd_ua | 0.014075 | power_down_current | at most 2 uA | met, stretch |
 
 ## ff_cold_high: ff, -40 C, 1.98 V, poly and MIM high
 
 | bench | block | figure | value | row | limit | status |
 |---|---|---|---|---|---|---|
-| s11 | front end | s11_max_db | -4.8022 | s11 | at most -8 dB | missed |
-| s11 | front end | s11_2g44_db | -5.1829 |  |  | reported |
-| s11 | front end | gm_rf_ms | 26.458 |  |  | reported |
-| noise | front end | nf_db | 6.6011 | noise_figure | at most 6 dB | missed |
-| noise | front end | noise_source_pct | 21.872 |  |  | reported |
-| noise | front end | noise_lna_pair_pct | 23.268 |  |  | reported |
-| noise | front end | noise_cascode_pct | 0.7532 |  |  | reported |
-| noise | front end | noise_aux_fet_pct | 10.093 |  |  | reported |
-| noise | front end | noise_aux_poly_pct | 2.2117 |  |  | reported |
-| noise | front end | noise_tank_pct | 2.7466 |  |  | reported |
-| noise | front end | noise_transformer_pct | 6.9668 |  |  | reported |
-| noise | front end | noise_degeneration_pct | 0.16461 |  |  | reported |
-| noise | front end | noise_switch_pct | 29.978 |  |  | reported |
-| noise | front end | noise_rest_pct | 1.9458 |  |  | reported |
-| balun | front end | imbalance_db | 0.05496 | balun_gain_imbalance | at most 1.5 dB | met |
-| balun | front end | imbalance_deg | 0.76966 | balun_phase_imbalance | at most 12 deg | met |
-| balun | front end | aux_phase_p_deg | -130.21 |  |  | reported |
-| balun | front end | aux_phase_n_deg | -119.13 |  |  | reported |
-| balun | front end | aux_gain_db | -0.20677 |  |  | reported |
-| balun | front end | gm_lna_ms | 19.788 |  |  | reported |
-| balun | front end | gm_rf_ms | 26.761 |  |  | reported |
-| balun | front end | gm_rf_n_ms | 27.172 |  |  | reported |
-| balun | front end | switch_share_pct | 135.24 |  |  | reported |
-| gain | mixer and TIA | rf_phase_deg | 119.08 |  |  | reported |
-| gain | mixer and TIA | gm_rf_ms | 26.548 |  |  | reported |
-| gain | mixer and TIA | zt_1mhz_ohm | 4854.1 |  |  | reported |
-| gain | mixer and TIA | ip_pos | 8.7179e-06 |  |  | reported |
-| gain | mixer and TIA | in_pos | -9.9085e-06 |  |  | reported |
-| gain | mixer and TIA | ip_neg | -9.9169e-06 |  |  | reported |
-| gain | mixer and TIA | in_neg | 8.7264e-06 |  |  | reported |
-| gain | mixer and TIA | ibb_ua | 9.3174 |  |  | reported |
-| gain | mixer and TIA | conv_gain_db | 33.108 | conversion_gain | at least 25 dB | met |
-| tia_loop | TIA | ugf_dm | 1.9661e+07 |  |  | reported |
-| tia_loop | TIA | ph_dm | -110.4 |  |  | reported |
-| tia_loop | TIA | pm_dm_deg | 69.603 | tia_phase_margin | at least 45 deg | met |
-| tia_loop | TIA | ugf_dm_mhz | 19.661 |  |  | reported |
+| s11 | front end | s11_max_db | -14.239 | s11 | at most -8 dB | met |
+| s11 | front end | s11_2g44_db | -15.18 |  |  | reported |
+| s11 | front end | gm_rf_ms | 36.624 |  |  | reported |
+| s11 | front end | s11_wide_max_db | -0.68614 | s11_wideband (project) | at most 0 dB | met |
+| noise | front end | nf_db | 4.2306 | noise_figure | at most 6 dB | met |
+| noise | front end | noise_source_pct | 37.752 |  |  | reported |
+| noise | front end | noise_tank_pct | 2.3112 |  |  | reported |
+| noise | front end | noise_transformer_pct | 12.57 |  |  | reported |
+| noise | front end | noise_degeneration_pct | 0.60352 |  |  | reported |
+| noise | front end | noise_core_pct | 46.764 |  |  | reported |
+| noise | front end | nf_open_db | 4.4536 |  |  | reported |
+| noise | front end | aux_nf_cost_db | -0.22297 | balun_aux_nf_cost (project) | at most 0.7 dB | met |
+| balun | front end | imbalance_db | 0.36832 | balun_gain_imbalance | at most 1.5 dB | met |
+| balun | front end | imbalance_deg | 0.26114 | balun_phase_imbalance | at most 12 deg | met |
+| balun | front end | imbalance_open_db | 0.1798 |  |  | reported |
+| balun | front end | imbalance_open_deg | 0.59024 |  |  | reported |
+| balun | front end | aux_phase_tap_deg | -19.198 |  |  | reported |
+| balun | front end | aux_phase_n_deg | -18.921 |  |  | reported |
+| balun | front end | aux_phase_deg | 19.198 | balun_aux_phase (project) | at most 15 deg | missed |
+| balun | front end | aux_gain_db | 1.0446 | balun_aux_gain (project) | at least 1.5 dB | missed |
+| balun | front end | gm_rf_ms | 36.624 |  |  | reported |
+| balun | front end | gm_rf_n_ms | 37.529 |  |  | reported |
+| balun | front end | gm_tank_ms | 17.366 |  |  | reported |
+| gain | mixer and TIA | rf_phase_deg | 141.29 |  |  | reported |
+| gain | mixer and TIA | gm_rf_ms | 36.639 |  |  | reported |
+| gain | mixer and TIA | zt_1mhz_ohm | 4855 |  |  | reported |
+| gain | mixer and TIA | ip_pos | 1.2435e-05 |  |  | reported |
+| gain | mixer and TIA | in_pos | -1.3856e-05 |  |  | reported |
+| gain | mixer and TIA | ip_neg | -1.3897e-05 |  |  | reported |
+| gain | mixer and TIA | in_neg | 1.2475e-05 |  |  | reported |
+| gain | mixer and TIA | ibb_ua | 13.166 |  |  | reported |
+| gain | mixer and TIA | conv_gain_db | 36.113 | conversion_gain | at least 25 dB | met |
+| tia_loop | TIA | ugf_dm | 1.9382e+07 |  |  | reported |
+| tia_loop | TIA | ph_dm | -110.63 |  |  | reported |
+| tia_loop | TIA | pm_dm_deg | 69.374 | tia_phase_margin | at least 45 deg | met |
+| tia_loop | TIA | ugf_dm_mhz | 19.382 |  |  | reported |
 | tia_loop | TIA | t_dm_dc_db | 69.196 |  |  | reported |
-| tia_loop | TIA | ugf_cm | 1.5736e+07 |  |  | reported |
-| tia_loop | TIA | ph_cm | -105.62 |  |  | reported |
-| tia_loop | TIA | pm_cm_deg | 74.384 | cmfb_phase_margin | at least 45 deg | met |
-| tia_loop | TIA | ugf_cm_mhz | 15.736 |  |  | reported |
+| tia_loop | TIA | ugf_cm | 1.5703e+07 |  |  | reported |
+| tia_loop | TIA | ph_cm | -105.89 |  |  | reported |
+| tia_loop | TIA | pm_cm_deg | 74.112 | cmfb_phase_margin | at least 45 deg | met |
+| tia_loop | TIA | ugf_cm_mhz | 15.703 |  |  | reported |
 | tia_loop | TIA | t_cm_dc_db | 37.78 |  |  | reported |
-| startup | bias and TIA | settle_us | 0.47938 | bias_startup | at most 1.5 us | met |
+| startup | bias and TIA | settle_us | 0.47307 | bias_startup | at most 1.5 us | met |
 | startup | bias and TIA | ib_ota_ua | 8.826 |  |  | reported |
 | startup | bias and TIA | ib_dac_ua | 25.74 |  |  | reported |
 | startup | bias and TIA | ib_comp_ua | 8.8502 |  |  | reported |
 | startup | bias and TIA | tail_ua | 82.716 |  |  | reported |
 | startup | bias and TIA | out_cm_v | 0.25574 |  |  | reported |
-| startup | bias and TIA | settle_vdd_us | 0.089587 |  |  | reported |
+| startup | bias and TIA | settle_vdd_us | 0.088843 |  |  | reported |
 | startup | bias and TIA | stuck_high | 0 | tia_release_from_vdd (project) | at most 0 | met |
 | startup | bias and TIA | out_cm_vdd_v | 0.25574 |  |  | reported |
 | trim | DAC | range_pos_mv | 95.086 | trim_range_positive | at least 80 mV | met |
@@ -540,82 +564,85 @@ Each block's shortest bench runs once, nominal and without mismatch samples, at 
 | trim | DAC | lsb_mv | 3.067 |  |  | reported |
 | trim | DAC | mid_mv | 1.5256 |  |  | reported |
 | trim | DAC | half_step_mv | -1.5343 | half_unit_step (project) | at least -2 mV, at most -1 mV | met |
-| comparator | comparator | t_flip | 6.8364e-06 |  |  | reported |
-| comparator | comparator | v_flip | -7.6927e-05 |  |  | reported |
-| comparator | comparator | i_comp | -1.8358e-05 |  |  | reported |
-| comparator | comparator | offset_mv | -0.17693 |  |  | reported (comparator_offset is the sigma of mismatch samples, which a nominal run does not give) |
-| comparator | comparator | decide_ns | 1.1721 |  |  | reported |
-| comparator | comparator | comp_ua | 18.358 |  |  | reported |
+| comparator | comparator | t_strobe0 | 2.4874e-08 |  |  | reported |
+| comparator | comparator | t_flip | 3.5425e-06 |  |  | reported |
+| comparator | comparator | v_last | 2.141e-05 |  |  | reported |
+| comparator | comparator | v_prior | -0.00033645 |  |  | reported |
+| comparator | comparator | i_comp | 1.9106e-05 |  |  | reported |
+| comparator | comparator | offset_mv | -0.15752 |  |  | reported (comparator_offset is the sigma of mismatch samples, which a nominal run does not give) |
+| comparator | comparator | step_mv | 0.35786 |  |  | reported |
+| comparator | comparator | decide_ns | 1.9869 |  |  | reported |
+| comparator | comparator | comp_ua | 19.106 |  |  | reported |
 | wakeup | whole loop | t_strobe1 | 2.1015e-06 |  |  | reported |
-| wakeup | whole loop | vpre | -8.5144e-06 |  |  | reported |
+| wakeup | whole loop | vpre | -8.5574e-06 |  |  | reported |
 | wakeup | whole loop | t_ready | 4.7382e-06 |  |  | reported |
 | wakeup | whole loop | t_lna_en | 4.3476e-06 |  |  | reported |
-| wakeup | whole loop | code_final | 31 |  |  | reported |
+| wakeup | whole loop | code_final | 32 |  |  | reported |
 | wakeup | whole loop | wake_us | 4.5382 | wakeup_time | at most 5 us | met |
 | wakeup | whole loop | ready_us | 4.5382 |  |  | reported |
-| wakeup | whole loop | lna_settle_us | 0.28904 |  |  | reported |
-| wakeup | whole loop | lna_margin_us | 0.10159 | lna_settled_before_ready (project) | at least 0 us | met |
-| wakeup | whole loop | offset_pre_mv | -0.0085144 |  |  | reported (offset_before_trim has no limit) |
-| wakeup | whole loop | offset_signed_mv | -1.5256 |  |  | reported |
+| wakeup | whole loop | lna_settle_us | 0.22971 |  |  | reported |
+| wakeup | whole loop | lna_margin_us | 0.16091 | lna_settled_before_ready (project) | at least 0 us | met |
+| wakeup | whole loop | offset_pre_mv | -0.0085574 |  |  | reported (offset_before_trim has no limit) |
+| wakeup | whole loop | offset_signed_mv | 1.5256 |  |  | reported |
 | wakeup | whole loop | offset_trim_mv | 1.5256 | offset_after_trim | at most 15 mV | met |
-| power | whole channel | p_rx | 0.0071093 |  |  | reported |
-| power | whole channel | rx_mw | 7.1093 |  |  | reported (receive_power holds at tt only) |
-| power | whole channel | idd_pd | -1.8838e-09 |  |  | reported |
-| power | whole channel | pd_ua | 0.0018838 |  |  | reported (power_down_current holds at 85 C) |
+| power | whole channel | p_rx | 0.0069952 |  |  | reported |
+| power | whole channel | rx_mw | 6.9952 |  |  | reported (receive_power holds at tt only) |
+| power | whole channel | idd_pd | -1.8812e-09 |  |  | reported |
+| power | whole channel | pd_ua | 0.0018812 |  |  | reported (power_down_current holds at 85 C) |
 
 ## ff_hot_high: ff, 85 C, 1.98 V, poly and MIM high
 
 | bench | block | figure | value | row | limit | status |
 |---|---|---|---|---|---|---|
-| s11 | front end | s11_max_db | -4.352 | s11 | at most -8 dB | missed |
-| s11 | front end | s11_2g44_db | -4.6874 |  |  | reported |
-| s11 | front end | gm_rf_ms | 20.419 |  |  | reported |
-| noise | front end | nf_db | 7.9841 | noise_figure | at most 6 dB | missed |
-| noise | front end | noise_source_pct | 15.907 |  |  | reported |
-| noise | front end | noise_lna_pair_pct | 24.352 |  |  | reported |
-| noise | front end | noise_cascode_pct | 0.96649 |  |  | reported |
-| noise | front end | noise_aux_fet_pct | 7.107 |  |  | reported |
-| noise | front end | noise_aux_poly_pct | 1.5543 |  |  | reported |
-| noise | front end | noise_tank_pct | 3.1761 |  |  | reported |
-| noise | front end | noise_transformer_pct | 5.0352 |  |  | reported |
-| noise | front end | noise_degeneration_pct | 0.11817 |  |  | reported |
-| noise | front end | noise_switch_pct | 40.562 |  |  | reported |
-| noise | front end | noise_rest_pct | 1.2215 |  |  | reported |
-| balun | front end | imbalance_db | 0.015416 | balun_gain_imbalance | at most 1.5 dB | met |
-| balun | front end | imbalance_deg | 0.71527 | balun_phase_imbalance | at most 12 deg | met |
-| balun | front end | aux_phase_p_deg | -139.58 |  |  | reported |
-| balun | front end | aux_phase_n_deg | -135.81 |  |  | reported |
-| balun | front end | aux_gain_db | -0.39183 |  |  | reported |
-| balun | front end | gm_lna_ms | 18.272 |  |  | reported |
-| balun | front end | gm_rf_ms | 20.667 |  |  | reported |
-| balun | front end | gm_rf_n_ms | 20.838 |  |  | reported |
-| balun | front end | switch_share_pct | 113.1 |  |  | reported |
-| gain | mixer and TIA | rf_phase_deg | 118.67 |  |  | reported |
-| gain | mixer and TIA | gm_rf_ms | 20.484 |  |  | reported |
-| gain | mixer and TIA | zt_1mhz_ohm | 5072.1 |  |  | reported |
-| gain | mixer and TIA | ip_pos | 6.1747e-06 |  |  | reported |
-| gain | mixer and TIA | in_pos | -7.3115e-06 |  |  | reported |
-| gain | mixer and TIA | ip_neg | -7.3231e-06 |  |  | reported |
-| gain | mixer and TIA | in_neg | 6.1852e-06 |  |  | reported |
-| gain | mixer and TIA | ibb_ua | 6.7486 |  |  | reported |
-| gain | mixer and TIA | conv_gain_db | 30.688 | conversion_gain | at least 25 dB | met |
-| tia_loop | TIA | ugf_dm | 1.4121e+07 |  |  | reported |
-| tia_loop | TIA | ph_dm | -112.05 |  |  | reported |
-| tia_loop | TIA | pm_dm_deg | 67.95 | tia_phase_margin | at least 45 deg | met |
-| tia_loop | TIA | ugf_dm_mhz | 14.121 |  |  | reported |
+| s11 | front end | s11_max_db | -13.152 | s11 | at most -8 dB | met |
+| s11 | front end | s11_2g44_db | -13.709 |  |  | reported |
+| s11 | front end | gm_rf_ms | 29.785 |  |  | reported |
+| s11 | front end | s11_wide_max_db | -0.68615 | s11_wideband (project) | at most 0 dB | met |
+| noise | front end | nf_db | 4.9657 | noise_figure | at most 6 dB | met |
+| noise | front end | noise_source_pct | 31.873 |  |  | reported |
+| noise | front end | noise_tank_pct | 2.8156 |  |  | reported |
+| noise | front end | noise_transformer_pct | 10.596 |  |  | reported |
+| noise | front end | noise_degeneration_pct | 0.50707 |  |  | reported |
+| noise | front end | noise_core_pct | 54.209 |  |  | reported |
+| noise | front end | nf_open_db | 5.2023 |  |  | reported |
+| noise | front end | aux_nf_cost_db | -0.23655 | balun_aux_nf_cost (project) | at most 0.7 dB | met |
+| balun | front end | imbalance_db | 0.37139 | balun_gain_imbalance | at most 1.5 dB | met |
+| balun | front end | imbalance_deg | 0.046127 | balun_phase_imbalance | at most 12 deg | met |
+| balun | front end | imbalance_open_db | 0.17944 |  |  | reported |
+| balun | front end | imbalance_open_deg | 0.58446 |  |  | reported |
+| balun | front end | aux_phase_tap_deg | -37.194 |  |  | reported |
+| balun | front end | aux_phase_n_deg | -36.182 |  |  | reported |
+| balun | front end | aux_phase_deg | 37.194 | balun_aux_phase (project) | at most 15 deg | missed |
+| balun | front end | aux_gain_db | 0.83263 | balun_aux_gain (project) | at least 1.5 dB | missed |
+| balun | front end | gm_rf_ms | 29.785 |  |  | reported |
+| balun | front end | gm_rf_n_ms | 30.337 |  |  | reported |
+| balun | front end | gm_tank_ms | 20.973 |  |  | reported |
+| gain | mixer and TIA | rf_phase_deg | 139.84 |  |  | reported |
+| gain | mixer and TIA | gm_rf_ms | 29.779 |  |  | reported |
+| gain | mixer and TIA | zt_1mhz_ohm | 5073.4 |  |  | reported |
+| gain | mixer and TIA | ip_pos | 9.5428e-06 |  |  | reported |
+| gain | mixer and TIA | in_pos | -1.0908e-05 |  |  | reported |
+| gain | mixer and TIA | ip_neg | -1.0945e-05 |  |  | reported |
+| gain | mixer and TIA | in_neg | 9.5788e-06 |  |  | reported |
+| gain | mixer and TIA | ibb_ua | 10.243 |  |  | reported |
+| gain | mixer and TIA | conv_gain_db | 34.315 | conversion_gain | at least 25 dB | met |
+| tia_loop | TIA | ugf_dm | 1.3822e+07 |  |  | reported |
+| tia_loop | TIA | ph_dm | -112.52 |  |  | reported |
+| tia_loop | TIA | pm_dm_deg | 67.481 | tia_phase_margin | at least 45 deg | met |
+| tia_loop | TIA | ugf_dm_mhz | 13.822 |  |  | reported |
 | tia_loop | TIA | t_dm_dc_db | 64.844 |  |  | reported |
-| tia_loop | TIA | ugf_cm | 1.1401e+07 |  |  | reported |
-| tia_loop | TIA | ph_cm | -108.46 |  |  | reported |
-| tia_loop | TIA | pm_cm_deg | 71.539 | cmfb_phase_margin | at least 45 deg | met |
-| tia_loop | TIA | ugf_cm_mhz | 11.401 |  |  | reported |
+| tia_loop | TIA | ugf_cm | 1.138e+07 |  |  | reported |
+| tia_loop | TIA | ph_cm | -108.71 |  |  | reported |
+| tia_loop | TIA | pm_cm_deg | 71.287 | cmfb_phase_margin | at least 45 deg | met |
+| tia_loop | TIA | ugf_cm_mhz | 11.38 |  |  | reported |
 | tia_loop | TIA | t_cm_dc_db | 37.145 |  |  | reported |
-| startup | bias and TIA | settle_us | 0.54095 | bias_startup | at most 1.5 us | met |
+| startup | bias and TIA | settle_us | 0.53709 | bias_startup | at most 1.5 us | met |
 | startup | bias and TIA | ib_ota_ua | 8.4648 |  |  | reported |
 | startup | bias and TIA | ib_dac_ua | 24.733 |  |  | reported |
 | startup | bias and TIA | ib_comp_ua | 8.4764 |  |  | reported |
 | startup | bias and TIA | tail_ua | 83.699 |  |  | reported |
 | startup | bias and TIA | out_cm_v | 0.26217 |  |  | reported |
-| startup | bias and TIA | settle_vdd_us | 0.086443 |  |  | reported |
+| startup | bias and TIA | settle_vdd_us | 0.08686 |  |  | reported |
 | startup | bias and TIA | stuck_high | 0 | tia_release_from_vdd (project) | at most 0 | met |
 | startup | bias and TIA | out_cm_vdd_v | 0.26217 |  |  | reported |
 | trim | DAC | range_pos_mv | 96.74 | trim_range_positive | at least 80 mV | met |
@@ -624,26 +651,29 @@ Each block's shortest bench runs once, nominal and without mismatch samples, at 
 | trim | DAC | lsb_mv | 3.1204 |  |  | reported |
 | trim | DAC | mid_mv | 1.552 |  |  | reported |
 | trim | DAC | half_step_mv | -1.561 | half_unit_step (project) | at least -2 mV, at most -1 mV | met |
-| comparator | comparator | t_flip | 6.9336e-06 |  |  | reported |
-| comparator | comparator | v_flip | 0.00010496 |  |  | reported |
-| comparator | comparator | i_comp | -1.8242e-05 |  |  | reported |
-| comparator | comparator | offset_mv | 0.0049614 |  |  | reported (comparator_offset is the sigma of mismatch samples, which a nominal run does not give) |
-| comparator | comparator | decide_ns | 0.71981 |  |  | reported |
-| comparator | comparator | comp_ua | 18.242 |  |  | reported |
+| comparator | comparator | t_strobe0 | 2.4874e-08 |  |  | reported |
+| comparator | comparator | t_flip | 3.6395e-06 |  |  | reported |
+| comparator | comparator | v_last | 0.00036753 |  |  | reported |
+| comparator | comparator | v_prior | -1.1126e-05 |  |  | reported |
+| comparator | comparator | i_comp | 1.9027e-05 |  |  | reported |
+| comparator | comparator | offset_mv | 0.1782 |  |  | reported (comparator_offset is the sigma of mismatch samples, which a nominal run does not give) |
+| comparator | comparator | step_mv | 0.37866 |  |  | reported |
+| comparator | comparator | decide_ns | 1.3537 |  |  | reported |
+| comparator | comparator | comp_ua | 19.027 |  |  | reported |
 | wakeup | whole loop | t_strobe1 | 2.1015e-06 |  |  | reported |
-| wakeup | whole loop | vpre | -8.7999e-06 |  |  | reported |
+| wakeup | whole loop | vpre | -8.8477e-06 |  |  | reported |
 | wakeup | whole loop | t_ready | 4.7382e-06 |  |  | reported |
 | wakeup | whole loop | t_lna_en | 4.3476e-06 |  |  | reported |
-| wakeup | whole loop | code_final | 31 |  |  | reported |
+| wakeup | whole loop | code_final | 32 |  |  | reported |
 | wakeup | whole loop | wake_us | 4.5382 | wakeup_time | at most 5 us | met |
 | wakeup | whole loop | ready_us | 4.5382 |  |  | reported |
-| wakeup | whole loop | lna_settle_us | 0.29637 |  |  | reported |
-| wakeup | whole loop | lna_margin_us | 0.094257 | lna_settled_before_ready (project) | at least 0 us | met |
-| wakeup | whole loop | offset_pre_mv | -0.0087999 |  |  | reported (offset_before_trim has no limit) |
-| wakeup | whole loop | offset_signed_mv | -1.552 |  |  | reported |
+| wakeup | whole loop | lna_settle_us | 0.22721 |  |  | reported |
+| wakeup | whole loop | lna_margin_us | 0.16341 | lna_settled_before_ready (project) | at least 0 us | met |
+| wakeup | whole loop | offset_pre_mv | -0.0088477 |  |  | reported (offset_before_trim has no limit) |
+| wakeup | whole loop | offset_signed_mv | 1.552 |  |  | reported |
 | wakeup | whole loop | offset_trim_mv | 1.552 | offset_after_trim | at most 15 mV | met |
-| power | whole channel | p_rx | 0.0069872 |  |  | reported |
-| power | whole channel | rx_mw | 6.9872 |  |  | reported (receive_power holds at tt only) |
-| power | whole channel | idd_pd | -1.1828e-06 |  |  | reported |
-| power | whole channel | pd_ua | 1.1828 | power_down_current | at most 2 uA | met, stretch |
+| power | whole channel | p_rx | 0.0069637 |  |  | reported |
+| power | whole channel | rx_mw | 6.9637 |  |  | reported (receive_power holds at tt only) |
+| power | whole channel | idd_pd | -1.2753e-06 |  |  | reported |
+| power | whole channel | pd_ua | 1.2753 | power_down_current | at most 2 uA | met, stretch |
 
