@@ -3,33 +3,36 @@
 The channel converts a 2.4 GHz IEEE 802.15.4 signal at a single-ended 50-ohm input into a differential baseband voltage at a 0.25 V common mode.
 It runs from one 1.8 V supply (1.62 to 1.98 V) from -40 to 85 C, and trims its own baseband offset on every wake-up.
 
-Every figure here comes from the CI run of commit 75ef79c (`signoff run signoff/rx_channel.toml`), simulated on the schematic with estimated wire loads.
-No figure is from an extracted layout or from the model, since neither exists yet.
+Every figure here comes from the CI run of commit ebd3322 (`signoff run signoff/rx_channel.toml` in `.ci/run`) unless it names another run.
+The RF figures, the wake-up and the power come from benches that simulate the drawn core (`rf_core`) from its extracted layout, capacitance only, with every other block as a schematic; the trim range, half-unit step, comparator offset and start-up come from benches on schematics alone. No figure comes from the model, which is not built yet.
 
 ## Performance
 
-| parameter | condition | typical (tt) | worst corner | limit |
-|---|---|---|---|---|
-| conversion gain | 2.440 GHz tone in phase with the I switches | 36.6 dB | 34.8 dB (ss_hot) | at least 25 dB |
-| S11 | 2.405 to 2.480 GHz | -17.8 dB | -11.0 dB (ff_hot) | at most -8 dB |
-| noise figure, balun and LNA | 2.44 GHz, `lo_ip` held on, from `.noise` | 4.76 dB | 5.51 dB (ss_hot) | at most 6 dB |
-| balun imbalance | 2.44 GHz | 0.08 dB, 0.68 deg | 0.14 dB, 0.86 deg (ss_cold) | 1.5 dB, 12 deg |
-| wake-up time | enable to `ready`, output settled | 4.54 us | 4.54 us | at most 5 us |
-| offset after trim | ten mismatch samples per corner | 8.6 mV worst at tt | 11.7 mV (ff_hot) | at most 15 mV |
-| trim range | above and below mid-scale, ten samples | +92 to +99 / -94 to -102 mV | +88 / -91 mV (ss_cold) | at least ±80 mV |
-| comparator offset | sigma of 30 samples | 2.41 mV | | at most 4 mV |
-| receive power | LO drive excluded | 8.24 mW | | at most 17 mW |
-| power-down current | 85 C | | 1.18 uA (ff_hot) | at most 2 uA (stretch) |
-| TIA phase margin | differential and common mode, worst of -40 and 85 C | 66.2 and 69.2 deg | 65.7 and 68.3 deg (ff_hot) | at least 45 deg |
-| bias start-up | enable to every bias and the DAC within 1% | 0.45 us | 0.53 us (ss_hot) | at most 1.5 us |
+| parameter | condition | typical (tt) | worst corner | limit | source |
+|---|---|---|---|---|---|
+| conversion gain | 2.440 GHz tone in phase with the I switches | 36.2 dB | 34.9 dB (ss_hot) | at least 25 dB | extracted |
+| S11 | 2.405 to 2.480 GHz | -12.8 dB | -10.4 dB (ff_hot) | at most -8 dB | extracted |
+| noise figure, balun and LNA | 2.44 GHz, `lo_ip` held on, from `.noise` | 4.12 dB | 4.55 dB (ss_hot) | at most 6 dB | extracted |
+| balun imbalance | 2.44 GHz | 0.33 dB, 0.19 deg | 0.38 dB, 0.41 deg (ss_hot) | 1.5 dB, 12 deg | extracted |
+| aux gain | aux outputs connected less open, 2.44 GHz | 0.79 dB | 0.58 dB (ss_hot) | 2 dB at tt, 1.5 dB (project rows, open) | extracted |
+| aux phase | aux part against the transformer's part, at the tap and at sec_n | 29 deg | 55 deg (ss_hot) | 15 deg (project row, open) | extracted |
+| NF cost of the aux stages | NF less NF with the aux outputs open | -0.16 dB | -0.03 dB (ss_cold) | 0.7 dB (project row) | extracted |
+| wake-up time | enable to `ready`, output settled | 4.54 us | 4.54 us | at most 5 us | extracted |
+| offset after trim | ten mismatch samples per corner | 1.81 mV worst at tt | 1.82 mV (ss_hot) | at most 15 mV | extracted |
+| trim range | above and below mid-scale, ten samples | +95 / -98 mV nominal | +88.9 / -92.1 mV (ss_cold) | at least ±80 mV | schematic |
+| comparator offset | sigma of 30 samples | 0.91 mV | | at most 4 mV | schematic |
+| receive power | LO drive excluded | 7.86 mW | | at most 17 mW | extracted |
+| power-down current | 85 C | 0.13 uA | 1.28 uA (ff_hot) | at most 2 uA (stretch) | extracted |
+| TIA phase margin | differential and common mode, worst of -40 and 85 C | 65.7 and 68.9 deg | 65.1 and 68.0 deg (ff_hot) | at least 45 deg | extracted |
+| bias start-up | enable to every bias and the DAC within 1% | 0.45 us | 0.53 us (ss_hot) | at most 1.5 us | schematic |
 
-The TIA transimpedance at 1 MHz is 4.50 kilohm for the current circulating through the I quad, and the RF path turns that current by 162 degrees at tt, which the gain bench corrects for before it applies the tone.
+The TIA transimpedance at 1 MHz is 4.50 kilohm for the current circulating through the I quad, and the RF path turns that current by 149 degrees at tt (extracted), which the gain bench corrects for before it applies the tone.
 
 ## Wake-up
 
 The calibration clock is 10.24 MHz.
 `cal_ctrl` holds the channel in start-up for 16 cycles, searches the six DAC bits in 26 cycles and finishes in 4 cycles, so `ready` rises 46 cycles after the first clock edge that sees `wake`.
-The LNA and aux biases are enabled 4 cycles before `ready` and settle within 0.29 us (ss_cold), 0.10 us before `ready`.
+`lna_en` rises 4 cycles before `ready` and opens the LNA's cascode gates; the LNA gate bias, its 9 pF centre-tap decoupling and the aux biases stay up from `bias_en`. The RF supply current settles 0.14 us before `ready` at worst (ss_cold, extracted).
 
 ![Differential output during wake-up with about -70, -30, +30 and +70 mV of offset injected, tt](img/wakeup.png)
 
@@ -39,8 +42,15 @@ The figure comes from `make plots` on commit bccfd24, which runs the `wakeup_inj
 
 - The DAC LSB is about 3.1 mV at the output, and a higher code raises `bb_p - bb_n`.
 - During the search a half-weight unit moves the output by -LSB/2, so the search rounds. It is released with the final code.
-- The offset before trim in the LO-static wake-up bench stays within ±1.6 mV. With the LO running the mixer's switched conductance raises it, which the model is to show.
+- The offset before trim in the LO-static wake-up bench stays within -3.3 to +1.5 mV. With the LO running the mixer's switched conductance raises it, which the model is to show.
 - The reference current is 10 uA, made as 1.2 V across a poly resistor, so the DAC step follows Rf over the resistor corners.
+- The balun's aux stages draw about 0.3 to 0.5 mA over the corners. Their gain and phase targets are not met (0.58 to 0.82 dB, 13 to 55 degrees); the design notes and the design review give the cause.
+
+## Drawn core and outside-CI runs
+
+The drawn core (`rf_core`: aux stages, LNA and both mixer quads, [layout picture](img/rf_core.png)) is 133.7 by 174.5 um and carries 1569 fF of extracted wiring; `signoff run signoff/rf_core.toml` passes DRC, LVS and its own row (CI run of ebd3322).
+The crossing runs ([crossings.md](crossings.md), `make crossings` on commit 4157268, extracted core) meet every row of the specification at seven crossings of the ranges, with S11 at worst -10.5 dB, NF 4.97 dB and conversion gain 34.3 dB.
+The Monte Carlo runs ([monte_carlo.md](monte_carlo.md), `make mc` on commit b9ff801, schematic) give an offset after trim of +0.10 ± 1.61 mV at tt and +0.17 ± 1.62 mV at ss_hot over 50 samples, 3.3 mV at worst.
 
 ## Operating points at ss_cold
 
