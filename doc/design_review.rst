@@ -92,52 +92,52 @@ The status says what the latest run in this tree showed; a row whose run is not 
      - blocks the aux gain and phase targets
      - The CD injects at a tap of the ``sec_p`` half, 0.25 of its turns from the centre tap, modelled in the transformer.
      - ``balun`` prints the aux gain and the phase at each injection point, every corner
-     - @R13@
+     - open: the CD injects at the tap, but the tap swings close to the follower's output, so its current is small; the aux parts arrive 13 to 55 degrees off over the corners on the extracted core (``balun_aux_phase``, CI run of ebd3322, in ``signoff/pending``)
    * - R14
      - "NF no higher than the passive balun" cannot hold at +2 dB: an ideal 5.1 mS in-phase current source already adds 0.66·γ of the source noise.
      - target unreachable as written
      - The target is NF within 0.7 dB of the balun with the aux outputs open, with the 6 dB row kept with margin.
      - ``noise`` prints ``nf_open_db`` and ``aux_nf_cost_db``; row ``balun_aux_nf_cost``
-     - @R14@
+     - closed on the extracted core: NF with the aux stages is 0.03 to 0.24 dB below NF with them open at every corner (``balun_aux_nf_cost``, CI run of ebd3322), and the NF row is 4.55 dB at worst
    * - R15
      - +2 dB needs the CS to net about 3.3 times ``rf_in`` at its drain, which a stack resistor at ss, -40 C, 1.62 V cannot give without raising the current past the power limit.
      - blocks the target at the ss corners
      - The CS runs near weak inversion (3.5 uA/um), the follower is an LVT device so its source sits higher, and the stack resistor is as large as the headroom allows (1.3 kohm).
      - ``balun`` at ss_cold and ss_hot; the operating-point table; the crossing runs
-     - @R15@
+     - partly closed: the CS drain keeps 0.27 V at ss_cold (operating-point table), but the aux gain is 0.58 to 0.82 dB on the extracted core against 2 and 1.5 dB (``balun_aux_gain_tt``, ``balun_aux_gain``, CI run of ebd3322, in ``signoff/pending``)
    * - R16
      - The offset budget assumed the comparator bench's 2.4 mV sigma, while the worst of forty samples needed 8 to 10 mV of comparator offset in the channel.
      - costs the offset row its margin
      - The comparator's offset was measured against its own draw in the channel and on its bench; the preamp and latch pairs were enlarged, and the bench now reads the TIA output through the logic's bridges.
      - ``make mc``: 50 wake-up samples at tt and ss_hot (doc/monte_carlo.md); ``comparator_offset``
-     - @R16@
+     - closed on the schematic: the comparator's offset in the channel equals its own draw (0.23 mV sigma apart); the enlarged pairs give 1.70 mV sigma in the channel, 0.91 mV on the bench (CI run of ebd3322) and 1.6 mV sigma of offset after trim over 50 samples at tt and ss_hot (``make mc`` on b9ff801)
    * - R17
      - The transformer model had no capacitance, so the passive balun was balanced to 0.00001 dB and 0.0001 degrees and the imbalance rows tested nothing.
      - hides imbalance
      - The model carries the capacitances of a stated planar geometry (primary to each secondary half, each winding to substrate, turn to turn), from the kit's met5 figures.
      - ``balun`` prints the imbalance with the aux outputs open and connected
-     - @R17@
+     - closed on the extracted core: the balun is 0.27 to 0.38 dB and 0.14 to 0.41 degrees out of balance over the corners with the aux stages, and 0.17 dB and 0.58 degrees with their outputs open at tt (CI run of ebd3322)
    * - R18
      - The changed plan's own figures miss its aux targets (0.72 to 1.00 dB against 1.5 and 2 dB, phases out to -37 and +23 degrees). A sweep of 48 sizings of the same structure (aux current 1.5 to 3 times, C3 and C4 over 4:1) met no gain target, spread the phase by 66 degrees or more over five corners, and reached 1.97 dB at tt only with 0.99 dB of NF cost and S11 -7.15 dB at ss_hot.
      - the aux targets are out of reach for this structure
      - None within the structure. The reviewer proposes re-basing the targets on what the specification's rows need; the targets are the plan's and stay as they are, with the rows open.
      - ``balun_aux_gain_tt``, ``balun_aux_gain``, ``balun_aux_phase``
-     - @R18@
+     - open: the three aux rows stay in ``signoff/pending`` with their figures; re-basing the targets is not a change this project makes on its own
    * - R19
      - The stack current is set by DIBL rather than by the reference: the replica diode sits at 0.7 to 0.8 V of Vds and the CS at 0.31 to 0.62 V, so the current runs from 0.29 mA (ss_cold) to 0.53 mA (ff_hot) and moves by 27% from 1.62 to 1.98 V at tt, which moves the aux phase by 15 degrees.
      - about half of the aux phase spread
      - A Vds-matched replica (a scaled copy of the stack) for constant gm.
      - ``balun`` at 1.62 and 1.98 V; the crossing runs
-     - @R19@
+     - open: not mended in this round; the CS replica is still a diode at its own Vds
    * - R20
      - The plan's corners leave out ff at 1.98 V and -40 C and ff at 85 C and 1.62 V, where the aux transconductance is highest and S11 at 2.405 GHz came to -8.25 dB on the reviewer's rebuild.
      - S11 at risk after extraction
      - The S11 row takes the worst value from 2.405 to 2.480 GHz, and the crossing runs include both ff crossings on the extracted core.
      - ``s11``; ``make crossings`` (doc/crossings.md)
-     - @R20@
+     - closed on the extracted core: S11 over the band is -10.4 dB at worst over the corners (CI run of ebd3322) and -10.5 dB over the seven crossings (``make crossings`` on 4157268)
    * - R21
      - Opening the supply switch of ``vb_cd`` in power-down would leave it undriven.
      - low
      - ``vb_cd`` is also pulled to ground by an NMOS on ``en_b`` in power-down, with the switch open.
      - ``power`` (power-down current at 85 C)
-     - @R21@
+     - closed on the extracted core: the power-down current at 85 C is 1.28 uA at worst (ff_hot, stretch row, CI run of ebd3322)
