@@ -20,49 +20,49 @@ The status says what the latest run in this tree showed; a row whose run is not 
      - blocks gain, wake-up, offset and start-up at ss_cold
      - Baseband common mode at 0.25 V, from a ratio of poly resistors in ``bias``.
      - ``startup`` and ``wakeup`` at ss_cold
-     - closed on the schematic: ``startup`` 0.49 us and ``wakeup`` 4.54 us at ss_cold (CI run of 501e9f0); the operating-point table is still to be written
+     - closed on the extracted core: ``startup`` 0.49 us and ``wakeup`` 4.54 us at ss_cold (CI run of ebd3322); the operating-point table at ss_cold (doc/op_table_ss_cold.md, commit 4157268) keeps every device that must be saturated at least 156 mV above its Vdsat
    * - R2
      - At wake the TIA common mode overshoots above the PMOS pair's range, the pair turns off and its loads hold the outputs at VDD.
      - blocks start-up and wake-up at ss_cold
      - TIA inputs and outputs are clamped to vss in power-down and released after the biases are up. The CMFB pulls down through a path that works with the pair cut off.
      - second run of ``startup`` from the TIA nodes at VDD, every corner
-     - closed on the schematic: the output common mode returns from VDD at every corner (``tia_release_from_vdd``)
+     - closed on the schematic: the output common mode returns from VDD at every corner (``tia_release_from_vdd``, CI run of ebd3322)
    * - R3
      - Aux stages injected in phase with ``rf_in`` meet a secondary voltage turned by about 74 degrees, and their low output impedance loads the gates, so they subtract gain and S11 falls to about -4.6 dB.
      - blocks S11, gain, imbalance
      - Injection through small series MIM capacitors, phased to the transformer's own signal at each secondary end. Ls and Cex are sized with the aux stages in place.
      - ``balun`` prints the aux-to-transformer phase at each end; ``s11`` and ``balun`` rows
-     - open: imbalance 0.86 deg and S11 -11.0 dB at worst are met, but the aux part arrives -64 and -62 degrees from the transformer part at tt; three attempts are in the design notes
+     - superseded by R13 to R15 and R18: the second round of the aux stages is recorded there; imbalance and S11 are met on the extracted core (0.41 deg and -10.4 dB at worst, CI run of ebd3322)
    * - R4
      - The I quad takes only the in-phase part of the switch current. A tone phased to the LO at ``rf_in`` can lose 10 to 20 dB, because the RF path turns the current by up to 90 degrees.
      - blocks the gain rows by measurement alone
      - ``gain`` finds the phase θ at the I switches by ``.ac`` at the same corner, advances the tone by it and prints it.
      - ``gain`` prints ``rf_phase_deg``; ``model_gain_agreement`` (model not built)
-     - closed: θ is 162 degrees at tt and the gain is 36.6 dB
+     - closed on the extracted core: θ is 149 degrees at tt and the gain is 36.2 dB (CI run of ebd3322)
    * - R5
      - The gain chain mixed two definitions of the baseband current, so the planned transimpedance was wrong by a factor of 4.5.
      - costs the model its parameters
      - One definition: the current circulating into ``bb_ip`` and out of ``bb_in``, with Z_T = 2·Rf/(1 + jf/fp).
      - ``gain`` prints ``zt_1mhz_ohm`` beside the gain
-     - closed: Z_T is 4.50 kilohm at tt against 4.47 planned
+     - closed: Z_T is 4.50 kilohm at tt against 4.47 planned (CI run of ebd3322)
    * - R6
      - A plain binary search stops on one side of the threshold and may end on the mid-scale carry, whose step errs by √63 unit mismatches; the offset budget then reached 16.5 to 17.5 mV.
      - blocks offset after trim at 3 sigma
      - Half-weight unit during the search, LSB 2.8 mV, unit current matched to 1.5% sigma, comparator designed for 3 mV sigma.
      - ``wakeup`` samples at every corner; ``trim`` prints ``carry_step_mv``
-     - closed on the schematic: the worst offset after trim is 11.7 mV over 40 samples; the carry step is printed by ``trim``
+     - closed on the extracted core: the worst offset after trim is 1.82 mV over 40 samples (CI run of ebd3322); the carry step is printed by ``trim``
    * - R7
      - At ss the TIA time constant grows to 105 ns, and three settling cycles leave 3 mV of the bit-4 swing at the strobe.
      - costs offset margin at ss
      - Bits 4 and 3 get a fifth cycle and the MSB trial is the start-up code: 46 cycles, 4.49 us.
      - ``wakeup`` at ss_hot
-     - closed on the schematic: ``wakeup`` meets 15 mV at ss_hot in every sample
+     - closed on the extracted core: ``wakeup`` meets 15 mV at ss_hot in every sample (1.82 mV at worst, CI run of ebd3322)
    * - R8
      - Holding every LO phase high for the noise run shorts ``rf_p`` to ``rf_n`` through the quads, and the budget left out switch and tank noise.
      - blocks the noise figure at ss_hot
      - ``noise`` holds only ``lo_ip`` high; the budget carries switch and tank noise.
      - ``noise`` and its printed contributions
-     - closed: ``noise`` holds only ``lo_ip`` high and prints the switch, tank and transformer contributions
+     - closed: ``noise`` holds only ``lo_ip`` high and prints the tank and transformer contributions; with the core extracted, its devices are counted together
    * - R9
      - With the LO running the mixer is a switched conductance of about 1 mS between the TIA inputs, so the OTA offset reaches the output with a gain of five to nine, which the LO-static wake-up bench cannot show.
      - costs trim-range margin
@@ -74,19 +74,19 @@ The status says what the latest run in this tree showed; a row whose run is not 
      - blocks receiving within 5 us
      - The LNA and aux bias settle within 0.3 us of ``lna_en``. ``wakeup`` holds the RF section's supply current within 1% of final before ``ready`` and counts it in ``wake_us``.
      - ``wakeup`` prints ``lna_settle_us``
-     - closed on the schematic: the RF supply current settles 0.10 us before ``ready`` at ss_cold (``lna_settled_before_ready``, CI run of 75ef79c)
+     - closed on the extracted core: the RF supply current settles 0.14 us before ``ready`` at ss_cold (``lna_settled_before_ready``, CI run of ebd3322)
    * - R11
      - A half-weight unit that adds LSB/2 biases the search by one LSB, because the search keeps a bit while the output is below zero. The error becomes -1.4 to -4.2 mV, and the bit-4 residue at ss is 1.1 mV, not 0.7 mV.
      - blocks offset after trim at 3 sigma
      - Code polarity fixed (a higher code raises ``bb_p - bb_n``; a bit is kept when ``comp`` is low) and the half unit subtracts LSB/2 during the search. Budget 9 + 1.4 + 1.0 + 1.1 = 12.5 mV.
      - ``trim`` prints the half-unit step; ``wakeup`` samples
-     - closed on the schematic: the half-unit step is -1.48 to -1.56 mV at every corner (``half_unit_step``, CI run of 75ef79c)
+     - closed on the schematic: the half-unit step is -1.48 to -1.56 mV at every corner (``half_unit_step``, CI run of ebd3322)
    * - R12
      - With the LO static the offset before trim is a few millivolts and the search ends within a few codes of 32, so swapped DAC bits pass every row.
      - hides wrong bit weights
      - Wake-up runs with a baseband current injected at the TIA inputs, giving about ±30 and ±70 mV before trim, each held to 15 mV after trim.
      - ``wakeup_inject`` at tt
-     - closed on the schematic: the search ends within 1.04 mV with ±30 and ±70 mV injected at tt (``offset_after_trim_injected``, CI run of 75ef79c)
+     - closed on the extracted core: the search ends within 1.04 mV with ±30 and ±70 mV injected at tt (``offset_after_trim_injected``, CI run of ebd3322)
    * - R13
      - The follower swings about 0.85 times ``rf_in`` while the gate it feeds swings about 2 times, so a coupling capacitor small enough to leave the gate alone lands its part about 85 degrees off, and one large enough for 15 degrees pulls ``sec_p`` down by 2.9 dB.
      - blocks the aux gain and phase targets
@@ -104,7 +104,7 @@ The status says what the latest run in this tree showed; a row whose run is not 
      - blocks the target at the ss corners
      - The CS runs near weak inversion (3.5 uA/um), the follower is an LVT device so its source sits higher, and the stack resistor is as large as the headroom allows (1.3 kohm).
      - ``balun`` at ss_cold and ss_hot; the operating-point table; the crossing runs
-     - partly closed: the CS drain keeps 0.27 V at ss_cold (operating-point table), but the aux gain is 0.58 to 0.82 dB on the extracted core against 2 and 1.5 dB (``balun_aux_gain_tt``, ``balun_aux_gain``, CI run of ebd3322, in ``signoff/pending``)
+     - partly closed: the CS keeps 0.28 V above its Vdsat at ss_cold (operating-point table), but the aux gain is 0.58 to 0.82 dB on the extracted core against 2 and 1.5 dB (``balun_aux_gain_tt``, ``balun_aux_gain``, CI run of ebd3322, in ``signoff/pending``)
    * - R16
      - The offset budget assumed the comparator bench's 2.4 mV sigma, while the worst of forty samples needed 8 to 10 mV of comparator offset in the channel.
      - costs the offset row its margin
