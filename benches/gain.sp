@@ -5,7 +5,7 @@
 .include $ROOT/spice/rx_channel.spice
 .include $ROOT/benches/sources.spice
 
-.param flo=2.44e9 tlo={1/flo} tedge=30p
+.param flo=2.44e9 tedge=30p
 .param vavail=1m
 .param theta=0
 .csparam vavail={vavail}
@@ -36,7 +36,7 @@ vrf rfsrc 0 dc 0 ac {2*vavail} sin(0 {2*vavail} {flo} 0 0 {theta})
 rrf rfsrc rf_in 50
 
 * LO, four 25% phases from 50 ohm
-* lo_ip is centred on t = 0 mod tlo, where the advanced tone puts the switch current's peak
+* lo_ip is centred on t = 0 mod 1/flo, where the advanced tone puts the switch current's peak
 xlo lo_ip lo_in lo_qp lo_qn lo_running flo={flo} tedge={tedge}
 
 * CHANNEL

@@ -5,7 +5,7 @@
 .include $ROOT/spice/rx_channel.spice
 .include $ROOT/benches/sources.spice
 
-.param flo=2.44e9 tlo={1/flo} tedge=30p
+.param flo=2.44e9 tedge=30p
 .param on=1
 
 * SUPPLY AND REFERENCE
