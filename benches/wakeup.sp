@@ -19,8 +19,9 @@ vwake wake_a 0 pwl(0 0 {twake} 0 {twake+1n} {vdd})
 ain [clk_a rst_a wake_a comp] [clk rst_n wake comp_d] to_logic
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 
-* LOGIC
-acal [clk rst_n wake comp_d] [bias_en_d lna_en_d comp_en_d strobe_d c5_d c4_d c3_d c2_d c1_d c0_d half_d ready_d] cal_ctrl
+* LOGIC, override off so that the search runs
+aovr [0 0 0 0 0 0 0] [ovr ci5 ci4 ci3 ci2 ci1 ci0] to_logic
+acal [clk rst_n wake comp_d ovr ci5 ci4 ci3 ci2 ci1 ci0] [bias_en_d lna_en_d comp_en_d strobe_d c5_d c4_d c3_d c2_d c1_d c0_d half_d ready_d] cal_ctrl
 .model cal_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_ctrl.vvp"]
 
 * LOGIC OUTPUTS INTO THE CELLS' OWN INVERTERS
