@@ -1,0 +1,149 @@
+// Real-number model of the receive channel's I path, with the offset loop that cal_ctrl drives.
+`timescale 1ns / 1ps
+
+module rx_channel_model (
+    input  logic       bias_en,
+    input  logic       lna_en,
+    input  logic       comp_en,
+    input  logic       strobe,
+    input  logic [5:0] code,
+    input  logic       half,
+    input  var real    rf_i,      // envelope of the available voltage at rf_in, in phase with lo_ip (V)
+    input  var real    rf_q,      // and in quadrature; the I quad takes only the in-phase part
+    output logic       comp,      // 1 when the output is above zero
+    output real        bb_out     // bb_p - bb_n (V)
+);
+
+  localparam real Pi = 3.141592653589793;
+  localparam real StepNs = 1.0;
+  localparam real MixerFactor = 1.4142135623730951 / Pi;  // 25% mixer, circulating per side amplitude
+
+  // PARAMETERS
+  // Every value comes from the file named by +model_params, written by the model bench from its
+  // block runs (or stated there with its reason). A missing name stops the simulation.
+  string names[0:63];
+  real   values[0:63];
+  integer count = 0;
+
+  real gm_rf;          // switch current per available input volt, switches held on (S)
+  real gate_gain;      // differential LNA gate voltage per available input volt
+  real k3;             // LNA third-order term over the linear one, at the gates (1/V^2)
+  real y_mix;          // switch current per differential volt at the mixer input (S)
+  real zt0;            // TIA transimpedance at DC, 2 Rf (ohm)
+  real pole_hz;        // TIA pole
+  real zin;            // TIA differential input impedance at 1 MHz (ohm)
+  real g_mix;          // running mixer's conductance between the TIA inputs (S)
+  real i_selfmix;      // circulating current that the running LO adds, LNA off (A)
+  real dac_mid;        // output at mid-scale, half unit off (V)
+  real lsb_up;         // output step per code above mid-scale (V)
+  real lsb_down;       // output step per code below mid-scale (V)
+  real half_step;      // output step of the half unit (V)
+  real ota_offset;     // OTA input offset (V)
+  real comp_offset;    // comparator input offset (V)
+  real leak_mix;       // LO leakage at the mixer input, in phase with lo_ip (V)
+  real leak_in;        // LO leakage at rf_in, in phase with lo_ip (V)
+  real t_bias;         // bias start-up after bias_en (ns)
+  real t_lna;          // LNA settling time constant after lna_en (ns)
+
+  function automatic real param(input string name);
+    for (int i = 0; i < count; i++) begin
+      if (names[i] == name) return values[i];
+    end
+    $fatal(1, "model parameter %s is missing", name);
+    return 0.0;
+  endfunction
+
+  task automatic read_params();
+    string path, line, name;
+    real value;
+    integer fd;
+    if (!$value$plusargs("model_params=%s", path)) $fatal(1, "no +model_params=FILE");
+    fd = $fopen(path, "r");
+    if (fd == 0) $fatal(1, "cannot open %s", path);
+    while (!$feof(fd)) begin
+      if ($fgets(line, fd) > 0 && $sscanf(line, "%s = %f", name, value) == 2) begin
+        names[count] = name;
+        values[count] = value;
+        count++;
+      end
+    end
+    $fclose(fd);
+
+    gm_rf       = param("gm_rf_s");
+    gate_gain   = param("gate_gain");
+    k3          = param("k3_per_v2");
+    y_mix       = param("y_mix_s");
+    zt0         = param("zt0_ohm");
+    pole_hz     = param("pole_hz");
+    zin         = param("zin_ohm");
+    g_mix       = param("g_mix_s");
+    i_selfmix   = param("i_selfmix_a");
+    dac_mid     = param("dac_mid_v");
+    lsb_up      = param("lsb_up_v");
+    lsb_down    = param("lsb_down_v");
+    half_step   = param("half_step_v");
+    ota_offset  = param("ota_offset_v");
+    comp_offset = param("comp_offset_v");
+    leak_mix    = param("leak_mix_v");
+    leak_in     = param("leak_in_v");
+    t_bias      = param("t_bias_ns");
+    t_lna       = param("t_lna_ns");
+  endtask
+
+  // STATE
+  logic lna_held_off;   // +lna_off: the LNA stays off whatever lna_en says
+  real  bias_since;     // time at which bias_en rose
+  logic bias_ok;
+  real  lna_gain;       // 0 off, 1 settled
+  real  v_gate, i_rf, i_mix, i_tia, v_dac, v_offset, v_target;
+
+  initial begin
+    read_params();
+    lna_held_off = $test$plusargs("lna_off");
+    bias_since = 0.0;
+    bias_ok = 1'b0;
+    lna_gain = 0.0;
+    bb_out = 0.0;
+    comp = 1'b0;
+  end
+
+  always @(posedge bias_en) bias_since = $realtime;
+
+  // DAC, OFFSETS AND LEAKAGE
+  function automatic real dac_output(input logic [5:0] c, input logic h);
+    real steps = real'(c) - 32.0;
+    return dac_mid + (steps >= 0.0 ? lsb_up : lsb_down) * steps + (h ? half_step : 0.0);
+  endfunction
+
+  // TIME STEP
+  always #(StepNs) begin
+    bias_ok = bias_en && ($realtime - bias_since >= t_bias);
+
+    if (bias_ok && lna_en && !lna_held_off) lna_gain = lna_gain + (1.0 - lna_gain) * StepNs / t_lna;
+    else lna_gain = 0.0;
+
+    // balun and LNA with the third-order term, then the 25% mixer
+    v_gate = gate_gain * $sqrt((rf_i + leak_in) ** 2 + rf_q ** 2);
+    i_rf = lna_gain * gm_rf * (rf_i + leak_in) * (1.0 + 0.75 * k3 * v_gate * v_gate) + y_mix * leak_mix;
+    i_mix = MixerFactor * i_rf;
+
+    // the running mixer's own conductance shunts the TIA input
+    i_tia = i_mix / (1.0 + g_mix * zin) + i_selfmix;
+
+    v_dac = dac_output(code, half);
+    v_offset = ota_offset * (1.0 + zt0 * g_mix);
+    v_target = zt0 * i_tia + v_dac + v_offset;
+
+    // one-pole TIA, clamped to zero in power-down
+    if (bias_ok) bb_out = bb_out + (v_target - bb_out) * (1.0 - $exp(-2.0 * Pi * pole_hz * StepNs * 1e-9));
+    else bb_out = 0.0;
+  end
+
+  // COMPARATOR
+  always @(posedge strobe) begin
+    if (comp_en && bias_ok) comp <= #1 (bb_out + comp_offset > 0.0);
+  end
+
+  always @(negedge comp_en) comp <= 1'b0;
+
+endmodule

@@ -1,0 +1,166 @@
+#!/usr/bin/env python3
+"""Model bench: block runs at the corner, the model's parameters, the model in Icarus."""
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from model_fit import (BlockError, fit_odd, fit_one_pole, iip3_volts, mixer_conductance,  # noqa: E402
+                       need, read_blocks, read_tagged)
+from sim_figures import FigureError, read_printed  # noqa: E402
+
+ROOT = Path.cwd()
+BLOCKS = ROOT / "model" / "blocks"
+SOURCES = ["model/model_tb.sv", "model/rx_channel_model.sv", "rtl/cal_ctrl.sv"]
+MIXER_FACTOR = math.sqrt(2) / math.pi
+
+# Span of the LNA's DC transfer used for the fit, differential volts at the gates
+FIT_SPAN = 0.2
+
+# STATED PARAMETERS
+# Values that no block run here can give, each with its reason.
+STATED = {
+    "ota_offset_v": (1.5e-3, "stated: one sigma of the OTA input pair as sized (design review R9), same sign as the leakage"),
+    "comp_offset_v": (1.7e-3, "stated: comparator sigma in the channel, 1.70 mV (design_notes, comparator in the channel)"),
+    "leak_mix_v": (2.2e-3, "stated: LO leakage at the mixer input, in phase with lo_ip, differential amplitude"),
+    "leak_in_v": (1e-4, "stated: LO leakage at rf_in, -70 dBm available, in phase with lo_ip"),
+    "t_bias_ns": (530.0, "stated: bias start-up, 0.53 us on the startup bench"),
+    "t_lna_ns": (54.0, "stated: RF supply current within 1% about 0.25 us after lna_en on the wake-up bench"),
+}
+
+
+def fail(message):
+    print(f"model bench failed: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def run_deck(folder, name, text):
+    """Write one block deck into the run folder and run ngspice on it; its log's text."""
+    deck = folder / f"{name}.sp"
+    deck.write_text(text.replace("$ROOT", str(ROOT)))
+    log = folder / f"{name}.log"
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if done.returncode != 0:
+        raise BlockError(f"{name}: ngspice ended with {done.returncode}, see {log}")
+    errors = [line for line in text.splitlines() if re.match(r"\s*(Error|Fatal|ERROR)\b|.*simulation\(s\) aborted", line)]
+    if errors:
+        raise BlockError(f"{name}: {errors[0].strip()}")
+    return text
+
+
+def gain_deck():
+    """The conversion gain bench itself, with the run folder's models and cells."""
+    lines = (ROOT / "benches" / "gain.sp").read_text().splitlines()
+    return "\n".join(["* model block: transistor conversion gain, benches/gain.sp", ".include header.spice",
+                      ".include cells.spice", *lines[1:]]) + "\n"
+
+
+def block_parameters(folder, corner):
+    """Every parameter of the model, each as (value, the run that made it)."""
+    made = {}
+
+    text = run_deck(folder, "rf_ac", (BLOCKS / "rf_ac.sp").read_text())
+    values = read_blocks(text)
+    run = f"rf_ac.sp at {corner}"
+    for name, value in zip(("gm_rf_s", "gate_gain", "y_mix_s", "zin_ohm"),
+                           need(values, ["gm_rf_s", "gate_gain", "y_mix_s", "zin_ohm"], run)):
+        made[name] = (value, run)
+    zt0, pole = fit_one_pole([tuple(row) for row in read_tagged(text, "zt_point", 2)])
+    made["zt0_ohm"] = (zt0, run + ", one-pole fit of Z_T from 0.1 to 4 MHz")
+    made["pole_hz"] = (pole, run + ", one-pole fit of Z_T from 0.1 to 4 MHz")
+
+    text = run_deck(folder, "lna_dc", (BLOCKS / "lna_dc.sp").read_text())
+    run = f"lna_dc.sp at {corner}"
+    g1, g3 = fit_odd([tuple(row) for row in read_tagged(text, "dc_point", 2)], FIT_SPAN)
+    iip3_volts(g1, g3)
+    made["k3_per_v2"] = (g3 / g1, run + f", odd fit to fifth order over +/-{FIT_SPAN} V at the gates")
+
+    text = run_deck(folder, "dac", (BLOCKS / "dac.sp").read_text())
+    run = f"dac.sp at {corner}"
+    mid, half, top, bottom = need(read_blocks(text), ["code32_v", "code32_half_v", "code63_v", "code0_v"], run)
+    made["dac_mid_v"] = (mid, run)
+    made["lsb_up_v"] = ((top - mid) / 31, run + ", (code 63 - code 32)/31")
+    made["lsb_down_v"] = ((mid - bottom) / 32, run + ", (code 32 - code 0)/32")
+    made["half_step_v"] = (half - mid, run)
+
+    text = run_deck(folder, "lo_running", (BLOCKS / "lo_running.sp").read_text())
+    run = f"lo_running.sp at {corner}"
+    before = read_tagged(text, "circulating_0", 2)
+    after = read_tagged(text, "circulating_1", 2)
+    if len(before) != 1 or len(after) != 1:
+        raise BlockError(f"{run} gave {len(before)} and {len(after)} averages, not one each")
+    made["g_mix_s"] = (mixer_conductance(before[0], after[0]), run + ", offset step of 2 mV at the OTA")
+    made["i_selfmix_a"] = (before[0][0], run + ", circulating current with no offset")
+
+    for name, (value, why) in STATED.items():
+        made[name] = (value, why)
+    return made
+
+
+def transistor_gain(folder, corner):
+    text = run_deck(folder, "gain", gain_deck())
+    values = read_printed(text)
+    if "conv_gain_db" not in values:
+        raise BlockError(f"gain.sp at {corner} printed no conv_gain_db")
+    return values["conv_gain_db"]
+
+
+def run_model(folder, params, *flags):
+    done = subprocess.run(["vvp", "-n", str(folder / "model.vvp"), f"+model_params={params}", *flags],
+                          cwd=folder, capture_output=True, text=True)
+    (folder / f"model{''.join(flag.replace('+', '_') for flag in flags)}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or "FATAL" in done.stdout + done.stderr:
+        raise BlockError(f"the model run {' '.join(flags)} failed: {(done.stdout + done.stderr).strip().splitlines()[-1:]}")
+    return read_printed(done.stdout)
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", ""))
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    if not corner or not folder.is_dir():
+        fail("SIGNOFF_DIR and SIGNOFF_CORNER must name the run folder and corner")
+    try:
+        made = block_parameters(folder, corner)
+        trim_range = min(31 * made["lsb_up_v"][0], 32 * made["lsb_down_v"][0])
+        leak_dc = (made["zt0_ohm"][0] * MIXER_FACTOR * made["y_mix_s"][0] * made["leak_mix_v"][0]
+                   / (1 + made["g_mix_s"][0] * made["zin_ohm"][0]))
+        if leak_dc < trim_range / 2:
+            raise BlockError(f"the stated leakage gives {1e3 * leak_dc:.1f} mV, under half the trim range "
+                             f"({1e3 * trim_range:.1f} mV)")
+        params = folder / "model_params.txt"
+        params.write_text("".join(f"{name} = {value:.6e}  # {why}\n" for name, (value, why) in made.items()))
+        for name, (value, why) in made.items():
+            print(f"model parameter {name}: {value:.5g} ({why})")
+        print(f"model note: the stated mixer-input leakage alone moves the output {1e3 * leak_dc:.1f} mV, "
+              f"the trim range is +/-{1e3 * trim_range:.1f} mV")
+
+        compiled = subprocess.run(["iverilog", "-g2012", "-o", str(folder / "model.vvp"), *SOURCES],
+                                  capture_output=True, text=True)
+        if compiled.returncode != 0:
+            raise BlockError(f"iverilog: {compiled.stderr.strip()}")
+        model_gain = run_model(folder, params, "+gain")["gain_model_db"]
+        tones = run_model(folder, params, "+twotone")
+        trimmed = run_model(folder, params, "+wakeup", "+lna_off")
+        lna_on = run_model(folder, params, "+wakeup")
+        gain = transistor_gain(folder, corner)
+    except (BlockError, FigureError, KeyError, OSError) as error:
+        fail(str(error))
+
+    print(f"gain_transistor_db = {gain:.4f}")
+    print(f"gain_model_db = {model_gain:.4f}")
+    print(f"gain_error_db = {abs(model_gain - gain):.4f}")
+    print(f"iip3_dbm = {tones['iip3_dbm']:.3f}")
+    print(f"offset_before_trim_mv = {trimmed['offset_before_trim_mv']:.3f}")
+    print(f"selfmix_code = {trimmed['final_code']:.0f}")
+    print(f"selfmix_trim_mv = {trimmed['offset_after_trim_mv']:.3f}")
+    print(f"offset_lna_on_mv = {lna_on['offset_after_trim_mv']:.3f}")
+    print(f"model_wake_us = {trimmed['wake_us']:.3f}")
+
+
+if __name__ == "__main__":
+    main()
