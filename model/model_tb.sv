@@ -80,18 +80,19 @@ module model_tb;
 
   initial begin
     if ($test$plusargs("gain")) begin
-      // 1 mV available at 1 MHz from the LO, read at the output after the TIA
+      // 1 mV available at 1 MHz from the LO (+tone_hz=F for another offset), read at the TIA output
       direct = 1'b1;
       #(50) rst_n = 1'b1;
       wake = 1'b1;
       wait (ready);
       tone_a = 1e-3;
-      tone_f1 = 1e6;
-      freq[0] = 1e6;
+      if (!$value$plusargs("tone_hz=%f", tone_f1)) tone_f1 = 1e6;
+      if (tone_f1 < 1e5 || tone_f1 > 1e8) $fatal(1, "+tone_hz must lie from 100 kHz to 100 MHz");
+      freq[0] = tone_f1;
       #(5000);
       clear_sums();
       analysing = 1'b1;
-      #(10000);
+      #(1e10 / tone_f1);
       analysing = 1'b0;
       $display("gain_model_db = %.4f", 20.0 * $log10(amplitude(0) / tone_a));
       $finish;
@@ -99,11 +100,12 @@ module model_tb;
 
     if ($test$plusargs("twotone")) begin
       // two tones 100 and 120 kHz from the LO; products at 80 and 140 kHz, read at the TIA input
+      // 3 mV available per tone, or +tone_v=V
       direct = 1'b1;
       #(50) rst_n = 1'b1;
       wake = 1'b1;
       wait (ready);
-      tone_a = 3e-3;
+      if (!$value$plusargs("tone_v=%f", tone_a)) tone_a = 3e-3;
       tone_f1 = 100e3;
       tone_f2 = 120e3;
       freq[0] = 100e3;
@@ -124,6 +126,8 @@ module model_tb;
       iip3_low = p_in + 10.0 * $log10(amp_f1 / amp_low);
       iip3_high = p_in + 10.0 * $log10(amp_f2 / amp_high);
       $display("tone_dbm = %.3f", p_in);
+      $display("fundamental_a = %.6e", amp_f1);
+      $display("im3_low_a = %.6e", amp_low);
       $display("im3_low_dbc = %.3f", 20.0 * $log10(amp_low / amp_f1));
       $display("im3_high_dbc = %.3f", 20.0 * $log10(amp_high / amp_f2));
       $display("iip3_dbm = %.3f", iip3_low < iip3_high ? iip3_low : iip3_high);
