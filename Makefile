@@ -9,7 +9,7 @@ JOBS     ?= 3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all build netlist layout layout-png rtl main sim test check-scripts crossings op-table mc plots check-tools clean
+.PHONY: all build netlist layout layout-png rtl flow main sim test check-scripts crossings op-table mc plots check-tools clean
 
 all: build main
 
@@ -54,6 +54,10 @@ rtl: build/rtl/cal_ctrl.vvp
 build/rtl/cal_ctrl.vvp: rtl/cal_ctrl.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# calibration logic through OpenROAD's stock flow on sky130hd, results in build/flow
+flow:
+	flow/run.sh
 
 main: build
 	signoff sim signoff/rx_channel.toml gain --corner tt

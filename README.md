@@ -58,7 +58,7 @@ Outside CI, `make crossings` met every row of the specification at seven crossin
 
 ## Getting started
 
-The project needs the tools of this machine image: ngspice 45 with XSPICE d_cosim, Icarus Verilog 13, xschem, Magic, KLayout, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command.
+The project needs the tools of this machine image: ngspice 45 with XSPICE d_cosim, Icarus Verilog 13, xschem, Magic, KLayout, OpenROAD, Yosys and OpenROAD's stock flow (ORFS) under `$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command.
 `signoff` judges every row of the specification against the benches; only a run that ends in `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
 
 ```
@@ -67,6 +67,7 @@ make test       # what CI runs: the build, the script tests, signoff run on ever
 make crossings  # outside CI: each block's shortest bench at seven crossings of the ranges, into doc/crossings.md
 make mc         # outside CI: 50 wake-up samples at tt and ss_hot, into doc/monte_carlo.md
 make op-table   # the operating points at ss_cold, into doc/op_table_ss_cold.md
+make flow       # cal_ctrl through OpenROAD's stock flow on sky130hd, into build/flow, and its route and slack figures
 ```
 
 `make sim BENCH=noise CORNER=ss_hot` runs one bench at one corner.
@@ -82,6 +83,7 @@ The datasheet is `doc/datasheet.md`; `make plots` redraws its wake-up figure and
 | `spice/` | written upper levels (`tia.spice`, `rx_channel.spice`, `rf_core.spice`) and the lumped transformer and inductor models |
 | `layout/` | `rf_core.tcl`, the Magic script that draws the RF core (aux stages, LNA, mixer quads) into `build/layout/` |
 | `rtl/` | `cal_ctrl.sv`, the wake-up sequencer and SAR controller |
+| `flow/` | `run.sh`, `config.mk` and `constraint.sdc`, which take `cal_ctrl` through the stock flow and print its figures |
 | `benches/` | one ngspice deck per bench, each printing `name = value`, and `sources.spice`, the reference and LO drivers they share |
 | `signoff/` | `rx_channel.toml`, the locked limits, `rf_core.toml` for the drawn core, and the pending list |
 | `sweeps/` | the crossing corners and the operating-point deck, run by `signoff sim` outside CI |
