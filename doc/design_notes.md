@@ -100,6 +100,10 @@ The failures below were met on commit defbd06 and its scratch copies, unless a n
 
   The tuning MIM cannot move the peak within 1% of 2.44 GHz. The output node is loaded by the mixer's coupling capacitors in series with the on switch and the baseband capacitors, so its differential impedance peaks at only 75 to 82 ohm, at 1.5 to 1.7 GHz, and the current follows the input instead. The gate-source voltage peaks at 2.220 GHz extracted and at 2.350 GHz on the schematic, whatever the tuning MIM, so the peak has to be moved in the input network (Cex, the secondary or the degeneration). The tuning MIM stays at 22 um. Cex, cut to 9.0 um afterwards for the match (second round of the aux stages above), moves the peak to 2.31 GHz, and the current at 2.44 GHz is 0.25 dB below it (extracted, tt).
 
+## Calibration logic, stock flow
+
+- The first flow run took ss at 100 C and 1.60 V as its slow corner. Timed afterwards with ss at -40 C and 1.60 V (scratch OpenSTA run on that run's final layout and SPEF), the same layout had 0.52 ns less setup slack and 0.10 ns less hold slack, down to 0.16 ns on the removal check of `rst_n`, which the flow had not repaired at that corner. At 1.60 V the sky130_fd_sc_hd cells are slower cold than hot. The slow corner is now ss, -40 C, 1.60 V, and the flow repairs hold there too.
+
 ## Benches
 
 - The gain bench's control block could not read `.param` values and a single-point `.ac` cannot be measured with `meas ... at=`. The bench takes values through `.csparam` and carries results between plots in variables.
