@@ -38,6 +38,22 @@ The calibration clock is 10.24 MHz.
 
 The figure comes from `make plots` on commit bccfd24, which runs the `wakeup_inject` bench at tt on the schematic and plots its waveform files with `scripts/plots.py`.
 
+## Calibration logic
+
+The code override lets the DAC take a given code in place of the search result.
+
+| port | direction | behaviour |
+|---|---|---|
+| `code_override` | in | High at the end of start-up: the search is skipped and `ready` rises at cycle 20. Rising during the search: the search stops at the first edge that sees it, and `ready` rises 4 cycles later. No `strobe` follows in either case |
+| `code_in[5:0]` | in | Loaded into `code` when the override is taken, with the half unit off and `lna_en` high. While `code_override` stays high in finish and after `ready`, `code` follows it one cycle later |
+| `code[5:0]` | out | The DAC's present code. It holds its value when `code_override` falls |
+
+The logic bench (`tests/logic/run.sh`) runs `cal_ctrl` around the real-number model with the tt parameter file `tests/cases/model/params_tt.txt`.
+It places the offset through the model's own variables, and the ideal code is the largest code whose settled output with the half unit on, plus the comparator offset, is below zero.
+Its 120 wake-ups cover every code and beyond both ends, comparator offsets of both signs, `wake` dropped and reset asserted in every phase, and the override, and they check the code, the cycle count of each phase, `ready` at cycle 46 and the levels of `lna_en`, `half` and `comp_en`.
+In `signoff sim signoff/rx_channel.toml logic --corner tt` on commit 522bfbc (model and RTL, no transistor simulation) it reports `failures = 0` out of 3414 checks.
+The reset test in the same run, with the inputs unknown or toggling while reset is held and random known inputs after each release, reports `reset_unknown_outputs = 0` over 14338 samples.
+
 ## Operating notes
 
 - The DAC LSB is about 3.1 mV at the output, and a higher code raises `bb_p - bb_n`.
