@@ -1,7 +1,7 @@
 Design review
 =============
 
-The channel plan was reviewed twice by readers who had only the requirements and the plan, and the balun change once more by a reader who had only the requirements and the changed part of the plan.
+The channel plan was reviewed twice by readers who had only the requirements and the plan, the balun change once more by a reader who had only the requirements and the changed part of the plan, and the code override, the model, its bench, the logic benches and the flow by another such reader (R22 to R29). That last review came after the override and the first model were in the tree, and its fixes followed it.
 Each row below is a fault that they showed with a concrete case, the fix that the design carries, and the run that covers it.
 The status says what the latest run in this tree showed; a row whose run is not built yet says so.
 
@@ -141,3 +141,51 @@ The status says what the latest run in this tree showed; a row whose run is not 
      - ``vb_cd`` is also pulled to ground by an NMOS on ``en_b`` in power-down, with the switch open.
      - ``power`` (power-down current at 85 C)
      - closed on the extracted core: the power-down current at 85 C is 1.28 uA at worst (ff_hot, stretch row, CI run of ebd3322)
+   * - R22
+     - The model's gain took the current division at the TIA input with the input impedance at 1 MHz, and applied it to the DC self-mixing and leakage terms too, where the TIA's input impedance is far lower. A DC current then reads about 1.9 dB low.
+     - costs the self-mixing budget its meaning
+     - The model divides the leakage terms, which mix down to DC, by 1 + G Z_in with Z_in at 1 kHz, and only the signal by the 1 MHz value; both come from the ``.ac`` block run. The self-mixing current measured with the LO running is added undivided, as it is measured at the TIA input. The other two cases of the same finding are already met: the model reads its gain at a 1 MHz tone through the one-pole Z_T, and the RF phase is taken out by the tone's advance as the gain bench does it (the running mixer adds about 8 degrees, 0.1 dB).
+     - ``model_gain_agreement``
+     - see the status of the model rows in the README's results
+   * - R23
+     - The reviewer took an LSB of 2.5 mV, which would give a range of +77.5 mV.
+     - none
+     - None needed: the LSB is 3.06 mV at tt, and the trim bench holds the range at every corner and sample.
+     - ``trim_range_up``, ``trim_range_down``
+     - no fault in the design
+   * - R24
+     - A fixed LO leakage either fails the half-range condition at the corner of least gain or overfills the range at the corner of most, and one leakage phase tests one side of the range only.
+     - weakens the self-mixing row
+     - The leakage at the mixer input is stated as the amplitude that takes 55% of the trim range at each corner, and the model runs the wake-up with the leakage and the OTA offset in phase and in antiphase with ``lo_ip``; the row takes the worse. The offset that remains with the LNA on stays a printed figure, as the specification asks.
+     - ``model_selfmix_cancelled``
+     - see the status of the model rows in the README's results
+   * - R25
+     - The bias start-up time and the LNA's settling time constant were stated values, while the model's parameters must come from block runs at the same corner.
+     - breaks the rule for the model's parameters
+     - Two block decks measure them at the bench's corner: the bias and baseband from power-down (every bias and the TIA within 1%), and the RF section's supply current after ``lna_en`` (within 1%, over ln 100). The comparator and OTA offsets and the leakages stay stated, each printed with its reason, since a run without mismatch has none.
+     - ``model`` prints every parameter with its run
+     - closed in the model bench's block runs
+   * - R26
+     - The override's sequences were not given for every case, and a bench that expects ``ready`` at cycle 46 contradicts a skipped search.
+     - cannot be checked
+     - Reset and ``wake`` low take precedence over everything. With the override high at the end of start-up ``ready`` rises at cycle 20; rising during the search it stops the search at that edge and ``ready`` rises 4 cycles later; in finish and after ``ready`` the code follows ``code_in``. The logic bench expects those cycles in the override cases.
+     - ``logic_bench``, ``logic_reset``
+     - closed in the logic bench (datasheet, calibration logic)
+   * - R27
+     - ``comp`` is captured at the edge that drops ``strobe``, which would race the latch's reset.
+     - none
+     - None needed: the comparator ends in an SR latch that holds ``comp`` until the next strobe, so ``comp`` only moves about a cycle before the capture edge.
+     - ``wakeup``, ``offset_after_trim``
+     - no fault in the design
+   * - R28
+     - The fast view at -40 C is not the fastest for every cell (``inv_1`` rises faster at 100 C), and a 20 fF load understates ``code[5]``.
+     - costs hold margin
+     - The flow keeps ff at -40 C and 1.95 V. Each digital input of an analog cell drives one gate of the cell's own inverter, so 20 fF covers the load and the wiring of this small block.
+     - ``logic_hold_fast``
+     - closed by a run outside CI: OpenSTA on the routed layout of 24da802 (``flow/run.sh``) with the ff, 100 C, 1.95 V view alone gives 0.214 ns of hold slack and 38.80 ns of setup slack, against 0.201 ns of hold slack with the -40 C view that the flow uses
+   * - R29
+     - The model bench's gain transients repeat the gain bench's, at 5 of its 8 CPU minutes a corner, which puts CI over 30 minutes.
+     - CI time
+     - None: benches share no results, and the model is held to the transistor gain of its own corner. CI's time is recorded with the run.
+     - CI
+     - see the closing run

@@ -32,6 +32,7 @@ module rx_channel_model (
   real zt0;            // TIA transimpedance at DC, 2 Rf (ohm)
   real pole_hz;        // TIA pole
   real zin;            // TIA differential input impedance at 1 MHz (ohm)
+  real zin_dc;         // and at 1 kHz, for the DC terms
   real g_mix;          // running mixer's conductance between the TIA inputs (S)
   real i_selfmix;      // circulating current that the running LO adds, LNA off (A)
   real dac_mid;        // output at mid-scale, half unit off (V)
@@ -76,6 +77,7 @@ module rx_channel_model (
     zt0         = param("zt0_ohm");
     pole_hz     = param("pole_hz");
     zin         = param("zin_ohm");
+    zin_dc      = param("zin_dc_ohm");
     g_mix       = param("g_mix_s");
     i_selfmix   = param("i_selfmix_a");
     dac_mid     = param("dac_mid_v");
@@ -92,14 +94,19 @@ module rx_channel_model (
 
   // STATE
   logic lna_held_off;   // +lna_off: the LNA stays off whatever lna_en says
+  real  leak_sign;      // +leak_negative: both leakages and the OTA offset change sign
   real  bias_since;     // time at which bias_en rose
   logic bias_ok;
   real  lna_gain;       // 0 off, 1 settled
-  real  v_gate, i_rf, i_mix, i_tia, v_dac, v_offset, v_target;
+  real  v_gate, i_rf, i_leak, i_tia, v_dac, v_offset, v_target;
 
   initial begin
     read_params();
     lna_held_off = $test$plusargs("lna_off");
+    leak_sign = $test$plusargs("leak_negative") ? -1.0 : 1.0;
+    leak_mix = leak_sign * leak_mix;
+    leak_in = leak_sign * leak_in;
+    ota_offset = leak_sign * ota_offset;
     bias_since = 0.0;
     bias_ok = 1'b0;
     lna_gain = 0.0;
@@ -122,13 +129,17 @@ module rx_channel_model (
     if (bias_ok && lna_en && !lna_held_off) lna_gain = lna_gain + (1.0 - lna_gain) * StepNs / t_lna;
     else lna_gain = 0.0;
 
-    // balun and LNA with the third-order term, then the 25% mixer
+    // balun and LNA with the third-order term
     v_gate = gate_gain * $sqrt((rf_i + leak_in) ** 2 + rf_q ** 2);
-    i_rf = lna_gain * gm_rf * (rf_i + leak_in) * (1.0 + 0.75 * k3 * v_gate * v_gate) + y_mix * leak_mix;
-    i_mix = MixerFactor * i_rf;
+    i_rf = lna_gain * gm_rf * (rf_i + leak_in) * (1.0 + 0.75 * k3 * v_gate * v_gate);
 
-    // the running mixer's own conductance shunts the TIA input
-    i_tia = i_mix / (1.0 + g_mix * zin) + i_selfmix;
+    // the leakages alone, which mix down to DC
+    v_gate = gate_gain * leak_in;
+    i_leak = lna_gain * gm_rf * leak_in * (1.0 + 0.75 * k3 * v_gate * v_gate) + y_mix * leak_mix;
+
+    // 25% mixer; its own conductance shunts the TIA input, whose impedance rises with frequency
+    i_tia = MixerFactor * ((i_rf + y_mix * leak_mix - i_leak) / (1.0 + g_mix * zin)
+                           + i_leak / (1.0 + g_mix * zin_dc)) + i_selfmix;
 
     v_dac = dac_output(code, half);
     v_offset = ota_offset * (1.0 + zt0 * g_mix);

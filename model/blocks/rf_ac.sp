@@ -65,5 +65,8 @@ let zin = abs(v(bb_ip) - v(bb_in))
 let zt1 = abs(v(bb_p) - v(bb_n))
 echo "block zin_ohm $&zin"
 echo "block zt_1mhz_ohm $&zt1"
+ac lin 1 1e3 1e3
+let zin_dc = abs(v(bb_ip) - v(bb_in))
+echo "block zin_dc_ohm $&zin_dc"
 .endc
 .end

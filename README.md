@@ -83,12 +83,13 @@ The datasheet is `doc/datasheet.md`; `make plots` redraws its wake-up figure and
 | `spice/` | written upper levels (`tia.spice`, `rx_channel.spice`, `rf_core.spice`) and the lumped transformer and inductor models |
 | `layout/` | `rf_core.tcl`, the Magic script that draws the RF core (aux stages, LNA, mixer quads) into `build/layout/` |
 | `rtl/` | `cal_ctrl.sv`, the wake-up sequencer and SAR controller |
+| `model/` | `rx_channel_model.sv`, the real-number model of the channel, its testbench, and the block decks from which `scripts/model_bench.py` takes its parameters at each corner |
 | `flow/` | `run.sh`, `config.mk` and `constraint.sdc`, which take `cal_ctrl` through the stock flow and print its figures |
 | `benches/` | one ngspice deck per bench, each printing `name = value`, and `sources.spice`, the reference and LO drivers they share |
 | `signoff/` | `rx_channel.toml`, the locked limits, `rf_core.toml` for the drawn core, and the pending list |
 | `sweeps/` | the crossing corners and the operating-point deck, run by `signoff sim` outside CI |
-| `scripts/` | the crossing, Monte Carlo and operating-point records, the finger merge of the extracted core, the plots |
-| `tests/` | tests of those scripts (`tests/cases/` holds their inputs) and the planted faults (`tests/faults/`) |
+| `scripts/` | the model bench, the flow's figures, the crossing, Monte Carlo and operating-point records, the finger merge of the extracted core, the datasheet table, the plots |
+| `tests/` | tests of those scripts (`tests/cases/` holds their inputs), the logic bench and reset test of `cal_ctrl` (`tests/logic/`), and the planted faults (`tests/faults/`) |
 | `doc/` | datasheet, design review table, design notes, crossing, Monte Carlo and operating-point records |
 
 ## Interfaces
@@ -104,5 +105,8 @@ The datasheet is `doc/datasheet.md`; `make plots` redraws its wake-up figure and
 | `comp` | out | 1 when `bb_p` is above `bb_n` |
 | `bb_p`, `bb_n` | out | differential baseband output, 0.25 V common mode |
 | `vdd`, `vss` | supply | 1.8 V |
+
+`cal_ctrl` has the ports `clk` (`cal_clk`), `rst_n`, `wake`, `comp`, `code_override` and `code_in[5:0]` in, and the channel's controls above and `ready` out.
+With `code_override` high the DAC takes `code_in` and the search is skipped; `code` always reads the DAC's present code.
 
 The wake-up sequence runs from `cal_clk` at 10.24 MHz: 16 start-up cycles, a search of 4 + 5 + 5 + 4 + 4 + 4 cycles (MSB first, a bit kept while the comparator reads the output below zero) and 4 finish cycles, 46 cycles or 4.49 us in all.
