@@ -85,11 +85,31 @@ mc: build check-scripts
 	    --command "$(MC_COMMAND)" --status $$status --doc doc/monte_carlo.md && exit $$status
 
 # datasheet curves; matplotlib comes from PyPI into a private environment
-plots: build
+# Every bench gets its own --out folder, because signoff sim empties the spec folder of its --out.
+PLOTS_CONFIG ?= signoff/rx_channel.toml
+MODEL_RUN    := build/plots/model/spec/model/tt
+MODEL_SIM    := vvp -n $(MODEL_RUN)/model.vvp +model_params=$(MODEL_RUN)/model_params.txt
+GAIN_TONES   := 1e5 1.67e5 2.78e5 4.64e5 7.74e5 1.29e6 2.15e6 3.59e6 5.99e6 1e7
+# -60 to -20 dBm available per tone in 5 dB steps
+TWOTONE_V    := 3.162e-4 5.623e-4 1e-3 1.778e-3 3.162e-3 5.623e-3 1e-2 1.778e-2 3.162e-2
+
+plots: build layout-png
+	@test -d build/mc || { echo "error: build/mc is missing: run make mc first"; exit 1; }
 	python3 -m venv build/venv
 	build/venv/bin/pip install -q matplotlib numpy
-	signoff sim signoff/rx_channel.toml wakeup_inject --corner tt -j 4 --out build/plots
-	build/venv/bin/python scripts/plots.py build/plots doc/img
+	rm -rf build/plots
+	signoff sim $(PLOTS_CONFIG) s11 --corner tt --out build/plots/s11
+	signoff sim $(PLOTS_CONFIG) noise --corner tt --out build/plots/noise
+	signoff sim $(PLOTS_CONFIG) model --corner tt --out build/plots/model
+	signoff sim $(PLOTS_CONFIG) wakeup_inject --corner tt -j $(JOBS) --out build/plots/wakeup_inject
+	@mkdir -p build/plots/sweep
+	for hz in $(GAIN_TONES); do \
+	    { echo "tone_hz = $$hz"; $(MODEL_SIM) +gain +tone_hz=$$hz; } > build/plots/sweep/gain_$$hz.log || exit 1; \
+	done
+	for volts in $(TWOTONE_V); do \
+	    $(MODEL_SIM) +twotone +tone_v=$$volts > build/plots/sweep/twotone_$$volts.log || exit 1; \
+	done
+	build/venv/bin/python scripts/plots.py build/plots build/mc doc/img --mc-corners $(MC_CORNERS) --mc-samples $(MC_SAMPLES)
 
 clean:
 	rm -rf build

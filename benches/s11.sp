@@ -60,5 +60,6 @@ ac dec 50 1e8 1e10
 let s11_wide = db(v(rf_in)/vavail - 1)
 let s11_wide_max_db = vecmax(s11_wide)
 echo "s11_wide_max_db = $&s11_wide_max_db"
+wrdata s11_wide.txt s11_wide
 .endc
 .end
