@@ -219,6 +219,8 @@ def load(runs, mc_dir, corners, samples):
     """Every input of every plot, read before any is drawn."""
     if not mc_dir.is_dir():
         raise PlotError(f"{mc_dir} is missing: run make mc first")
+    if not corners:
+        raise PlotError("no corner of the make mc run was given")
     offsets = {corner: signed_offsets(mc_dir, corner, samples) for corner in corners}
 
     s11 = read_columns(runs / "s11" / "spec" / "s11" / "tt" / "s11_wide.txt", 2)
