@@ -13,6 +13,9 @@ BEGIN = "<!-- begin of the table written by scripts/mc_summary.py from a make mc
 END = "<!-- end of the table written by scripts/mc_summary.py -->"
 SIGNED = re.compile(r"^offset_signed_mv\s*=\s*(\S+)\s*$", re.MULTILINE)
 NETLISTS = {"schematic": "the schematic", "layout": "the extracted layout", "configured": "the configured netlists"}
+# signoff's netlist column says "schematic" for these runs, but the core may come from its extraction
+EXTRACTED_CORE = "* rf_core, extracted by the project"
+WITH_CORE = "the drawn core's extraction and every other cell's schematic"
 
 
 class Failure(Exception):
@@ -40,6 +43,16 @@ def signed_offsets(run_dir, corner, samples):
             raise Failure(f"{log} prints offset_signed_mv {len(values)} times, not once")
         found.append(number(values[0], str(log)))
     return found
+
+
+def core_extracted(run_dir, corner, sample):
+    """Whether a sample's cells.spice holds the drawn core from its extraction."""
+    path = run_dir / "spec" / "wakeup" / f"{corner}_sample_{sample}" / "cells.spice"
+    if not path.is_file():
+        raise Failure(f"{path} is missing")
+    with open(path, errors="replace") as stream:
+        head = [stream.readline().rstrip("\n") for _ in range(5)]
+    return EXTRACTED_CORE in head
 
 
 def judged_magnitudes(run_dir):
@@ -86,15 +99,16 @@ def table(run_dir, corners, samples):
             magnitude, netlist = judged[where]
             if abs(magnitude - abs(value)) > 1e-3:
                 raise Failure(f"{where}: the log says {value} mV, values.csv {magnitude} mV")
-            netlists.add(netlist)
+            netlists.add((netlist, core_extracted(run_dir, corner, sample)))
         figures = summarize(values)
         lines.append(f"| {corner} | {figures['samples']} | {figures['mean']:+.2f} | {figures['sigma']:.2f} | "
                      f"{figures['lowest']:+.2f} | {figures['highest']:+.2f} | "
                      f"{abs(figures['worst']):.2f} (sample {figures['worst_sample']}, {figures['worst']:+.2f}) | "
                      f"{figures['mean_magnitude']:.2f} | {figures['three_sigma']:.2f} |")
-    if len(netlists) != 1 or next(iter(netlists)) not in NETLISTS:
+    if len(netlists) != 1 or next(iter(netlists))[0] not in NETLISTS:
         raise Failure(f"the runs mix or do not name their netlists: {sorted(netlists)}")
-    return lines, NETLISTS[netlists.pop()]
+    netlist, extracted = netlists.pop()
+    return lines, WITH_CORE if extracted and netlist == "schematic" else NETLISTS[netlist]
 
 
 def commit_name():

@@ -98,6 +98,26 @@ class McSummaryTest(unittest.TestCase):
         table.write_text(table.read_text().replace("tt sample 1,1.0,mV,schematic", "tt sample 1,1.0,mV,layout"))
         self.assert_fails_untouched()
 
+    def test_extracted_core_named(self):
+        for folder in (self.run_dir / "spec/wakeup").iterdir():
+            cells = folder / "cells.spice"
+            cells.write_text(cells.read_text().replace("* q_term", "* rf_core, extracted by the project\n* q_term", 1))
+        self.assertEqual(self.summary(), 0)
+        self.assertIn("simulated on the drawn core's extraction and every other cell's schematic", self.doc.read_text())
+
+    def test_schematic_core_named(self):
+        self.assertEqual(self.summary(), 0)
+        self.assertIn("simulated on the schematic.", self.doc.read_text())
+
+    def test_core_mixed(self):
+        cells = self.run_dir / "spec/wakeup/tt_sample_2/cells.spice"
+        cells.write_text(cells.read_text().replace("* q_term", "* rf_core, extracted by the project\n* q_term", 1))
+        self.assert_fails_untouched()
+
+    def test_missing_cells(self):
+        (self.run_dir / "spec/wakeup/ss_hot_sample_3/cells.spice").unlink()
+        self.assert_fails_untouched()
+
     def test_doc_without_markers(self):
         self.doc.write_text("# Monte Carlo runs\n")
         self.assert_fails_untouched()

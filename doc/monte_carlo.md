@@ -13,19 +13,21 @@ specification's limit is 15 mV on every sample.
 lowest and highest values are signed.
 
 <!-- begin of the table written by scripts/mc_summary.py from a make mc run -->
-Run of `signoff sim signoff/rx_channel.toml wakeup --corner tt,ss_hot --samples 50 -j 3 --out build/mc` on commit b9ff801 with uncommitted changes, 2026-12-22, simulated on the schematic.
+Run of `signoff sim signoff/rx_channel.toml wakeup --corner tt,ss_hot --samples 50 -j 3 --out build/mc` on commit 1e2b0d9, 2026-12-22, simulated on the drawn core's extraction and every other cell's schematic.
 signoff sim exited with status 0 (every run finished and every row held).
 Offsets after trim are in mV.
 
 | corner | samples | mean | sigma | lowest | highest | worst magnitude | mean magnitude | abs(mean) + 3 sigma |
 |---|---|---|---|---|---|---|---|---|
-| tt | 50 | +0.10 | 1.61 | -3.31 | +2.99 | 3.31 (sample 33, -3.31) | 1.37 | 4.94 |
-| ss_hot | 50 | +0.17 | 1.62 | -3.33 | +3.10 | 3.33 (sample 33, -3.33) | 1.38 | 5.03 |
+| tt | 50 | +0.08 | 1.24 | -2.45 | +2.95 | 2.95 (sample 43, +2.95) | 1.01 | 3.80 |
+| ss_hot | 50 | +0.16 | 1.21 | -2.34 | +2.96 | 2.96 (sample 43, +2.96) | 0.99 | 3.78 |
 <!-- end of the table written by scripts/mc_summary.py -->
 
-The uncommitted changes of that run were to this file alone. Both corners stay inside the design's 10 mV aim at
-about 5 mV, and the worst of the 100 samples is 3.33 mV against the specification's 15 mV. Sample 33 is the worst at
-both corners, because a sample keeps its draw from corner to corner.
+Both corners stay inside the design's 10 mV aim at about 3.8 mV, and the worst of the 100 samples is 2.96 mV against
+the specification's 15 mV. Sample 43 is the worst at both corners, because a sample keeps its draw from corner to
+corner. The run before the core was drawn (commit b9ff801, schematic alone) gave 1.61 and 1.62 mV of sigma and
+3.33 mV at worst; the drawn core's extraction changes the draws that reach the comparator, since ngspice hands out
+mismatch in netlist order. The histogram is `doc/img/offset_hist.png`, drawn by `make plots` from this run.
 
 ## Comparator offset in the channel
 
