@@ -186,6 +186,6 @@ The status says what the latest run in this tree showed; a row whose run is not 
    * - R29
      - The model bench's gain transients repeat the gain bench's, at 5 of its 8 CPU minutes a corner, which puts CI over 30 minutes.
      - CI time
-     - None: benches share no results, and the model is held to the transistor gain of its own corner. CI's time is recorded with the run.
+     - Benches share no results, and the model is held to the transistor gain of its own corner, so the transients stay. The model bench splits the gain bench's two tone runs into two decks and runs them beside its block decks, three ngspice processes of one thread each, so a corner takes about 3 minutes of wall time and 9 of CPU.
      - CI
-     - see the closing run
+     - the first CI run with the model (a8a8f43) took 2615 s for ``make test``, 916 s of it in the faults, where the LO phase slip ran the model bench two corners at a time at 7 to 8.5 minutes each; the side-by-side runs take 3.1 minutes at tt (``signoff sim ... model --corner tt``) with the same figures

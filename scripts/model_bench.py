@@ -37,27 +37,51 @@ def fail(message):
     sys.exit(1)
 
 
-def run_deck(folder, name, text):
-    """Write one block deck into the run folder and run ngspice on it; its log's text."""
+def start_deck(folder, name, text):
+    """Write one block deck into the run folder and start ngspice on it."""
     deck = folder / f"{name}.sp"
     deck.write_text(text.replace("$ROOT", str(ROOT)))
-    log = folder / f"{name}.log"
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if done.returncode != 0:
-        raise BlockError(f"{name}: ngspice ended with {done.returncode}, see {log}")
+    log = open(folder / f"{name}.log", "w")
+    return name, log, subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+
+
+def finish_deck(started):
+    """Wait for a deck that start_deck began; its log's text."""
+    name, log, process = started
+    code = process.wait()
+    log.close()
+    text = Path(log.name).read_text(errors="replace")
+    if code != 0:
+        raise BlockError(f"{name}: ngspice ended with {code}, see {log.name}")
     errors = [line for line in text.splitlines() if re.match(r"\s*(Error|Fatal|ERROR)\b|.*simulation\(s\) aborted", line)]
     if errors:
         raise BlockError(f"{name}: {errors[0].strip()}")
     return text
 
 
-def gain_deck():
-    """The conversion gain bench itself, with the run folder's models and cells."""
-    lines = (ROOT / "benches" / "gain.sp").read_text().splitlines()
-    return "\n".join(["* model block: transistor conversion gain, benches/gain.sp", ".include header.spice",
-                      ".include cells.spice", *lines[1:]]) + "\n"
+def run_deck(folder, name, text):
+    return finish_deck(start_deck(folder, name, text))
+
+
+# The gain bench's two transients, the tone advanced and the tone inverted, as two decks that run
+# side by side; each keeps the bench's .ac runs for the tone's phase and Z_T.
+TONE_FIRST = "* tone advanced by theta"
+TONE_SECOND = "* same with the tone inverted"
+TONE_END = "let ibb_ua ="
+
+
+def gain_decks(text):
+    """The conversion gain bench split into its in-phase and inverted tone runs, with the run
+    folder's models and cells. Each prints 'tone_current NAME AMPS' and the Z_T that it used."""
+    marks = [text.find(mark) for mark in (TONE_FIRST, TONE_SECOND, TONE_END)]
+    if -1 in marks or marks != sorted(marks) or text.count(TONE_FIRST) != 1 or text.count(TONE_SECOND) != 1:
+        raise BlockError("benches/gain.sp no longer has its two tone runs where the model bench splits it")
+    head = "\n".join(["* model block: transistor conversion gain, from benches/gain.sp", ".include header.spice",
+                      ".include cells.spice", *text[:marks[0]].splitlines()[1:]]) + "\n"
+    tail = 'echo "block zt_ohm $zt"\necho "block vavail_v $&vavail"\n.endc\n.end\n'
+    first = text[marks[0]:marks[1]] + 'echo "block tone_current_a $ibb_pos"\n'
+    second = text[marks[1]:marks[2]] + 'echo "block tone_current_a $&ibb_neg"\n'
+    return head + first + tail, head + second + tail
 
 
 def block_parameters(folder, corner):
@@ -111,12 +135,19 @@ def block_parameters(folder, corner):
     return made
 
 
-def transistor_gain(folder, corner):
-    text = run_deck(folder, "gain", gain_deck())
-    values = read_printed(text)
-    if "conv_gain_db" not in values:
-        raise BlockError(f"gain.sp at {corner} printed no conv_gain_db")
-    return values["conv_gain_db"]
+def start_gain(folder):
+    decks = gain_decks((ROOT / "benches" / "gain.sp").read_text())
+    return [start_deck(folder, name, deck) for name, deck in zip(("gain_tone", "gain_inverted"), decks)]
+
+
+def transistor_gain(started, corner):
+    """The gain bench's figure: half the difference of the two tone runs, times Z_T at 1 MHz."""
+    names = ["tone_current_a", "zt_ohm", "vavail_v"]
+    (plus, zt, vavail), (minus, zt_again, _) = [need(read_blocks(finish_deck(run)), names, f"{run[0]}.sp at {corner}")
+                                               for run in started]
+    if zt != zt_again:
+        raise BlockError(f"the two tone runs at {corner} found Z_T of {zt} and {zt_again} ohm")
+    return 20 * math.log10(abs(plus - minus) / 2 * zt / vavail)
 
 
 def run_model(folder, params, *flags):
@@ -133,7 +164,10 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "")
     if not corner or not folder.is_dir():
         fail("SIGNOFF_DIR and SIGNOFF_CORNER must name the run folder and corner")
+    gain_runs = []
     try:
+        # the gain transients take longest, so they run beside the block decks
+        gain_runs = start_gain(folder)
         made = block_parameters(folder, corner)
         # output volts per volt of LO at the mixer input, as the model converts it
         trim_range = min(31 * made["lsb_up_v"][0], 32 * made["lsb_down_v"][0])
@@ -158,8 +192,10 @@ def main():
         # leakage and OTA offset in phase with lo_ip and in antiphase; the worse counts
         trimmed = [run_model(folder, params, "+wakeup", "+lna_off", *sign) for sign in ([], ["+leak_negative"])]
         lna_on = [run_model(folder, params, "+wakeup", *sign) for sign in ([], ["+leak_negative"])]
-        gain = transistor_gain(folder, corner)
+        gain = transistor_gain(gain_runs, corner)
     except (BlockError, FigureError, KeyError, OSError) as error:
+        for _, _, process in gain_runs:
+            process.kill()
         fail(str(error))
 
     print(f"gain_transistor_db = {gain:.4f}")
