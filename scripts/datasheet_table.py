@@ -68,6 +68,8 @@ def worst(row, figures):
 
 def limit_text(row):
     unit = row.get("unit", "")
+    if "min" not in row and "max" not in row:
+        return "reported"
     if "min" in row and "max" in row:
         return f"{row['min']:g} to {row['max']:g} {unit}".strip()
     if "max" in row:
@@ -86,8 +88,8 @@ def source(bench):
         if "flow" in command:
             return "routed logic"
         raise TableError(f"bench {bench['name']} is a command that the table does not know")
-    deck = Path(bench["deck"]).read_text().lower()
-    return "extracted" if re.search(r"(?m)^x\S*\s.*\b(rx_rf|rf_core)\s*$", deck) else "schematic"
+    deck = re.sub(r"\n\+", " ", Path(bench["deck"]).read_text().lower())
+    return "extracted" if re.search(r"(?m)^x\S*\s.*\b(rx_channel|rx_rf|rf_core)\s*$", deck) else "schematic"
 
 
 def table(rows, benches, values, pending):
@@ -96,8 +98,16 @@ def table(rows, benches, values, pending):
         bench_name = row["figure"].split(".")[0]
         if bench_name not in benches:
             raise TableError(f"row {row['name']} reads bench {bench_name}, which the configuration lacks")
-        where, value = worst(row, values.get(row["name"], []))
+        figures = values.get(row["name"], [])
         unit = row.get("unit", "")
+        if "min" not in row and "max" not in row:
+            if not figures:
+                raise TableError(f"row {row['name']} has no figure")
+            low, high = min(value for _, value in figures), max(value for _, value in figures)
+            lines.append(f"| {row['name']} | reported | {low:.4g} to {high:.4g} {unit} | | | "
+                         f"{source(benches[bench_name])} | reported |".replace("  ", " "))
+            continue
+        where, value = worst(row, figures)
         status = "met" if margin(row, value) >= 0 else "unmet"
         if row["name"] in pending:
             status += ", pending"

@@ -55,6 +55,10 @@ class Table(unittest.TestCase):
         self.assertEqual(ds.worst(row, [("a", 1.8), ("b", 16.5)]), ("b", 16.5))
         self.assertEqual(ds.worst(row, [("b", 16.5), ("a", 1.8)]), ("b", 16.5))
 
+    def test_reported_row_gives_its_range(self):
+        row = self.build()["before"]
+        self.assertEqual(row[1:3], ["reported", "-3.3 to 1.5 mV"])
+
     def test_model_rows_say_model(self):
         self.assertEqual(self.build()["agreement"][5], "model")
 

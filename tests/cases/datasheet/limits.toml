@@ -19,3 +19,9 @@ figure = "trim.step_mv"
 min = -2.0
 max = -1.0
 unit = "mV"
+
+[[spec]]
+name = "before"
+figure = "trim.before_mv"
+unit = "mV"
+stretch = true
