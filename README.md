@@ -16,45 +16,55 @@ On every wake-up a 6-bit current DAC, a clocked comparator and a small SystemVer
 
 ## Results
 
-Every figure below comes from the CI run of commit ebd3322 (`.ci/run` on a fresh clone, `signoff run signoff/rx_channel.toml`), and no figure comes from the model.
-A row marked "extracted" is simulated with the drawn core (`rf_core`: aux stages, LNA and both mixer quads) from its extracted layout, capacitance only, and every other block as a schematic; a row marked "schematic" comes from a bench that does not place the core.
+Every figure below comes from the CI run of commit c5b9da6 (`.ci/run` on a fresh clone, `signoff run signoff/rx_channel.toml`), in the table that `scripts/datasheet_table.py` writes from the run's `spec/values.csv`.
+The worst value is taken over the corners tt, ss_cold, ss_hot and ff_hot, and over the mismatch samples where the row has them.
+The source says which netlist a figure comes from: "extracted" is a bench that simulates the drawn core (`rf_core`: aux stages, LNA and both mixer quads) from its extracted layout, capacitance only, with every other block as a schematic; "schematic" is a bench that places no part of the core; "model" is the real-number model with its parameters from block runs on the extracted core at the same corner; "RTL and model" and "routed logic" are the Icarus benches of `cal_ctrl` and its run through OpenROAD's stock flow.
 signoff's own table labels every row "on the schematic"; that label is a tool row in `signoff/pending`.
-The worst value is taken over the corners tt, ss_cold, ss_hot and ff_hot, and over ten mismatch samples where the row has them.
 
-| row | limit | worst | where | source | status |
-|---|---|---|---|---|---|
-| conversion gain, tt (`function_tt`) | at least 25 dB | 36.2 dB | tt | extracted | met |
-| conversion gain | at least 25 dB | 34.9 dB | ss_hot | extracted | met |
-| S11, 2.405 to 2.480 GHz | at most -8 dB | -10.4 dB | ff_hot | extracted | met |
-| noise figure, balun and LNA | at most 6 dB | 4.55 dB | ss_hot | extracted | met |
-| balun gain imbalance | at most 1.5 dB | 0.38 dB | ss_hot | extracted | met |
-| balun phase imbalance | at most 12 deg | 0.41 deg | ss_hot | extracted | met |
-| wake-up time, logic acting | at most 5 us | 4.54 us | every corner | extracted | met |
-| offset after trim, 40 samples | at most 15 mV | 1.82 mV | ss_hot, sample 9 | extracted | met |
-| offset after trim, ±30 and ±70 mV injected | at most 15 mV | 1.04 mV | tt | extracted | met |
-| half-unit step at mid-scale | -1 to -2 mV | -1.48 to -1.56 mV | every corner | schematic | met |
-| offset after trim, injected, no mismatch | at most 2 mV | 1.04 mV | tt | extracted | met |
-| offset before trim (LO static) | reported | -3.3 to +1.5 mV | | extracted | stretch |
-| trim range above mid-scale | at least 80 mV | 88.9 mV | ss_cold, sample 1 | schematic | met |
-| trim range below mid-scale | at least 80 mV | 92.1 mV | ss_cold, sample 1 | schematic | met |
-| comparator offset, sigma of 30 samples | at most 4 mV | 0.91 mV | tt | schematic | met |
-| receive power, LO drive excluded | at most 17 mW | 7.86 mW | tt | extracted | met |
-| power-down current at 85 C | at most 2 uA | 1.28 uA | ff_hot | extracted | stretch, met |
-| TIA differential phase margin | at least 45 deg | 65.1 deg | ff_hot, 85 C | extracted | met |
-| CMFB phase margin | at least 45 deg | 68.0 deg | ff_hot, 85 C | extracted | met |
-| bias start-up from power-down | at most 1.5 us | 0.53 us | ss_hot | schematic | met |
-| RF current settled before `ready` | at least 0 us | 0.14 us | ss_cold | extracted | met |
-| TIA released after starting at VDD | 0 | 0 | every corner | schematic | met |
-| input passive from 0.1 to 10 GHz | at most 0 dB | -0.69 dB | every corner | extracted | met |
-| aux gain at tt | at least 2 dB | 0.79 dB | tt | extracted | open |
-| aux gain | at least 1.5 dB | 0.58 dB | ss_hot | extracted | open |
-| aux phase at the tap and at sec_n | at most 15 deg | 55 deg | ss_hot | extracted | open |
-| NF with the aux stages less NF with them open | at most 0.7 dB | -0.03 dB | ss_cold | extracted | met |
-| model agreement, self-mixing, IIP3, logic bench, reset test, flow | | | | | not built yet |
+| row | limit | worst | where | margin | source | status |
+|---|---|---|---|---|---|---|
+| function_tt | at least 25 dB | 36.17 dB | tt | 11.2 dB | extracted | met |
+| conversion_gain | at least 25 dB | 34.93 dB | ss_hot | 9.93 dB | extracted | met |
+| s11 | at most -8 dB | -10.39 dB | ff_hot | 2.39 dB | extracted | met |
+| noise_figure | at most 6 dB | 4.553 dB | ss_hot | 1.45 dB | extracted | met |
+| balun_gain_imbalance | at most 1.5 dB | 0.3805 dB | ss_hot | 1.12 dB | extracted | met |
+| balun_phase_imbalance | at most 12 deg | 0.4148 deg | ss_hot | 11.6 deg | extracted | met |
+| wakeup_time | at most 5 us | 4.538 us | ss_cold | 0.462 us | extracted | met |
+| offset_after_trim | at most 15 mV | 1.82 mV | ss_hot sample 9 | 13.2 mV | extracted | met |
+| offset_before_trim | reported | -3.322 to 1.459 mV | | | extracted | reported |
+| trim_range_positive | at least 80 mV | 88.94 mV | ss_cold sample 1 | 8.94 mV | schematic | met |
+| trim_range_negative | at least 80 mV | 92.09 mV | ss_cold sample 1 | 12.1 mV | schematic | met |
+| comparator_offset | at most 4 mV | 0.9067 mV | tt, sigma of 30 samples | 3.09 mV | schematic | met |
+| receive_power | at most 17 mW | 7.859 mW | tt | 9.14 mW | extracted | met |
+| power_down_current | at most 2 uA | 1.275 uA | ff_hot temp=85 | 0.725 uA | extracted | met (stretch) |
+| tia_phase_margin | at least 45 deg | 65.14 deg | ff_hot temp=85 | 20.1 deg | extracted | met |
+| cmfb_phase_margin | at least 45 deg | 68.01 deg | ff_hot temp=85 | 23 deg | extracted | met |
+| bias_startup | at most 1.5 us | 0.5298 us | ss_hot | 0.97 us | schematic | met |
+| model_gain_agreement | at most 1 dB | 0.565 dB | ss_hot | 0.435 dB | model | met |
+| model_selfmix_cancelled | at most 15 mV | 2.478 mV | tt | 12.5 mV | model | met |
+| iip3 | at least -20 dBm | 0.651 dBm | ss_hot | 20.7 dBm | model | met (stretch) |
+| logic_bench | at most 0 | 0 | tt | 0 | RTL and model | met |
+| logic_reset | at most 0 | 0 | tt | 0 | RTL and model | met |
+| logic_routed | at most 0 | 0 | tt | 0 | routed logic | met |
+| logic_setup_slow | at least 0 ns | 35.98 ns | tt | 36 ns | routed logic | met |
+| logic_hold_slow | at least 0 ns | 0.9644 ns | tt | 0.964 ns | routed logic | met |
+| logic_setup_fast | at least 0 ns | 38.86 ns | tt | 38.9 ns | routed logic | met |
+| logic_hold_fast | at least 0 ns | 0.2013 ns | tt | 0.201 ns | routed logic | met |
+| offset_after_trim_injected | at most 15 mV | 1.038 mV | tt inject_ua=-14 | 14 mV | extracted | met |
+| lna_settled_before_ready | at least 0 us | 0.1371 us | ss_cold | 0.137 us | extracted | met |
+| tia_release_from_vdd | at most 0 | 0 | tt | 0 | schematic | met |
+| half_unit_step | -2 to -1 mV | -1.556 mV | ff_hot | 0.444 mV | schematic | met |
+| trim_rounding_injected | at most 2 mV | 1.038 mV | tt inject_ua=-14 | 0.962 mV | extracted | met |
+| balun_aux_gain_tt | at least 2 dB | 0.7945 dB | tt | -1.21 dB | extracted | unmet, pending |
+| balun_aux_gain | at least 1.5 dB | 0.582 dB | ss_hot | -0.918 dB | extracted | unmet, pending |
+| balun_aux_phase | at most 15 deg | 55.02 deg | ss_hot | -40 deg | extracted | unmet, pending |
+| balun_aux_nf_cost | at most 0.7 dB | -0.03026 dB | ss_cold | 0.73 dB | extracted | met |
+| s11_wideband | at most 0 dB | -0.6862 dB | ss_cold | 0.686 dB | extracted | met |
 
-`signoff run signoff/rx_channel.toml` ends `SIGNOFF OPEN`. The open items are the model, logic and flow rows, which are not built yet, and the three aux rows, which three recorded attempts and the review of the balun change (doc/design_review.rst, R18) found out of reach for this structure; all are listed in `signoff/pending` with their figures.
-`signoff run signoff/rf_core.toml` ends `SIGNOFF PASS`: the drawn core (133.7 by 174.5 um) has no DRC error in KLayout's deck or Magic's, matches its schematic in netgen, carries 1569 fF of extracted wiring, and holds at least 29.7 mS of RF current per side (ss_hot).
-Outside CI, `make crossings` met every row of the specification at seven crossings of the ranges on the extracted core (doc/crossings.md), and `make mc` gave 1.6 mV sigma of offset after trim over 50 samples at tt and at ss_hot (doc/monte_carlo.md, schematic).
+`signoff run signoff/rx_channel.toml` ends `SIGNOFF OPEN`, and the three planted faults of that configuration (a TIA feedback slip, an LO phase slip that only the model's agreement catches, and a settling cycle moved between two bits of the search) are each caught.
+The open items are the three aux rows of the hybrid balun, which three recorded attempts and the review of the balun change (doc/design_review.rst, R18) found out of reach for this structure; they are listed in `signoff/pending` with their figures.
+`signoff run signoff/rf_core.toml` ends `SIGNOFF PASS`: the drawn core (133.7 by 174.5 um) has no DRC error in KLayout's deck or Magic's, matches its schematic in netgen, carries 1569 fF of extracted wiring, holds at least 29.7 mS of RF current per side (ss_hot), and its planted layout fault (a dropped LNA source via) is caught.
+Outside CI, `make crossings` met every row of the specification at seven crossings of the ranges on the extracted core (doc/crossings.md, commit 4157268), and `make mc` gave 1.24 and 1.21 mV sigma of offset after trim over 50 samples at tt and at ss_hot, 2.96 mV at worst (doc/monte_carlo.md, commit 1e2b0d9, extracted core).
 
 ## Getting started
 
@@ -67,13 +77,14 @@ make test       # what CI runs: the build, the script tests, signoff run on ever
 make crossings  # outside CI: each block's shortest bench at seven crossings of the ranges, into doc/crossings.md
 make mc         # outside CI: 50 wake-up samples at tt and ss_hot, into doc/monte_carlo.md
 make op-table   # the operating points at ss_cold, into doc/op_table_ss_cold.md
+make plots      # the datasheet's curves from tt runs, the model's sweeps and the last make mc, into doc/img/
 make flow       # cal_ctrl through OpenROAD's stock flow on sky130hd, into build/flow, and its route and slack figures
 ```
 
 `make sim BENCH=noise CORNER=ss_hot` runs one bench at one corner.
-`.ci/run` installs what is missing and calls `make test`; on this 8-core machine `make test` took 1673 s (about 28 minutes) on a fresh clone of ebd3322 with HOME empty.
+`.ci/run` installs what is missing and calls `make test`; on this 8-core machine `make test` took 2232 s (about 37 minutes) on a fresh clone of c5b9da6 with HOME empty, 1836 s of it in the benches and 359 s in the planted faults.
 
-The datasheet is `doc/datasheet.md`; `make plots` redraws its wake-up figure and `make layout-png` the picture of the drawn RF core (`doc/img/rf_core.png`).
+The datasheet is `doc/datasheet.md`. `make plots` redraws its curves in `doc/img/` (S11 and gain against frequency, noise shares, the wake-up with injected offsets, the offset histogram of the last `make mc`, IIP3 from the model, and the core's layout through `make layout-png`).
 
 ## Layout of the tree
 

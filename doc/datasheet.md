@@ -1,42 +1,118 @@
 # Datasheet: I-path receive channel
 
 The channel converts a 2.4 GHz IEEE 802.15.4 signal at a single-ended 50-ohm input into a differential baseband voltage at a 0.25 V common mode.
-It runs from one 1.8 V supply (1.62 to 1.98 V) from -40 to 85 C, and trims its own baseband offset on every wake-up.
+A hybrid balun (a planar transformer with a common-drain and a common-source aux stage on one bias current) drives a differential cascode LNA with an inductive load.
+The LNA's current is commutated by a 25% passive mixer into an active-RC TIA with its pole near 2 MHz.
+On every wake-up a 6-bit current DAC at the TIA inputs, a clocked comparator on its output and the SAR logic `cal_ctrl` cancel the baseband offset, LO self-mixing included, and `ready` rises within 5 us.
+The channel runs from one 1.8 V supply (1.62 to 1.98 V) from -40 to 85 C on SKY130.
 
-Every figure here comes from the CI run of commit ebd3322 (`signoff run signoff/rx_channel.toml` in `.ci/run`) unless it names another run.
-The RF figures, the wake-up and the power come from benches that simulate the drawn core (`rf_core`) from its extracted layout, capacitance only, with every other block as a schematic; the trim range, half-unit step, comparator offset and start-up come from benches on schematics alone. No figure comes from the model, which is not built yet.
+Unless a figure names another run, it comes from the CI run of commit c5b9da6 (`.ci/run` on a fresh clone, `signoff run signoff/rx_channel.toml`).
+Each figure's source is one of these:
+- "extracted": a bench that simulates the drawn core (`rf_core`: aux stages, LNA and both mixer quads) from its extracted layout, capacitance only, with every other block as a schematic.
+- "schematic": a bench that places no part of the core.
+- "model": the real-number model, with its parameters taken from block runs on the extracted core at the same corner.
+- "RTL and model": Icarus benches of `cal_ctrl`.
+- "routed logic": `cal_ctrl` after OpenROAD's stock flow.
+
+signoff's own table calls every row "on the schematic", which is a tool row in `signoff/pending`.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| `rf_in` | in | 50-ohm RF input, 2.405 to 2.480 GHz |
+| `lo_ip`, `lo_in`, `lo_qp`, `lo_qn` | in | four 25% LO phases at 2.44 GHz, 0 to VDD, from 50 ohm with 30 ps edges |
+| `iref` | in | 10 uA reference current (1.2 V across a poly resistor) |
+| `bias_en`, `lna_en`, `comp_en` | in | enables from `cal_ctrl` |
+| `code5` to `code0`, `half` | in | offset DAC code (a higher code raises `bb_p - bb_n`) and the half-LSB search unit |
+| `strobe` | in | comparator strobe |
+| `comp` | out | 1 when `bb_p` is above `bb_n` |
+| `bb_p`, `bb_n` | out | differential baseband output, 0.25 V common mode |
+| `vdd`, `vss` | supply | 1.8 V |
+
+`cal_ctrl` takes `clk` (`cal_clk`), `rst_n`, `wake`, `comp`, `code_override` and `code_in[5:0]`, and drives the enables, the code, `half`, `strobe` and `ready`.
+
+## Operating conditions
+
+| parameter | range |
+|---|---|
+| supply | 1.62 to 1.98 V |
+| temperature | -40 to 85 C |
+| process corners signed off | tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, poly and MIM high), ss_hot (1.62 V, 85 C, high), ff_hot (1.98 V, 85 C, low) |
+| calibration clock | 10.24 MHz |
+| LO | 2.44 GHz, four 25% phases, the drive excluded from the power |
 
 ## Performance
 
-| parameter | condition | typical (tt) | worst corner | limit | source |
-|---|---|---|---|---|---|
-| conversion gain | 2.440 GHz tone in phase with the I switches | 36.2 dB | 34.9 dB (ss_hot) | at least 25 dB | extracted |
-| S11 | 2.405 to 2.480 GHz | -12.8 dB | -10.4 dB (ff_hot) | at most -8 dB | extracted |
-| noise figure, balun and LNA | 2.44 GHz, `lo_ip` held on, from `.noise` | 4.12 dB | 4.55 dB (ss_hot) | at most 6 dB | extracted |
-| balun imbalance | 2.44 GHz | 0.33 dB, 0.19 deg | 0.38 dB, 0.41 deg (ss_hot) | 1.5 dB, 12 deg | extracted |
-| aux gain | aux outputs connected less open, 2.44 GHz | 0.79 dB | 0.58 dB (ss_hot) | 2 dB at tt, 1.5 dB (project rows, open) | extracted |
-| aux phase | aux part against the transformer's part, at the tap and at sec_n | 29 deg | 55 deg (ss_hot) | 15 deg (project row, open) | extracted |
-| NF cost of the aux stages | NF less NF with the aux outputs open | -0.16 dB | -0.03 dB (ss_cold) | 0.7 dB (project row) | extracted |
-| wake-up time | enable to `ready`, output settled | 4.54 us | 4.54 us | at most 5 us | extracted |
-| offset after trim | ten mismatch samples per corner | 1.81 mV worst at tt | 1.82 mV (ss_hot) | at most 15 mV | extracted |
-| trim range | above and below mid-scale, ten samples | +95 / -98 mV nominal | +88.9 / -92.1 mV (ss_cold) | at least ±80 mV | schematic |
-| comparator offset | sigma of 30 samples | 0.91 mV | | at most 4 mV | schematic |
-| receive power | LO drive excluded | 7.86 mW | | at most 17 mW | extracted |
-| power-down current | 85 C | 0.13 uA | 1.28 uA (ff_hot) | at most 2 uA (stretch) | extracted |
-| TIA phase margin | differential and common mode, worst of -40 and 85 C | 65.7 and 68.9 deg | 65.1 and 68.0 deg (ff_hot) | at least 45 deg | extracted |
-| bias start-up | enable to every bias and the DAC within 1% | 0.45 us | 0.53 us (ss_hot) | at most 1.5 us | schematic |
+Every row of the specification and every project row, with the worst figure over the corners and samples that the row names.
+The margin is the distance to the nearer limit, and negative where the row is not met.
+The table is written by `scripts/datasheet_table.py signoff/rx_channel.toml build/signoff/rx_channel/spec/values.csv` from the CI run of c5b9da6.
 
-The TIA transimpedance at 1 MHz is 4.50 kilohm for the current circulating through the I quad, and the RF path turns that current by 149 degrees at tt (extracted), which the gain bench corrects for before it applies the tone.
+| row | limit | worst | where | margin | source | status |
+|---|---|---|---|---|---|---|
+| function_tt | at least 25 dB | 36.17 dB | tt | 11.2 dB | extracted | met |
+| conversion_gain | at least 25 dB | 34.93 dB | ss_hot | 9.93 dB | extracted | met |
+| s11 | at most -8 dB | -10.39 dB | ff_hot | 2.39 dB | extracted | met |
+| noise_figure | at most 6 dB | 4.553 dB | ss_hot | 1.45 dB | extracted | met |
+| balun_gain_imbalance | at most 1.5 dB | 0.3805 dB | ss_hot | 1.12 dB | extracted | met |
+| balun_phase_imbalance | at most 12 deg | 0.4148 deg | ss_hot | 11.6 deg | extracted | met |
+| wakeup_time | at most 5 us | 4.538 us | ss_cold | 0.462 us | extracted | met |
+| offset_after_trim | at most 15 mV | 1.82 mV | ss_hot sample 9 | 13.2 mV | extracted | met |
+| offset_before_trim | reported | -3.322 to 1.459 mV | | | extracted | reported |
+| trim_range_positive | at least 80 mV | 88.94 mV | ss_cold sample 1 | 8.94 mV | schematic | met |
+| trim_range_negative | at least 80 mV | 92.09 mV | ss_cold sample 1 | 12.1 mV | schematic | met |
+| comparator_offset | at most 4 mV | 0.9067 mV | tt, sigma of 30 samples | 3.09 mV | schematic | met |
+| receive_power | at most 17 mW | 7.859 mW | tt | 9.14 mW | extracted | met |
+| power_down_current | at most 2 uA | 1.275 uA | ff_hot temp=85 | 0.725 uA | extracted | met (stretch) |
+| tia_phase_margin | at least 45 deg | 65.14 deg | ff_hot temp=85 | 20.1 deg | extracted | met |
+| cmfb_phase_margin | at least 45 deg | 68.01 deg | ff_hot temp=85 | 23 deg | extracted | met |
+| bias_startup | at most 1.5 us | 0.5298 us | ss_hot | 0.97 us | schematic | met |
+| model_gain_agreement | at most 1 dB | 0.565 dB | ss_hot | 0.435 dB | model | met |
+| model_selfmix_cancelled | at most 15 mV | 2.478 mV | tt | 12.5 mV | model | met |
+| iip3 | at least -20 dBm | 0.651 dBm | ss_hot | 20.7 dBm | model | met (stretch) |
+| logic_bench | at most 0 | 0 | tt | 0 | RTL and model | met |
+| logic_reset | at most 0 | 0 | tt | 0 | RTL and model | met |
+| logic_routed | at most 0 | 0 | tt | 0 | routed logic | met |
+| logic_setup_slow | at least 0 ns | 35.98 ns | tt | 36 ns | routed logic | met |
+| logic_hold_slow | at least 0 ns | 0.9644 ns | tt | 0.964 ns | routed logic | met |
+| logic_setup_fast | at least 0 ns | 38.86 ns | tt | 38.9 ns | routed logic | met |
+| logic_hold_fast | at least 0 ns | 0.2013 ns | tt | 0.201 ns | routed logic | met |
+| offset_after_trim_injected | at most 15 mV | 1.038 mV | tt inject_ua=-14 | 14 mV | extracted | met |
+| lna_settled_before_ready | at least 0 us | 0.1371 us | ss_cold | 0.137 us | extracted | met |
+| tia_release_from_vdd | at most 0 | 0 | tt | 0 | schematic | met |
+| half_unit_step | -2 to -1 mV | -1.556 mV | ff_hot | 0.444 mV | schematic | met |
+| trim_rounding_injected | at most 2 mV | 1.038 mV | tt inject_ua=-14 | 0.962 mV | extracted | met |
+| balun_aux_gain_tt | at least 2 dB | 0.7945 dB | tt | -1.21 dB | extracted | unmet, pending |
+| balun_aux_gain | at least 1.5 dB | 0.582 dB | ss_hot | -0.918 dB | extracted | unmet, pending |
+| balun_aux_phase | at most 15 deg | 55.02 deg | ss_hot | -40 deg | extracted | unmet, pending |
+| balun_aux_nf_cost | at most 0.7 dB | -0.03026 dB | ss_cold | 0.73 dB | extracted | met |
+| s11_wideband | at most 0 dB | -0.6862 dB | ss_cold | 0.686 dB | extracted | met |
 
-## Wake-up
+The three aux rows are project rows of the hybrid balun. Three recorded attempts (doc/design_notes.md) and the review of the balun change (doc/design_review.rst, R18) found them out of reach for this structure, and they stay in `signoff/pending` with these figures.
+The logic and flow rows are judged once, at tt, because the benches have no process corner and the flow runs over its own slow and fast corners.
+
+The conversion gain is 36.2 dB at tt and 34.9 dB at ss_hot. The RF path turns the switch current by 149 degrees at tt, which the gain bench takes out by advancing the tone, and the TIA transimpedance at 1 MHz is 4.50 kilohm. The noise figure at tt is 4.12 dB, 0.16 dB below that with the aux outputs open.
+
+![S11 from 0.1 to 10 GHz and the model's conversion gain against the tone's offset from the LO, tt](img/s11_gain.png)
+
+S11 comes from the s11 bench on the extracted core and the gain curve from the model with its tt parameters; the dashed line is the gain bench's figure.
+The curves were drawn by `make plots`, which runs the s11, noise, model and wakeup_inject benches at tt through `signoff sim` and the model's tone sweeps in Icarus.
+
+![Shares of the output noise power at 2.44 GHz, tt](img/noise.png)
+
+At tt the source takes 38.7% of the output noise power, the transformer 13.1%, the LNA load 2.3%, the degeneration 0.7% and the devices of the core 45.2% (noise bench, extracted core).
+
+## Wake-up and calibration
 
 The calibration clock is 10.24 MHz.
-`cal_ctrl` holds the channel in start-up for 16 cycles, searches the six DAC bits in 26 cycles and finishes in 4 cycles, so `ready` rises 46 cycles after the first clock edge that sees `wake`.
-`lna_en` rises 4 cycles before `ready` and opens the LNA's cascode gates; the LNA gate bias, its 9 pF centre-tap decoupling and the aux biases stay up from `bias_en`. The RF supply current settles 0.14 us before `ready` at worst (ss_cold, extracted).
+`cal_ctrl` holds the channel in start-up for 16 cycles, searches the six DAC bits in 4 + 5 + 5 + 4 + 4 + 4 cycles and finishes in 4 cycles, so `ready` rises 46 cycles (4.49 us) after the first clock edge that sees `wake`.
+During the search the LNA is off, the half unit moves the output by -LSB/2 so that the search rounds, and a bit is kept while the comparator reads the output below zero.
+`lna_en` rises 4 cycles before `ready`, and the RF supply current settles 0.14 us before `ready` at worst (ss_cold).
+The DAC LSB is 3.06 mV at tt (2.97 to 3.11 mV over the corners, from the model bench's block runs).
 
 ![Differential output during wake-up with about -70, -30, +30 and +70 mV of offset injected, tt](img/wakeup.png)
 
-The figure comes from `make plots` on commit bccfd24, which runs the `wakeup_inject` bench at tt on the schematic and plots its waveform files with `scripts/plots.py`.
+The wake-up waveforms come from the `wakeup_inject` bench at tt on the extracted core; the four searches end within 1.04 mV.
 
 ## Calibration logic
 
@@ -52,7 +128,7 @@ The slacks come from OpenSTA on the routed layout with its OpenRCX parasitics, o
 | detailed-route violations | 0 | | 0 |
 
 The kit has no sky130_fd_sc_hd Liberty at 1.62 or 1.98 V, so the corners use the nearest views, 1.60 V and 1.95 V.
-These figures come from `signoff sim signoff/rx_channel.toml flow --corner tt` on commit 24da802, which runs the whole flow from the RTL.
+These figures come from the flow bench of the CI run of c5b9da6, which runs the whole flow from the RTL.
 
 The code override lets the DAC take a given code in place of the search result.
 
@@ -62,25 +138,68 @@ The code override lets the DAC take a given code in place of the search result.
 | `code_in[5:0]` | in | Loaded into `code` when the override is taken, with the half unit off and `lna_en` high. While `code_override` stays high in finish and after `ready`, `code` follows it one cycle later |
 | `code[5:0]` | out | The DAC's present code. It holds its value when `code_override` falls |
 
-The logic bench (`tests/logic/run.sh`) runs `cal_ctrl` around the real-number model with the tt parameter file `tests/cases/model/params_tt.txt`.
+The logic bench (`tests/logic/run.sh`) runs `cal_ctrl` around the real-number model with the tt parameter file `tests/cases/model/params_tt.txt`, which the model bench wrote.
 It places the offset through the model's own variables, and the ideal code is the largest code whose settled output with the half unit on, plus the comparator offset, is below zero.
 Its 120 wake-ups cover every code and beyond both ends, comparator offsets of both signs, `wake` dropped and reset asserted in every phase, and the override, and they check the code, the cycle count of each phase, `ready` at cycle 46 and the levels of `lna_en`, `half` and `comp_en`.
-In `signoff sim signoff/rx_channel.toml logic --corner tt` on commit 522bfbc (model and RTL, no transistor simulation) it reports `failures = 0` out of 3414 checks.
+In the CI run of c5b9da6 (model and RTL, no transistor simulation) it reports `failures = 0` out of 3414 checks.
 The reset test in the same run, with the inputs unknown or toggling while reset is held and random known inputs after each release, reports `reset_unknown_outputs = 0` over 14338 samples.
 
-## Operating notes
+## Model
 
-- The DAC LSB is about 3.1 mV at the output, and a higher code raises `bb_p - bb_n`.
-- During the search a half-weight unit moves the output by -LSB/2, so the search rounds. It is released with the final code.
-- The offset before trim in the LO-static wake-up bench stays within -3.3 to +1.5 mV. With the LO running the mixer's switched conductance raises it, which the model is to show.
-- The reference current is 10 uA, made as 1.2 V across a poly resistor, so the DAC step follows Rf over the resistor corners.
-- The balun's aux stages draw about 0.3 to 0.5 mA over the corners. Their gain and phase targets are not met (0.58 to 0.82 dB, 13 to 55 degrees); the design notes and the design review give the cause.
+`model/rx_channel_model.sv` is a real-number model of the channel in SystemVerilog, driven by `cal_ctrl` unchanged.
+The model bench (`scripts/model_bench.py`) runs six block decks and the gain bench's two tone runs at each corner on the extracted core, prints every parameter with the run that made it, and runs the model in Icarus.
 
-## Drawn core and outside-CI runs
+| parameter | tt | ss_cold | ss_hot | ff_hot | block run |
+|---|---|---|---|---|---|
+| RF switch current per available volt | 37.9 mS | 37.0 mS | 30.9 mS | 38.5 mS | `.ac`, `lo_ip` held on |
+| LNA third-order term, g3/g1 at the gates | -0.50 /V2 | -0.58 /V2 | -0.59 /V2 | -0.25 /V2 | DC transfer, odd fit |
+| TIA Z_T at DC and pole | 4.97 kilohm, 2.15 MHz | 5.31 kilohm, 1.79 MHz | 5.57 kilohm, 1.77 MHz | 4.53 kilohm, 2.66 MHz | `.ac`, one-pole fit |
+| TIA input impedance at 1 MHz and 1 kHz | 159 and 11 ohm | 169 and 9 ohm | 251 and 16 ohm | 134 and 13 ohm | `.ac` |
+| running mixer's conductance between the TIA inputs | 1.54 mS | 1.34 mS | 1.16 mS | 1.69 mS | LO-running transient, 2 mV step at the OTA |
+| DAC LSB above and below mid-scale | 3.06 mV | 2.97 mV | 3.05 mV | 3.11 mV | DC at codes 0, 32 and 63 |
+| bias start-up, LNA settling time constant | 304 ns, 41 ns | 398 ns, 55 ns | 369 ns, 53 ns | 230 ns, 31 ns | transients from power-down and from `lna_en` |
 
-The drawn core (`rf_core`: aux stages, LNA and both mixer quads, [layout picture](img/rf_core.png)) is 133.7 by 174.5 um and carries 1569 fF of extracted wiring; `signoff run signoff/rf_core.toml` passes DRC, LVS and its own row (CI run of ebd3322).
-The crossing runs ([crossings.md](crossings.md), `make crossings` on commit 4157268, extracted core) meet every row of the specification at seven crossings of the ranges, with S11 at worst -10.5 dB, NF 4.97 dB and conversion gain 34.3 dB.
-The Monte Carlo runs ([monte_carlo.md](monte_carlo.md), `make mc` on commit b9ff801, schematic) give an offset after trim of +0.10 ± 1.61 mV at tt and +0.17 ± 1.62 mV at ss_hot over 50 samples, 3.3 mV at worst.
+The model's gain is the 25% mixer's sqrt(2)/pi times the RF switch current and the one-pole Z_T, divided by 1 + G Z_in because the running mixer's conductance shunts the TIA input.
+It is 0.15 to 0.57 dB below the transistor gain over the corners (limit 1 dB).
+The stated values are the OTA offset (1.5 mV, one sigma as sized), the comparator offset (1.7 mV, its sigma in the channel), an LO leakage at `rf_in` of -70 dBm, and an LO leakage at the mixer input sized to take 55% of the trim range at each corner, since a run without mismatch has none of these.
+With the LNA held off and the LO running, the offset before trim is 63 to 66 mV of either sign, and the search leaves 2.0 to 2.5 mV (limit 15 mV).
+Once the LNA turns on, the leakage that it amplifies is not in the calibration, and the offset grows to 8.3 to 10.8 mV, a figure the model prints for information.
+
+![Fundamental and third-order product against input power per tone, model at tt](img/iip3.png)
+
+The IIP3 is +1.2 dBm at tt and +0.65 dBm at worst (ss_hot), from a two-tone run of the model with the third-order term fitted from the LNA's DC transfer.
+The LNA is a pseudo-differential pair with no tail, so the square-law parts of its transfer cancel and the fitted term is only the short-channel part.
+The model has no limit on the LNA's output swing or the switches' overdrive, so its IIP3 is an upper bound.
+
+## Offset over mismatch
+
+The CI run holds the offset after trim over ten mismatch samples at each corner: 1.82 mV at worst (ss_hot, sample 9).
+Outside CI, `make mc` on commit 1e2b0d9 ran the wake-up bench with 50 samples at tt and at ss_hot on the extracted core ([monte_carlo.md](monte_carlo.md)).
+
+| corner | mean | sigma | worst | abs(mean) + 3 sigma |
+|---|---|---|---|---|
+| tt | +0.08 mV | 1.24 mV | 2.95 mV | 3.80 mV |
+| ss_hot | +0.16 mV | 1.21 mV | 2.96 mV | 3.78 mV |
+
+![Offset after trim over 50 samples at tt and ss_hot](img/offset_hist.png)
+
+## Crossings of the ranges
+
+`make crossings` on commit 4157268 ran each block's shortest bench on the extracted core at seven crossings of process, supply, temperature and passives that the sign-off corners leave out ([crossings.md](crossings.md)).
+Every row of the specification is met there, with S11 at worst -10.5 dB, NF 4.97 dB and conversion gain 34.3 dB.
+The aux rows miss there as they do at the sign-off corners (aux gain 0.64 to 1.04 dB, phase 19 to 44 degrees).
+The design has not changed in the RF path since that run; the model, the logic and the flow came after it.
+
+## Area
+
+| part | area | source |
+|---|---|---|
+| drawn core (`rf_core`) | 133.7 by 174.5 um, 0.023 mm2 | Magic layout, LVS clean (`signoff run signoff/rf_core.toml`, CI run of c5b9da6) |
+| calibration logic (`cal_ctrl`) | 75.3 by 75.3 um, 0.0057 mm2 (cells 2170 um2) | stock flow, CI run of c5b9da6 |
+| transformer | about 0.144 mm2 | estimated: 380 um square outline from the model's stated geometry |
+| LNA load and degeneration inductors | about 0.08 mm2 | estimated: two spirals of about 200 um square |
+| TIA, DAC, comparator, bias and Q termination | about 0.10 mm2 | estimated: 0.066 mm2 of MIM and about 3300 um2 of devices and resistors from the schematics, with 30% for spacing and five times the device area for wiring |
+| total | about 0.35 mm2 | estimated, the inductive parts dominating |
 
 ## Operating points at ss_cold
 
@@ -88,3 +207,9 @@ The bias point of every signal-path device at ss_cold (ss, -40 C, 1.62 V, poly a
 In the run of commit 4157268 every device that must be saturated keeps at least 156 mV of Vds - Vdsat.
 The smallest margins are the OTA tail (156 mV), the DAC common-mode sinks (167 mV), the OTA second stage (176 mV) and the comparator preamp tail (189 mV).
 The OTA input pair sits 6 mV below threshold, and the aux common-drain and common-source devices about 30 mV below, in moderate and weak inversion as sized.
+
+## Layout
+
+![The drawn core, rf_core](img/rf_core.png)
+
+The core passes KLayout's and Magic's DRC and netgen's LVS, carries 1569 fF of extracted wiring, and holds at least 29.7 mS of RF current per side (ss_hot).
