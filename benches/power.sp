@@ -52,8 +52,11 @@ print rx_mw
 * POWER-DOWN
 * taken from a transient, since a failed operating point would pass silently
 alterparam on=0
+* The LO sources stay at zero, and a slow period keeps their edges from cutting the time step.
+* Steps of 1 ns ring in power-down and read 7% high at ff_hot, so they are held to 0.1 ns.
+alterparam flo=1e3
 reset
-tran 1n 2u
+tran 1n 2u 0 0.1n
 meas tran idd_pd avg i(vdd) from=1.5u to=2u
 let pd_ua = -1e6*idd_pd
 print pd_ua
