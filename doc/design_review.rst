@@ -67,8 +67,8 @@ The status says what the latest run in this tree showed; a row whose run is not 
      - With the LO running the mixer is a switched conductance of about 1 mS between the TIA inputs, so the OTA offset reaches the output with a gain of five to nine, which the LO-static wake-up bench cannot show.
      - costs trim-range margin
      - OTA pair sized for 1.5 mV sigma; offset before trim budgeted with the LO running; the model takes the gain from a short LO-running run.
-     - model bench (not built yet)
-     - not built yet
+     - model bench (``lo_running.sp`` block run); ``model_selfmix_cancelled``
+     - closed in the model: the running mixer's conductance is 1.16 to 1.69 mS over the corners, so the OTA offset reaches the output with a gain of 7.4 to 8.6, and the calibration leaves 2.0 to 2.5 mV of 63 to 66 mV before trim (CI run of c5b9da6)
    * - R10
      - ``lna_en`` rises 0.39 us before ``ready``, so an LNA bias that takes longer to charge the centre tap leaves the channel deaf after ``ready``, while every row still passes.
      - blocks receiving within 5 us

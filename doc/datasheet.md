@@ -96,7 +96,7 @@ The conversion gain is 36.2 dB at tt and 34.9 dB at ss_hot. The RF path turns th
 ![S11 from 0.1 to 10 GHz and the model's conversion gain against the tone's offset from the LO, tt](img/s11_gain.png)
 
 S11 comes from the s11 bench on the extracted core and the gain curve from the model with its tt parameters; the dashed line is the gain bench's figure.
-The curves were drawn by `make plots`, which runs the s11, noise, model and wakeup_inject benches at tt through `signoff sim` and the model's tone sweeps in Icarus.
+The curves were drawn by `make plots` on commit d28d32f, which runs the s11, noise, model and wakeup_inject benches at tt through `signoff sim` and the model's tone sweeps in Icarus, and reads the histogram's samples from the last `make mc`. The gain bench's figure is the tone at the LO itself, so it sits at zero offset on this axis.
 
 ![Shares of the output noise power at 2.44 GHz, tt](img/noise.png)
 
