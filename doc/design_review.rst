@@ -68,7 +68,7 @@ The status says what the latest run in this tree showed; a row whose run is not 
      - costs trim-range margin
      - OTA pair sized for 1.5 mV sigma; offset before trim budgeted with the LO running; the model takes the gain from a short LO-running run.
      - model bench (``lo_running.sp`` block run); ``model_selfmix_cancelled``
-     - closed in the model: the running mixer's conductance is 1.16 to 1.69 mS over the corners, so the OTA offset reaches the output with a gain of 7.4 to 8.6, and the calibration leaves 2.0 to 2.5 mV of 63 to 66 mV before trim (CI run of c5b9da6)
+     - closed in the model: the running mixer's conductance is 1.16 to 1.69 mS over the corners, so the OTA offset reaches the output with a gain of 7.4 to 8.6, and the calibration leaves 2.0 to 2.5 mV of 63 to 66 mV before trim (CI run of f9d0a77)
    * - R10
      - ``lna_en`` rises 0.39 us before ``ready``, so an LNA bias that takes longer to charge the centre tap leaves the channel deaf after ``ready``, while every row still passes.
      - blocks receiving within 5 us
@@ -146,7 +146,7 @@ The status says what the latest run in this tree showed; a row whose run is not 
      - costs the self-mixing budget its meaning
      - The model divides the leakage terms, which mix down to DC, by 1 + G Z_in with Z_in at 1 kHz, and only the signal by the 1 MHz value; both come from the ``.ac`` block run. The self-mixing current measured with the LO running is added undivided, as it is measured at the TIA input. The other two cases of the same finding are already met: the model reads its gain at a 1 MHz tone through the one-pole Z_T, and the RF phase is taken out by the tone's advance as the gain bench does it (the running mixer adds about 8 degrees, 0.1 dB).
      - ``model_gain_agreement``
-     - closed in the model: 0.15 to 0.57 dB from the transistor gain over the corners (CI run of c5b9da6)
+     - closed in the model: 0.15 to 0.57 dB from the transistor gain over the corners (CI run of f9d0a77)
    * - R23
      - The reviewer took an LSB of 2.5 mV, which would give a range of +77.5 mV.
      - none
@@ -158,7 +158,7 @@ The status says what the latest run in this tree showed; a row whose run is not 
      - weakens the self-mixing row
      - The leakage at the mixer input is stated as the amplitude that takes 55% of the trim range at each corner, and the model runs the wake-up with the leakage and the OTA offset in phase and in antiphase with ``lo_ip``; the row takes the worse. The offset that remains with the LNA on stays a printed figure, as the specification asks.
      - ``model_selfmix_cancelled``
-     - closed in the model: 63 to 66 mV of either sign before trim, 2.0 to 2.5 mV after (CI run of c5b9da6)
+     - closed in the model: 63 to 66 mV of either sign before trim, 2.0 to 2.5 mV after (CI run of f9d0a77)
    * - R25
      - The bias start-up time and the LNA's settling time constant were stated values, while the model's parameters must come from block runs at the same corner.
      - breaks the rule for the model's parameters
@@ -188,4 +188,4 @@ The status says what the latest run in this tree showed; a row whose run is not 
      - CI time
      - Benches share no results, and the model is held to the transistor gain of its own corner, so the transients stay. The model bench splits the gain bench's two tone runs into two decks and runs them beside its block decks, three ngspice processes of one thread each, so a corner takes about 3 minutes of wall time and 9 of CPU.
      - CI
-     - the first CI run with the model (a8a8f43) took 2615 s for ``make test``, 916 s of it in the faults, where the LO phase slip ran the model bench two corners at a time at 7 to 8.5 minutes each; the side-by-side runs take 3.1 minutes at tt (``signoff sim ... model --corner tt``) with the same figures, and the CI run of c5b9da6 took 2232 s for ``make test``, 359 s of it in the faults; the aim of 30 minutes is not met
+     - the first CI run with the model (a8a8f43) took 2615 s for ``make test``, 916 s of it in the faults, where the LO phase slip ran the model bench two corners at a time at 7 to 8.5 minutes each; the side-by-side runs take 3.1 minutes at tt (``signoff sim ... model --corner tt``) with the same figures, the CI run of c5b9da6 took 2232 s for ``make test``, 359 s of it in the faults, and that of f9d0a77, with the power bench's power-down transient shortened, 2335 s, 615 s of it in the faults, on a machine where each ngspice process got about three quarters of a core; the aim of 30 minutes is not met

@@ -16,7 +16,7 @@ On every wake-up a 6-bit current DAC, a clocked comparator and a small SystemVer
 
 ## Results
 
-Every figure below comes from the CI run of commit c5b9da6 (`.ci/run` on a fresh clone, `signoff run signoff/rx_channel.toml`), in the table that `scripts/datasheet_table.py` writes from the run's `spec/values.csv`.
+Every figure below comes from the CI run of commit f9d0a77 (`.ci/run` on a fresh clone, `signoff run signoff/rx_channel.toml`), in the table that `scripts/datasheet_table.py` writes from the run's `spec/values.csv`.
 The worst value is taken over the corners tt, ss_cold, ss_hot and ff_hot, and over the mismatch samples where the row has them.
 The source says which netlist a figure comes from: "extracted" is a bench that simulates the drawn core (`rf_core`: aux stages, LNA and both mixer quads) from its extracted layout, capacitance only, with every other block as a schematic; "schematic" is a bench that places no part of the core; "model" is the real-number model with its parameters from block runs on the extracted core at the same corner; "RTL and model" and "routed logic" are the Icarus benches of `cal_ctrl` and its run through OpenROAD's stock flow.
 signoff's own table labels every row "on the schematic"; that label is a tool row in `signoff/pending`.
@@ -82,7 +82,7 @@ make flow       # cal_ctrl through OpenROAD's stock flow on sky130hd, into build
 ```
 
 `make sim BENCH=noise CORNER=ss_hot` runs one bench at one corner.
-`.ci/run` installs what is missing and calls `make test`; on this 8-core machine `make test` took 2232 s (about 37 minutes) on a fresh clone of c5b9da6 with HOME empty, 1836 s of it in the benches and 359 s in the planted faults.
+`.ci/run` installs what is missing and calls `make test`; on this 8-core machine `make test` took 2335 s (about 39 minutes) on a fresh clone of f9d0a77 with HOME empty, 1682 s of it in the benches and 615 s in the planted faults.
 
 The datasheet is `doc/datasheet.md`. `make plots` redraws its curves in `doc/img/` (S11 and gain against frequency, noise shares, the wake-up with injected offsets, the offset histogram of the last `make mc`, IIP3 from the model, and the core's layout through `make layout-png`).
 

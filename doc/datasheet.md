@@ -6,7 +6,7 @@ The LNA's current is commutated by a 25% passive mixer into an active-RC TIA wit
 On every wake-up a 6-bit current DAC at the TIA inputs, a clocked comparator on its output and the SAR logic `cal_ctrl` cancel the baseband offset, LO self-mixing included, and `ready` rises within 5 us.
 The channel runs from one 1.8 V supply (1.62 to 1.98 V) from -40 to 85 C on SKY130.
 
-Unless a figure names another run, it comes from the CI run of commit c5b9da6 (`.ci/run` on a fresh clone, `signoff run signoff/rx_channel.toml`).
+Unless a figure names another run, it comes from the CI run of commit f9d0a77 (`.ci/run` on a fresh clone, `signoff run signoff/rx_channel.toml`).
 Each figure's source is one of these:
 - "extracted": a bench that simulates the drawn core (`rf_core`: aux stages, LNA and both mixer quads) from its extracted layout, capacitance only, with every other block as a schematic.
 - "schematic": a bench that places no part of the core.
@@ -46,7 +46,7 @@ signoff's own table calls every row "on the schematic", which is a tool row in `
 
 Every row of the specification and every project row, with the worst figure over the corners and samples that the row names.
 The margin is the distance to the nearer limit, and negative where the row is not met.
-The table is written by `scripts/datasheet_table.py signoff/rx_channel.toml build/signoff/rx_channel/spec/values.csv` from the CI run of c5b9da6.
+The table is written by `scripts/datasheet_table.py signoff/rx_channel.toml build/signoff/rx_channel/spec/values.csv` from the CI run of f9d0a77.
 
 | row | limit | worst | where | margin | source | status |
 |---|---|---|---|---|---|---|
@@ -128,7 +128,7 @@ The slacks come from OpenSTA on the routed layout with its OpenRCX parasitics, o
 | detailed-route violations | 0 | | 0 |
 
 The kit has no sky130_fd_sc_hd Liberty at 1.62 or 1.98 V, so the corners use the nearest views, 1.60 V and 1.95 V.
-These figures come from the flow bench of the CI run of c5b9da6, which runs the whole flow from the RTL.
+These figures come from the flow bench of the CI run of f9d0a77, which runs the whole flow from the RTL.
 
 The code override lets the DAC take a given code in place of the search result.
 
@@ -141,7 +141,7 @@ The code override lets the DAC take a given code in place of the search result.
 The logic bench (`tests/logic/run.sh`) runs `cal_ctrl` around the real-number model with the tt parameter file `tests/cases/model/params_tt.txt`, which the model bench wrote.
 It places the offset through the model's own variables, and the ideal code is the largest code whose settled output with the half unit on, plus the comparator offset, is below zero.
 Its 120 wake-ups cover every code and beyond both ends, comparator offsets of both signs, `wake` dropped and reset asserted in every phase, and the override, and they check the code, the cycle count of each phase, `ready` at cycle 46 and the levels of `lna_en`, `half` and `comp_en`.
-In the CI run of c5b9da6 (model and RTL, no transistor simulation) it reports `failures = 0` out of 3414 checks.
+In the CI run of f9d0a77 (model and RTL, no transistor simulation) it reports `failures = 0` out of 3414 checks.
 The reset test in the same run, with the inputs unknown or toggling while reset is held and random known inputs after each release, reports `reset_unknown_outputs = 0` over 14338 samples.
 
 ## Model
@@ -194,8 +194,8 @@ The design has not changed in the RF path since that run; the model, the logic a
 
 | part | area | source |
 |---|---|---|
-| drawn core (`rf_core`) | 133.7 by 174.5 um, 0.023 mm2 | Magic layout, LVS clean (`signoff run signoff/rf_core.toml`, CI run of c5b9da6) |
-| calibration logic (`cal_ctrl`) | 75.3 by 75.3 um, 0.0057 mm2 (cells 2170 um2) | stock flow, CI run of c5b9da6 |
+| drawn core (`rf_core`) | 133.7 by 174.5 um, 0.023 mm2 | Magic layout, LVS clean (`signoff run signoff/rf_core.toml`, CI run of f9d0a77) |
+| calibration logic (`cal_ctrl`) | 75.3 by 75.3 um, 0.0057 mm2 (cells 2170 um2) | stock flow, CI run of f9d0a77 |
 | transformer | about 0.144 mm2 | estimated: 380 um square outline from the model's stated geometry |
 | LNA load and degeneration inductors | about 0.08 mm2 | estimated: two spirals of about 200 um square |
 | TIA, DAC, comparator, bias and Q termination | about 0.10 mm2 | estimated: 0.066 mm2 of MIM and about 3300 um2 of devices and resistors from the schematics, with 30% for spacing and five times the device area for wiring |

@@ -110,7 +110,7 @@ The failures below were met on commit defbd06 and its scratch copies, unless a n
 - With the core extracted finger by finger (568 devices for 18), the gain and power transients had not finished after 18 CPU minutes, against 5 on the schematic, which would have broken the gain bench's 20-minute limit in CI. The channel now simulates Magic's extraction with the fingers of each device merged (`scripts/merge_fingers.py`, `extracted` in signoff/rx_channel.toml); the balun bench at tt reads the same within 0.3% either way, and the gain bench takes 5.2 minutes.
 - A scratch deck run with bare ngspice stopped in BSIM4's parameter checks on the 7-finger vb_cs replica. The kit's models need `set ngbehavior=hsa`, which signoff writes into its own .spiceinit; scratch runs now set SPICE_USERINIT_DIR to a folder holding that line.
 - The first CI run with the model bench (a8a8f43) took 2615 s for `make test`, against 1673 s before. The faults took 916 s of it, because the LO phase slip reruns the model bench at every corner, two at a time, and each run took 7 to 8.5 minutes, 5 of them in the gain bench's two transients one after the other. The model bench now runs those two transients as two decks beside its block decks, and takes 3.1 minutes at tt with the same figures.
-- The power bench took about 10 minutes a run, nearly all in its 2 us power-down transient, because the LO sources, held at zero, still put an edge every 100 ps into the time step. In power-down they now get a period of 1 ms. The free time step then rang in the supply current (4.1 uA peak to peak at ff_hot, 85 C) and read 1.371 uA against 1.275 uA, so the step is held to 0.1 ns, where the current is flat to 0.06 uA and reads 1.2753 uA as before. A run now takes about 2.5 minutes (`signoff sim signoff/rx_channel.toml power --corner tt,ff_hot` reads 0.12741 and 1.275345 uA, as in the CI run of c5b9da6).
+- The power bench took about 10 minutes a run, nearly all in its 2 us power-down transient, because the LO sources, held at zero, still put an edge every 100 ps into the time step. In power-down they now get a period of 1 ms. The free time step then rang in the supply current (4.1 uA peak to peak at ff_hot, 85 C) and read 1.371 uA against 1.275 uA, so the step is held to 0.1 ns, where the current is flat to 0.06 uA and reads 1.2753 uA as before. A run now takes about 2.5 minutes (`signoff sim signoff/rx_channel.toml power --corner tt,ff_hot` reads 0.12741 and 1.275345 uA, as in the CI run of c5b9da6). The ss corners, at 14 nA, moved from 14.07 to 13.17 nA (CI run of f9d0a77).
 - The layout fault's build was `make layout`, which now also extracts and merges; the extraction refuses a layout that fails LVS, so the fault's build failed instead of its check. The fault now rebuilds only the GDS.
 
 ## Corner crossings
