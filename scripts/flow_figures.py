@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 import json
-import math
 import re
 import sys
 from pathlib import Path
+
+from read_number import Failure, number
 
 STAGE_PATH = Path("sky130hd", "cal_ctrl", "base")
 CORNERS = ("slow", "fast")
@@ -14,20 +15,6 @@ AGREEMENT_NS = 0.025
 VIOLATION = re.compile(r"^violation type:", re.MULTILINE)
 WORST = re.compile(r"^worst slack (max|min) (\S+)\s*$", re.MULTILINE)
 TROUBLE = re.compile(r"^.*\b(warning|error)\b.*$", re.MULTILINE | re.IGNORECASE)
-
-
-class Failure(Exception):
-    pass
-
-
-def number(text, what):
-    try:
-        value = float(text)
-    except ValueError:
-        raise Failure(f"{what}: {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise Failure(f"{what}: {text!r} is not a finite number")
-    return value
 
 
 def read(path):

@@ -2,12 +2,13 @@
 import argparse
 import csv
 import datetime
-import math
 import re
 import statistics
 import subprocess
 import sys
 from pathlib import Path
+
+from read_number import Failure, number
 
 BEGIN = "<!-- begin of the table written by scripts/mc_summary.py from a make mc run -->"
 END = "<!-- end of the table written by scripts/mc_summary.py -->"
@@ -16,20 +17,6 @@ NETLISTS = {"schematic": "the schematic", "layout": "the extracted layout", "con
 # signoff's netlist column says "schematic" for these runs, but the core may come from its extraction
 EXTRACTED_CORE = "* rf_core, extracted by the project"
 WITH_CORE = "the drawn core's extraction and every other cell's schematic"
-
-
-class Failure(Exception):
-    pass
-
-
-def number(text, what):
-    try:
-        value = float(text)
-    except ValueError:
-        raise Failure(f"{what}: {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise Failure(f"{what}: {text!r} is not a finite number")
-    return value
 
 
 def signed_offsets(run_dir, corner, samples):
