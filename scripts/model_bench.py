@@ -72,7 +72,7 @@ TONE_END = "let ibb_ua ="
 
 def gain_decks(text):
     """The conversion gain bench split into its in-phase and inverted tone runs, with the run
-    folder's models and cells. Each prints 'tone_current NAME AMPS' and the Z_T that it used."""
+    folder's models and cells. Each echoes 'block tone_current_a AMPS', the Z_T and the available volts."""
     marks = [text.find(mark) for mark in (TONE_FIRST, TONE_SECOND, TONE_END)]
     if -1 in marks or marks != sorted(marks) or text.count(TONE_FIRST) != 1 or text.count(TONE_SECOND) != 1:
         raise BlockError("benches/gain.sp no longer has its two tone runs where the model bench splits it")
