@@ -63,7 +63,7 @@ signoff's own table labels every row "on the schematic"; that label is a tool ro
 
 `signoff run signoff/rx_channel.toml` ends `SIGNOFF OPEN`, and the three planted faults of that configuration (a TIA feedback slip, an LO phase slip that only the model's agreement catches, and a settling cycle moved between two bits of the search) are each caught.
 The open items are the three aux rows of the hybrid balun, which three recorded attempts and the review of the balun change (doc/design_review.rst, R18) found out of reach for this structure; they are listed in `signoff/pending` with their figures.
-`signoff run signoff/rf_core.toml` ends `SIGNOFF PASS`: the drawn core (133.7 by 174.5 um) has no DRC error in KLayout's deck or Magic's, matches its schematic in netgen, carries 1569 fF of extracted wiring, holds at least 29.7 mS of RF current per side (ss_hot), and its planted layout fault (a dropped LNA source via) is caught.
+In the same CI run, `signoff run signoff/rf_core.toml` ends `SIGNOFF PASS`: the drawn core (133.7 by 174.5 um) has no DRC error in KLayout's deck or Magic's, matches its schematic in netgen, carries 1569 fF of extracted wiring, holds at least 29.7 mS of RF current per side on its extraction (ss_hot), and its planted layout fault (a dropped LNA source via) is caught.
 Outside CI, `make crossings` met every row of the specification at seven crossings of the ranges on the extracted core (doc/crossings.md, commit 4157268), and `make mc` gave 1.24 and 1.21 mV sigma of offset after trim over 50 samples at tt and at ss_hot, 2.96 mV at worst (doc/monte_carlo.md, commit 1e2b0d9, extracted core).
 
 ## Getting started

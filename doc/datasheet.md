@@ -91,7 +91,7 @@ The table is written by `scripts/datasheet_table.py signoff/rx_channel.toml buil
 The three aux rows are project rows of the hybrid balun. Three recorded attempts (doc/design_notes.md) and the review of the balun change (doc/design_review.rst, R18) found them out of reach for this structure, and they stay in `signoff/pending` with these figures.
 The logic and flow rows are judged once, at tt, because the benches have no process corner and the flow runs over its own slow and fast corners.
 
-The conversion gain is 36.2 dB at tt and 34.9 dB at ss_hot. The RF path turns the switch current by 149 degrees at tt, which the gain bench takes out by advancing the tone, and the TIA transimpedance at 1 MHz is 4.50 kilohm. The noise figure at tt is 4.12 dB, 0.16 dB below that with the aux outputs open.
+The conversion gain is 36.2 dB at tt and 34.9 dB at ss_hot (gain bench, extracted core). The RF path turns the switch current by 149 degrees at tt, which the gain bench takes out by advancing the tone, and the TIA transimpedance at 1 MHz is 4.50 kilohm. The noise figure at tt is 4.12 dB, 0.16 dB below that with the aux outputs open (noise bench, extracted core).
 
 ![S11 from 0.1 to 10 GHz and the model's conversion gain against the tone's offset from the LO, tt](img/s11_gain.png)
 
@@ -107,8 +107,8 @@ At tt the source takes 38.7% of the output noise power, the transformer 13.1%, t
 The calibration clock is 10.24 MHz.
 `cal_ctrl` holds the channel in start-up for 16 cycles, searches the six DAC bits in 4 + 5 + 5 + 4 + 4 + 4 cycles and finishes in 4 cycles, so `ready` rises 46 cycles (4.49 us) after the first clock edge that sees `wake`.
 During the search the LNA is off, the half unit moves the output by -LSB/2 so that the search rounds, and a bit is kept while the comparator reads the output below zero.
-`lna_en` rises 4 cycles before `ready`, and the RF supply current settles 0.14 us before `ready` at worst (ss_cold).
-The DAC LSB is 3.06 mV at tt (2.97 to 3.11 mV over the corners, from the model bench's block runs).
+`lna_en` rises 4 cycles before `ready`, and the RF supply current settles 0.14 us before `ready` at worst (ss_cold, wake-up bench, extracted core).
+The DAC LSB is 3.06 mV at tt (2.97 to 3.11 mV over the corners, from the model bench's DAC block run, which places no part of the core, so schematic).
 
 ![Differential output during wake-up with about -70, -30, +30 and +70 mV of offset injected, tt](img/wakeup.png)
 
@@ -173,7 +173,7 @@ The model has no limit on the LNA's output swing or the switches' overdrive, so 
 
 ## Offset over mismatch
 
-The CI run holds the offset after trim over ten mismatch samples at each corner: 1.82 mV at worst (ss_hot, sample 9).
+The CI run holds the offset after trim over ten mismatch samples at each corner: 1.82 mV at worst (ss_hot, sample 9, wake-up bench, extracted core).
 Outside CI, `make mc` on commit 1e2b0d9 ran the wake-up bench with 50 samples at tt and at ss_hot on the extracted core ([monte_carlo.md](monte_carlo.md)).
 
 | corner | mean | sigma | worst | abs(mean) + 3 sigma |
