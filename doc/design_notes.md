@@ -125,6 +125,7 @@ The first crossing run (`make crossings JOBS=2` on commit 9d6cb94, schematic) me
 ## Model
 
 - The first cut of the model took the conversion gain as the RF transconductance with lo_ip held on (37.9 mS at tt), times the 25% mixer's sqrt(2)/pi, times Z_T at 1 MHz (4.50 kilohm). That gives 37.7 dB against 36.2 dB on the transistors at tt (extracted core), 1.5 dB high. With the LO running, the switches and coupling capacitors form a conductance of about 1.5 mS between the TIA inputs (the same one that gives the OTA offset its gain of 8.6, design review R9), and the TIA's input impedance at 1 MHz is 159 ohm, so only 1/(1 + 1.54 mS x 159 ohm) = 0.80 of the mixer's current reaches the feedback network. The model divides by that factor, with both values taken from block runs, and reads 35.8 dB at tt (0.36 dB low), from the model bench run by hand at tt (`python3 scripts/model_bench.py` with a signoff run folder's header and cells) on the files of 50bfc3d.
+- The review of the model (R22, R24, R25) found three faults in it. The DC leakage terms were divided by 1 + G Z_in with Z_in at 1 MHz (159 ohm at tt) instead of its 11 ohm at 1 kHz, which read them about 1.9 dB low. A fixed leakage of 2.2 mV took 65.5 mV of a 95 mV range at tt, too little at some corners and too much at others. The bias and LNA settling times were stated values, not block runs. The DC terms now use Z_in at 1 kHz, the leakage is sized to 55% of each corner's trim range and run in both phases, and two block decks measure the settling times.
 - A tone in quadrature with lo_ip gives -2 uA of circulating current at tt against 14.3 uA in phase, so the running mixer turns the RF phase by only about 8 degrees from that of the .ac run, which the gain bench uses. The loss above is not a phase error.
 - The first two-tone run drove the model with a real envelope, which is a pair of tones on both sides of the LO, and read the third-order products 2.5 dB low (9/16 of g3 instead of 3/4). The model now takes the envelope's in-phase and quadrature parts, so each tone lies on one side of the LO, and the LNA's cubic acts on the envelope's magnitude. A known cubic then gives the textbook intercept, sqrt(4/3 g1/|g3|), to 0.01 dB.
 - The LNA is a pseudo-differential pair with no tail, so the square-law parts of its DC transfer cancel and the third-order term is only the short-channel part: k3 = -0.50 per square volt at the gates at tt. The model's IIP3 from it, +1.2 dBm, is an upper bound, because the model has no limit on the LNA's output swing or the switches' overdrive.
