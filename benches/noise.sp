@@ -1,4 +1,4 @@
-* noise figure at the mixer input, lo_ip held on
+* noise at the mixer input, lo_ip held on; scripts/noise_figure.py refers it to 290 K
 .include $ROOT/spice/transformer.spice
 .include $ROOT/spice/inductors.spice
 .include $ROOT/spice/rx_channel.spice
@@ -32,6 +32,9 @@ vamm_in mix_in bb_in 0
 * TIA input replica on the I side
 xtia_in bb_ip bb_in vcm 0 q_term
 
+* circuit temperature, for the post script that refers the source to 290 K
+btemp temp_c 0 v=temper
+
 * COPY WITH THE AUX OUTPUTS OPEN
 * its own reference and bias, so the copies share no decoupled node
 xref_b iref_b ref_source
@@ -52,15 +55,18 @@ xtq_b bb_qp_b bb_qn_b vcm_b 0 q_term
 .control
 set num_threads=1
 op
+let temp_c = v(temp_c)
+echo "temp_c = $&temp_c"
 
 * default sparse solver: KLU breaks .noise
 noise v(xrf.lna_p, xrf.lna_n) vrf lin 1 2.44e9 2.44e9 1
 setplot noise1
 let total = onoise_spectrum^2
 let source = onoise_rrf^2
-let nf_db = 10*log10(total/source)
-echo "nf_db = $&nf_db"
-set nf_with = $&nf_db
+let noise_total = total
+let noise_source = source
+echo "noise_total = $&noise_total"
+echo "noise_source = $&noise_source"
 
 * CONTRIBUTIONS
 * percent of the output noise power; the core's devices are renumbered by extraction,
@@ -80,13 +86,12 @@ echo "noise_transformer_pct = $&noise_transformer_pct"
 echo "noise_degeneration_pct = $&noise_degeneration_pct"
 echo "noise_core_pct = $&noise_core_pct"
 
-* NOISE FIGURE WITH THE AUX OUTPUTS OPEN
-* a second noise run makes the plot noise2; the first figure is carried in a variable
+* AUX OUTPUTS OPEN
 noise v(lna_p_b, lna_n_b) vrf_b lin 1 2.44e9 2.44e9 1
 setplot noise2
-let nf_open_db = 10*log10(onoise_spectrum^2/onoise_rrf_b^2)
-let aux_nf_cost_db = $nf_with - nf_open_db
-echo "nf_open_db = $&nf_open_db"
-echo "aux_nf_cost_db = $&aux_nf_cost_db"
+let noise_total_open = onoise_spectrum^2
+let noise_source_open = onoise_rrf_b^2
+echo "noise_total_open = $&noise_total_open"
+echo "noise_source_open = $&noise_source_open"
 .endc
 .end
