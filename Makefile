@@ -9,7 +9,7 @@ JOBS     ?= 3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all build netlist layout layout-png rtl flow main sim test check-scripts crossings op-table mc plots check-tools clean
+.PHONY: all build netlist layout layout-png mim-probe rtl flow main sim test check-scripts crossings op-table mc plots check-tools clean
 
 all: build main
 
@@ -39,10 +39,20 @@ build/layout/rf_core.gds: layout/rf_core.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null > rf_core.log 2>&1
 	@test -s $@ || { echo "error: magic wrote no $@ (see build/layout/rf_core.log)"; exit 1; }
 
-# the extraction that the channel simulates: Magic's, through signoff, with the fingers merged
-build/extracted/rf_core_merged.spice: build/layout/rf_core.gds build/netlist/rf_core.spice scripts/merge_fingers.py
+# the extraction that the channel simulates: Magic's, through signoff, less the metal3-metal4
+# overlap under each MIM (doc/mim_overlap.md), with the fingers merged
+build/extracted/rf_core_merged.spice: build/layout/rf_core.gds build/netlist/rf_core.spice scripts/mim_overlap.py scripts/merge_fingers.py
+	@rm -f $@
 	signoff extract signoff/rf_core.toml rf_core > build/layout/extract.log 2>&1 || { cat build/layout/extract.log; exit 1; }
-	python3 scripts/merge_fingers.py build/extracted/rf_core.spice $@
+	python3 scripts/mim_overlap.py build/extracted/rf_core.spice build/extracted/rf_core_mim.spice
+	python3 scripts/merge_fingers.py build/extracted/rf_core_mim.spice $@
+
+# lone MIMs, drawn and extracted as the core is, against what the extraction takes out
+mim-probe:
+	@mkdir -p build/mim_probe && rm -f build/mim_probe/*
+	cd build/mim_probe && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/mim_probe.tcl < /dev/null > mim_probe.log 2>&1
+	@test -s build/mim_probe/probes.list || { echo "error: magic finished no probe (see build/mim_probe/mim_probe.log)"; exit 1; }
+	python3 scripts/mim_overlap.py --probe $$(sed 's|^|build/mim_probe/|; s|$$|.spice|' build/mim_probe/probes.list)
 
 # picture of the drawn core for the documents, drawn by KLayout's Python
 layout-png: build/layout/rf_core.gds
