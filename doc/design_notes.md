@@ -69,6 +69,23 @@ The CI run of commit ebd3322 passes `signoff run signoff/rf_core.toml`: no DRC e
 
 The schematic column comes from `signoff sim signoff/rf_core.toml core --schematic` at each corner. ss_hot, where the margin is smallest, is judged since 6b743ec.
 
+Magic counts the metal3-metal4 overlap under every MIM as wiring, although the kit's MIM model holds the plate capacitance. Lone MIMs drawn and extracted as the core is show 84.03 aF/um2 over the top plate's metal4 and 33.13 aF/um along its edge ([mim_overlap.md](mim_overlap.md)). Since commit 6839e28 the netlist that the channel simulates has that overlap taken out, and the MIM devices and all other wiring are kept. `make build` on 6839e28 prints 1568.7 fF of wiring in Magic's extraction of the core and 815.0 fF after 753.7 fF is taken out under its 15 MIMs, by pair of plate nets:
+
+| plate nets | MIMs | Magic | taken out | left |
+|---|---|---|---|---|
+| lna_p xmix_swp, lna_n xmix_swn (coupling) | 3 of 30 um each | 238.910 fF | 232.792 fF | 6.118 fF |
+| rf_in xaux_gate_cd (aux input) | 1 of 30 um | 79.226 fF | 77.597 fF | 1.628 fF |
+| rf_in xaux_gate_cs (aux input) | 1 of 30 um | 79.301 fF | 77.597 fF | 1.703 fF |
+| lna_p vss, lna_n vss (tuning) | 1 of 22 um each | 55.426, 55.490 fF | 42.105 fF | 13.321, 13.385 fF |
+| vss xlna_cas_gate (cascode gate) | 1 of 15.5 um | 42.107 fF | 21.187 fF | 20.920 fF |
+| sec_p deg_p, sec_n deg_n (Cex) | 1 of 9 um each | 13.997, 14.002 fF | 7.370 fF | 6.627, 6.632 fF |
+| xaux_source_cd aux_p (CD output) | 1 of 10.2 um | 10.175 fF | 9.387 fF | 0.789 fF |
+| xaux_drain_cs aux_n (CS output) | 1 of 6 um | 3.959 fF | 3.388 fF | 0.571 fF |
+
+Of the 14.0 fF between sec and deg on each side, only 7.37 fF is the overlap under Cex, 4.4% of its 169 fF in the kit's typical model. The other 6.6 fF is wiring between the two nets and stays. What remains on the coupling and aux input pairs is mostly the metal4 sidewall between each top plate and its bottom-plate contact.
+
+The match moved as the extraction lost that capacitance. `signoff sim signoff/rx_channel.toml s11 --corner tt` (extracted core, schematic bias and q_term) reads -12.78 dB at worst from 2.405 to 2.480 GHz and -14.28 dB at 2.44 GHz on commit 965372c, before the change, and -11.96 and -13.42 dB on 6839e28. Over `--corner tt,ss_cold,ss_hot,ff_hot` the worst in band goes from -16.81 to -15.65 dB at ss_cold, from -15.19 to -14.71 dB at ss_hot and from -10.39 to -9.75 dB at ff_hot, so every corner still meets -8 dB. Cex has not been re-centred on the corrected extraction. The `rf_gm` row of signoff/rf_core.toml still simulates Magic's own extraction, which counts each MIM twice, and we have not rerun it.
+
 The failures below were met on commit defbd06 and its scratch copies, unless a note names another commit, and on the extracted layout unless it says otherwise.
 
 - The mid plate of each LNA column is wider than 3 um, so Magic's rule met2.3b asked 0.28 um to the source and output rails beside it, not the 0.2 um drawn. The rails now start 0.15 um from the row centres.
