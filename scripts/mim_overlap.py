@@ -14,7 +14,7 @@ from pathlib import Path
 # LONE MIM FIGURES
 # Magic's coupling between the plates of a lone cap_mim_m3_1, as `make mim-probe` measures it.
 # The metal4 plate is the MIM less 0.195 um on each side. The fringe is the mean over the
-# plate's four edges: the edge beside the bottom-plate contact carries twice that of the others,
+# plate's four edges. The edge beside the bottom-plate contact carries twice what the others do,
 # and Magic's w and l do not tell which edge that is once a rectangle is turned.
 MODEL = "sky130_fd_pr__cap_mim_m3_1"
 UNMEASURED = ("sky130_fd_pr__cap_mim_m3_2",)
