@@ -13,12 +13,26 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 all: build main
 
-build: check-tools netlist rtl layout
+build: check-tools check-models netlist rtl layout
 
 check-tools:
 	@scripts/check_tools.sh
 
 netlist: $(NETLISTS) build/netlist/rf_core.spice
+
+# PASSIVES
+# spice/transformer.spice and spice/inductors.spice are generated from spice/passives.toml
+# and committed; the build refuses models that the geometry no longer gives.
+models:
+	python3 scripts/passives.py spice/passives.toml spice
+
+check-models:
+	@mkdir -p build/passives
+	python3 scripts/passives.py spice/passives.toml build/passives > build/passives/passives.log
+	@for model in transformer inductors; do \
+	    cmp -s build/passives/$$model.spice spice/$$model.spice || \
+	    { echo "error: spice/$$model.spice is not what spice/passives.toml gives (make models)"; exit 1; }; \
+	done
 
 build/netlist/%.spice: cells/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem

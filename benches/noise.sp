@@ -1,4 +1,4 @@
-* noise at the mixer input, lo_ip held on; scripts/noise_figure.py refers it to 290 K
+* noise at the mixer input, lo_ip held on; scripts/noise_figure.py turns it into the noise figure
 .include $ROOT/spice/transformer.spice
 .include $ROOT/spice/inductors.spice
 .include $ROOT/spice/rx_channel.spice
@@ -59,39 +59,15 @@ let temp_c = v(temp_c)
 echo "temp_c = $&temp_c"
 
 * default sparse solver: KLU breaks .noise
+* Every device's part goes to a file; the post script sums the parts by block and
+* refers the source to 290 K.
 noise v(xrf.lna_p, xrf.lna_n) vrf lin 1 2.44e9 2.44e9 1
 setplot noise1
-let total = onoise_spectrum^2
-let source = onoise_rrf^2
-let noise_total = total
-let noise_source = source
-echo "noise_total = $&noise_total"
-echo "noise_source = $&noise_source"
-
-* CONTRIBUTIONS
-* percent of the output noise power; the core's devices are renumbered by extraction,
-* so they are counted together
-let tank = onoise_r.xrf.xload.rhalf_a^2 + onoise_r.xrf.xload.rhalf_b^2
-let xfmr = onoise_r.xrf.xxfmr.rprim^2 + onoise_r.xrf.xxfmr.rsec_p^2 + onoise_r.xrf.xxfmr.rtap^2 + onoise_r.xrf.xxfmr.rsec_n^2
-let degen = onoise_r.xrf.xdeg.rhalf_a^2 + onoise_r.xrf.xdeg.rhalf_b^2
-let core = total - source - tank - xfmr - degen
-let noise_source_pct = 100*source/total
-let noise_tank_pct = 100*tank/total
-let noise_transformer_pct = 100*xfmr/total
-let noise_degeneration_pct = 100*degen/total
-let noise_core_pct = 100*core/total
-echo "noise_source_pct = $&noise_source_pct"
-echo "noise_tank_pct = $&noise_tank_pct"
-echo "noise_transformer_pct = $&noise_transformer_pct"
-echo "noise_degeneration_pct = $&noise_degeneration_pct"
-echo "noise_core_pct = $&noise_core_pct"
+print all > noise_parts.txt
 
 * AUX OUTPUTS OPEN
 noise v(lna_p_b, lna_n_b) vrf_b lin 1 2.44e9 2.44e9 1
 setplot noise2
-let noise_total_open = onoise_spectrum^2
-let noise_source_open = onoise_rrf_b^2
-echo "noise_total_open = $&noise_total_open"
-echo "noise_source_open = $&noise_source_open"
+print all > noise_parts_open.txt
 .endc
 .end
