@@ -4,10 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {input pair, 2 mA each at the vg_lna density (20 uA/um, 2 um fingers)} -300 40 0 0 0.2 0.2 {}
+T {input pair, 3.6 mA each at the vg_lna density (20 uA/um, 2 um fingers)} -300 40 0 0 0.2 0.2 {}
 T {cascodes, same size} -300 -200 0 0 0.2 0.2 {}
-T {Cex 0.24 pF: sets the input match with Ls, the balun and the aux feedback} -300 180 0 0 0.2 0.2 {}
-T {tuning 1 pF per side, with device and switch caps at 2.44 GHz} 300 -320 0 0 0.2 0.2 {}
+T {Cex sets the input match with the degeneration and the balun, re-centred on the extracted core} -300 180 0 0 0.2 0.2 {}
+T {tuning 12 um per side, for the most RF current at 2.44 GHz with the new load} 300 -320 0 0 0.2 0.2 {}
 T {enable: own inverter, pass and pull-down on the cascode gates} 300 60 0 0 0.2 0.2 {}
 T {0.5 pF keeps the cascode gate quiet and lets vcas settle fast} 300 300 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -700 -300 0 0 {name=p1 lab=in_p}
@@ -20,40 +20,40 @@ C {devices/ipin.sym} -700 -60 0 0 {name=p7 lab=vcas}
 C {devices/ipin.sym} -700 -20 0 0 {name=p8 lab=en}
 C {devices/iopin.sym} -700 20 0 0 {name=p9 lab=vdd}
 C {devices/iopin.sym} -700 60 0 0 {name=p10 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -300 0 0 0 {name=M1 W=100 L=0.15 nf=50 mult=1 model=nfet_01v8 spiceprefix=X
-ad=14.5 as=15.08 pd=114.5 ps=119.08 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} -300 0 0 0 {name=M1 W=180 L=0.15 nf=90 mult=1 model=nfet_01v8 spiceprefix=X
+ad=26.1 as=26.68 pd=206.1 ps=210.68 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} -280 -30 0 1 {name=l1 lab=mid_p}
 C {devices/lab_pin.sym} -320 0 0 0 {name=l2 lab=in_p}
 C {devices/lab_pin.sym} -280 30 0 1 {name=l3 lab=deg_p}
 C {devices/lab_pin.sym} -280 0 0 1 {name=l4 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -100 0 0 0 {name=M2 W=100 L=0.15 nf=50 mult=1 model=nfet_01v8 spiceprefix=X
-ad=14.5 as=15.08 pd=114.5 ps=119.08 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} -100 0 0 0 {name=M2 W=180 L=0.15 nf=90 mult=1 model=nfet_01v8 spiceprefix=X
+ad=26.1 as=26.68 pd=206.1 ps=210.68 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} -80 -30 0 1 {name=l5 lab=mid_n}
 C {devices/lab_pin.sym} -120 0 0 0 {name=l6 lab=in_n}
 C {devices/lab_pin.sym} -80 30 0 1 {name=l7 lab=deg_n}
 C {devices/lab_pin.sym} -80 0 0 1 {name=l8 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -300 -140 0 0 {name=M3 W=100 L=0.15 nf=50 mult=1 model=nfet_01v8 spiceprefix=X
-ad=14.5 as=15.08 pd=114.5 ps=119.08 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} -300 -140 0 0 {name=M3 W=180 L=0.15 nf=90 mult=1 model=nfet_01v8 spiceprefix=X
+ad=26.1 as=26.68 pd=206.1 ps=210.68 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} -280 -170 0 1 {name=l9 lab=out_p}
 C {devices/lab_pin.sym} -320 -140 0 0 {name=l10 lab=cas_gate}
 C {devices/lab_pin.sym} -280 -110 0 1 {name=l11 lab=mid_p}
 C {devices/lab_pin.sym} -280 -140 0 1 {name=l12 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -100 -140 0 0 {name=M4 W=100 L=0.15 nf=50 mult=1 model=nfet_01v8 spiceprefix=X
-ad=14.5 as=15.08 pd=114.5 ps=119.08 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} -100 -140 0 0 {name=M4 W=180 L=0.15 nf=90 mult=1 model=nfet_01v8 spiceprefix=X
+ad=26.1 as=26.68 pd=206.1 ps=210.68 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} -80 -170 0 1 {name=l13 lab=out_n}
 C {devices/lab_pin.sym} -120 -140 0 0 {name=l14 lab=cas_gate}
 C {devices/lab_pin.sym} -80 -110 0 1 {name=l15 lab=mid_n}
 C {devices/lab_pin.sym} -80 -140 0 1 {name=l16 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -300 120 0 0 {name=C1 model=cap_mim_m3_1 W=9.0 L=9.0 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -300 120 0 0 {name=C1 model=cap_mim_m3_1 W=7.5 L=7.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -300 90 0 0 {name=l17 lab=in_p}
 C {devices/lab_pin.sym} -300 150 0 0 {name=l18 lab=deg_p}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -100 120 0 0 {name=C2 model=cap_mim_m3_1 W=9.0 L=9.0 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -100 120 0 0 {name=C2 model=cap_mim_m3_1 W=7.5 L=7.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -100 90 0 0 {name=l19 lab=in_n}
 C {devices/lab_pin.sym} -100 150 0 0 {name=l20 lab=deg_n}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -240 0 0 {name=C3 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -240 0 0 {name=C3 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -270 0 0 {name=l21 lab=out_p}
 C {devices/lab_pin.sym} 300 -210 0 0 {name=l22 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -240 0 0 {name=C4 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -240 0 0 {name=C4 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -270 0 0 {name=l23 lab=out_n}
 C {devices/lab_pin.sym} 400 -210 0 0 {name=l24 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 300 100 0 0 {name=M5 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X

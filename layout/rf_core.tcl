@@ -162,14 +162,14 @@ proc device_rows {name w nf rows xc y0 d_dir gate_dir reach} {
 # DEVICES
 set pitch 0.48                        ;# finger pitch of the generator at L = 0.15
 set lna_w 2                           ;# finger width of the pair and cascodes
-set lna_nf 25                         ;# fingers per column, two columns a device
+set lna_nf 45                         ;# fingers per column, two columns a device
 device lna_unit sky130_fd_pr__nfet_01v8 [list w $lna_w l 0.15 nf $lna_nf]
 set ring [extent lna_unit psubdiffcont]
 set lna_rx [expr {[lindex $ring 2] - 0.085}]    ;# guard ring centre lines
 set lna_ry [expr {[lindex $ring 3] - 0.085}]
 
-set cex_size 9.0                     ;# Cex, gate to source
-set tune_size 22                      ;# output tuning, at most 24 below the mixer
+set cex_size 7.5                      ;# Cex, gate to source
+set tune_size 12                      ;# output tuning
 set dec_size 15.5                     ;# cascode gate decoupling
 device lna_cex sky130_fd_pr__cap_mim_m3_1 [list w $cex_size l $cex_size]
 device lna_tune sky130_fd_pr__cap_mim_m3_1 [list w $tune_size l $tune_size]
@@ -304,20 +304,19 @@ foreach {xc strack otrack} [list $outer [lindex $source_tracks 0] [lindex $out_t
 # Cex below the tracks, the tuning capacitors above them, both with the bottom-plate
 # contact on the outer side. Each is anchored at its inner and track-side edges, so a
 # new size grows away from the devices.
-set core_bottom -27.0
-lassign [mim_pair lna_cex -9.0 top -8.0] cx0 cy0 cx1 cy1 csx0 csy0 csx1 csy1
+lassign [mim_pair lna_cex [expr {$inner - 2.5}] top -8.0] cx0 cy0 cx1 cy1 csx0 csy0 csx1 csy1
 rm m3 [expr {$cx1 - 4.0}] [lindex $source_tracks 0] [expr {$cx1 - 2.0}] [expr {$cy1 + 0.2}]
-set xg [expr {$cx1 - 6.0}]
+set xg [expr {$cx1 - 5.0}]
 viam via3 [expr {$xg - 0.16}] [lindex $gate_tracks 0] [expr {$xg + 0.16}] [lindex $gate_tracks 1]
 rm m4 [expr {$xg - 0.2}] [expr {$cy1 - 1.0}] [expr {$xg + 0.2}] [expr {[lindex $gate_tracks 1] - 0.08}]
 
 lassign [mim_pair lna_tune -2.0 bottom 10.0] tx0 ty0 tx1 ty1 tsx0 tsy0 tsx1 tsy1
-set xo -12.0
+set xo [expr {$tx0 + 2.0}]
 viam via3 [expr {$xo - 0.16}] [lindex $out_tracks 0] [expr {$xo + 0.16}] [lindex $out_tracks 1]
 rm m4 [expr {$xo - 0.2}] [expr {[lindex $out_tracks 0] + 0.08}] [expr {$xo + 0.2}] [expr {$ty0 + 1.0}]
 
 # tuning capacitor bottom plates to the cascode guard ring
-set xv [expr {-$col}]
+set xv [expr {-2.0 - $tune_size / 2.0}]
 set yr [expr {$row + $lna_ry}]
 viam mcon [expr {$xv - 0.085}] [expr {$yr - 0.085}] [expr {$xv + 0.085}] [expr {$yr + 0.085}]
 rm m1 [expr {$xv - 0.15}] [expr {$yr - 0.15}] [expr {$xv + 0.6}] [expr {$yr + 0.15}]
@@ -328,7 +327,7 @@ viam via2 [expr {$xv + 0.3}] [expr {$ty0 - 1.0}] [expr {$xv + 0.58}] [expr {$ty0
 
 # LNA ENABLE
 # en inverter and the cascode gate switch, left of the array
-set ex -38.0
+set ex [expr {$lna_left - 10.0}]
 set ey 0.0
 set ep [expr {$ey + 3.8}]
 place lna_pull_n $ex $ey
@@ -341,7 +340,6 @@ foreach x [list $ex [expr {$ex + 4}]] {
     r m1 [expr {$x - 0.145}] [expr {$ey + 0.37}] [expr {$x + 0.145}] [expr {$ep - 0.705}]
 }
 r m1 [expr {$ex - 1.75}] [expr {$ey + 1.55}] $ex [expr {$ey + 1.85}]
-r m1 [expr {$ex - 1.75}] $core_bottom [expr {$ex - 1.45}] [expr {$ey + 1.85}]
 via via1 [expr {$ex - 0.22}] $ey [expr {$ex - 0.22}] $ey
 via via1 [expr {$ex - 0.22}] $ep [expr {$ex - 0.22}] $ep
 r m2 [expr {$ex - 0.38}] [expr {$ey - 0.16}] [expr {$ex - 0.06}] [expr {$ep + 0.16}]
@@ -375,7 +373,6 @@ r m4 [expr {$ex + 4.9}] 5.7 [expr {$ex + 5.3}] [expr {$dy0 + 1.0}]
 via via1 [expr {$ex + 3.78}] $ep [expr {$ex + 3.78}] $ep
 r m2 [expr {$ex + 3.2}] [expr {$ep - 0.16}] [expr {$ex + 3.94}] [expr {$ep + 0.16}]
 via via2 [expr {$ex + 3.35}] $ep [expr {$ex + 3.35}] $ep
-r m3 [expr {$ex + 3.2}] $core_bottom [expr {$ex + 3.5}] [expr {$ep + 0.2}]
 r m1 [expr {$ex + 0.105}] [expr {$ep - 0.15}] [expr {$ex + 0.875}] [expr {$ep + 0.15}]
 via mcon [expr {$ex + 0.705}] [expr {$ep - 0.25}] [expr {$ex + 0.875}] [expr {$ep + 0.25}]
 via mcon [expr {$ex - 0.3}] [expr {$ep + 1.165}] [expr {$ex + 0.3}] [expr {$ep + 1.335}]
@@ -400,20 +397,21 @@ via mcon [expr {$ex + 3.7}] [expr {$ey - 1.08}] [expr {$ex + 4.3}] [expr {$ey - 
 via via1 [expr {$ex + 4.4}] [expr {$ey - 1.0}] [expr {$ex + 4.4}] [expr {$ey - 1.0}]
 r m1 [expr {$ex - 0.36}] [expr {$ey - 1.16}] [expr {$ex + 4.56}] [expr {$ey - 0.85}]
 r m2 [expr {$ex + 4.24}] -2.15 [expr {$ex + 4.56}] [expr {$ey - 0.84}]
-r m2 [expr {$ex + 4.24}] -2.15 -21.84 -1.85
-via via1 -22.0 -2.0 -22.0 -2.0
-r m1 -22.3 -2.16 -21.7 -1.64
-via mcon -22.3 [expr {-$lna_ry - 0.085}] -21.7 [expr {-$lna_ry + 0.085}]
+set x_tie [expr {$edge + 4.3}]
+r m2 [expr {$ex + 4.24}] -2.15 [expr {$x_tie + 0.16}] -1.85
+via via1 $x_tie -2.0 $x_tie -2.0
+r m1 [expr {$x_tie - 0.3}] -2.16 [expr {$x_tie + 0.3}] -1.64
+via mcon [expr {$x_tie - 0.3}] [expr {-$lna_ry - 0.085}] [expr {$x_tie + 0.3}] [expr {-$lna_ry + 0.085}]
 
 # MIXER
 # Coupling capacitors stacked above the tuning capacitors, switch row above them:
 # M5 M7 M1 M3 | M4 M2 M8 M6, so that each quad's two LO phases share a centroid on the
 # axis and every switch on the swp node lies left of it.
-set mix_bottom 36.0
+set mix_bottom [expr {$ty1 + 4.0}]
 lassign [mim_pair mixer_cap -2.0 bottom $mix_bottom] mx0 my0 mx1 my1 msx0 msy0 msx1 msy1
 rm m4 -10.0 [expr {$ty1 - 1.0}] -4.0 [expr {$my0 + 1.0}]
 
-set ys 134.0
+set ys [expr {$my1 + 4.8}]
 set sw_col [expr {2 * $sw_rx}]
 set sw_half [expr {$sw_nf * $pitch / 2.0}]
 set sw_gate [expr {$sw_w / 2.0}]
@@ -507,9 +505,9 @@ device aux_ccd sky130_fd_pr__cap_mim_m3_1 [list w $aux_ccd l $aux_ccd]
 device aux_ccs sky130_fd_pr__cap_mim_m3_1 [list w $aux_ccs l $aux_ccs]
 load rf_core
 
-set core_left -100.0
-set aux_right -52.0                   ;# band edge, clear of the LNA's enable block
-set aux_xc -76.0
+set aux_right [expr {$ex - 14.0}]    ;# band edge, clear of the LNA's enable block
+set aux_xc [expr {$aux_right - 24.0}]
+set core_left [expr {$aux_right - 48.0}]
 
 # supply rails from the LNA's enable block to the band's left edge
 r m1 $core_left [expr {$ep + 1.11}] [expr {$ex - 5.5}] [expr {$ep + 1.47}]
@@ -644,6 +642,7 @@ foreach {x_line cx cy x0 x1 y1} [list $cd_xs $c3x $c3y $c3x0 $c3x1 $c3y1 $cs_xd 
 # PINS
 # LNA and aux pins on the bottom edge, bias, supply and rf_in on the left, LO and
 # baseband on the top. The pins of each pair are mirror images.
+set core_bottom [expr {min($cy0, $c3y + $c3y0, $c4y + $c4y0) - 2.5}]
 r m1 -0.2 $core_bottom 0.2 1.7
 pin vss m1 -0.2 $core_bottom 0.2 [expr {$core_bottom + 0.5}]
 rm m4 [expr {$cx1 - 3.4}] $core_bottom [expr {$cx1 - 2.6}] [expr {$cy0 + 1.0}]
@@ -659,6 +658,8 @@ viam via3 [expr {$xq - 0.16}] [lindex $out_tracks 0] [expr {$xq + 0.16}] [lindex
 rm m4 [expr {$xq - 0.25}] $core_bottom [expr {$xq + 0.25}] [expr {[lindex $out_tracks 1] - 0.1}]
 pin lna_p m4 [expr {$xq - 0.25}] $core_bottom [expr {$xq + 0.25}] [expr {$core_bottom + 0.5}]
 pin lna_n m4 [expr {-$xq - 0.25}] $core_bottom [expr {-$xq + 0.25}] [expr {$core_bottom + 0.5}]
+r m1 [expr {$ex - 1.75}] $core_bottom [expr {$ex - 1.45}] [expr {$ey + 1.85}]
+r m3 [expr {$ex + 3.2}] $core_bottom [expr {$ex + 3.5}] [expr {$ep + 0.2}]
 pin lna_en m1 [expr {$ex - 1.75}] $core_bottom [expr {$ex - 1.45}] [expr {$core_bottom + 0.5}]
 pin vcas m3 [expr {$ex + 3.2}] $core_bottom [expr {$ex + 3.5}] [expr {$core_bottom + 0.5}]
 
