@@ -168,7 +168,7 @@ set ring [extent lna_unit psubdiffcont]
 set lna_rx [expr {[lindex $ring 2] - 0.085}]    ;# guard ring centre lines
 set lna_ry [expr {[lindex $ring 3] - 0.085}]
 
-set cex_size 7.5                      ;# Cex, gate to source
+set cex_size 5.5                      ;# Cex, gate to source
 set tune_size 12                      ;# output tuning
 set dec_size 15.5                     ;# cascode gate decoupling
 device lna_cex sky130_fd_pr__cap_mim_m3_1 [list w $cex_size l $cex_size]
@@ -306,7 +306,7 @@ foreach {xc strack otrack} [list $outer [lindex $source_tracks 0] [lindex $out_t
 # new size grows away from the devices.
 lassign [mim_pair lna_cex [expr {$inner - 2.5}] top -8.0] cx0 cy0 cx1 cy1 csx0 csy0 csx1 csy1
 rm m3 [expr {$cx1 - 4.0}] [lindex $source_tracks 0] [expr {$cx1 - 2.0}] [expr {$cy1 + 0.2}]
-set xg [expr {$cx1 - 5.0}]
+set xg [expr {$cx0 + 0.5}]
 viam via3 [expr {$xg - 0.16}] [lindex $gate_tracks 0] [expr {$xg + 0.16}] [lindex $gate_tracks 1]
 rm m4 [expr {$xg - 0.2}] [expr {$cy1 - 1.0}] [expr {$xg + 0.2}] [expr {[lindex $gate_tracks 1] - 0.08}]
 
