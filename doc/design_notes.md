@@ -56,18 +56,20 @@ Each entry is a design failure met while building the channel: what failed, its 
 
 ## Layout
 
-The core is drawn by layout/rf_core.tcl with the kit's generators, 133.7 by 174.5 um. The LNA sits at the bottom on the core's axis, each device as two columns in the order p n | p n, with the cascodes above the pair. Its gate, source, mid and output tracks change sides at the axis, so each net of a pair has the mirror image of the other's wiring. The tuning and coupling capacitors stack above the LNA and the switch row (M5 M7 M1 M3 | M4 M2 M8 M6) sits on top. The aux stages fill a band on the left. The LVT follower is drawn as 4 rows of 45 fingers above the CS device's 3 rows of 40, with the input capacitors above them, and the stack resistor and the output capacitors sit below the supply rails. The LNA's and mixer's sizes are variables in the script's DEVICES section, and the aux stages' sit at the head of their own part.
+The core is drawn by layout/rf_core.tcl with the kit's generators, 168.6 by 164.7 um. The LNA sits at the bottom on the core's axis, each device as two columns of 45 fingers in the order p n | p n, with the cascodes above the pair, and is 91 um across. Its gate, source, mid and output tracks change sides at the axis, so each net of a pair has the mirror image of the other's wiring. Cex sits below the tracks under the inner columns. The tuning and coupling capacitors stack above the LNA and the switch row (M5 M7 M1 M3 | M4 M2 M8 M6) sits on top. The enable block sits about 10 um left of the LNA's tracks and the aux stages fill a band left of it. The LVT follower is drawn as 4 rows of 45 fingers above the CS device's 3 rows of 40, with the input capacitors above them, and the stack resistor and the output capacitors sit below the supply rails. The LNA's and mixer's sizes are variables in the script's DEVICES section, and the aux stages' sit at the head of their own part.
 
-The CI run of commit ebd3322 passes `signoff run signoff/rf_core.toml`: no DRC error in KLayout or Magic, LVS matched (36 devices, 23 ports) and `rf_gm` met at every corner, with Cex at 9.0 um and C4 at 6.0 um. Magic extracts 1569 fF of wiring capacitance, which counts the capacitance between the plates of each MIM. On commit 6b743ec a side carried 43 fF on sec, 52 fF on deg, 326 fF on the LNA output and 332 fF on swp. The row on the core alone (at least 25 mS per side) reads:
+The enable block, the aux band, Cex, the tuning capacitors' ties, the coupling capacitors, the switch row and the core's bottom edge are placed from the LNA's extent and the capacitor sizes, so that a new size moves them. The redraw for the wider LNA (commit b58b93d) passed DRC and LVS at its first build because these positions were derived before it was built. At their old literal values the enable block would have sat on the outer columns, its tie to the array's ring would have crossed an outer source strap, Cex's metal3 strip would have crossed the n source track, which now starts 12 um from the axis, and the tuning capacitors' bottom-plate tie would have landed beside the smaller plate.
 
-| corner | extracted, CI run of ebd3322 | extracted, 6b743ec (Cex 10.7 um) | schematic, 6b743ec |
-|---|---|---|---|
-| tt | 37.9 mS | 34.5 mS | 39.1 mS |
-| ss_cold | 35.4 mS | 30.8 mS | 37.2 mS |
-| ss_hot | 29.7 mS | 25.6 mS | 31.0 mS |
-| ff_hot | 39.9 mS | 38.0 mS | 40.2 mS |
+Our run of `signoff run signoff/rf_core.toml` on commit 1a5662b, outside CI, passes. It finds no DRC error in KLayout or Magic, LVS matches 36 devices and 23 ports, LVS catches the planted source-via fault, and `rf_gm` is met at every corner, with the LNA at W = 180 um, Cex at 5.5 um and the tuning MIM at 12 um. Magic extracts 1651 fF of wiring capacitance, which counts the capacitance between the plates of each MIM. A side carries 55 fF on sec, 68 fF on deg, 321 fF on the LNA output and 332 fF on swp. The row on the core alone (at least 25 mS per side) reads:
 
-The schematic column comes from `signoff sim signoff/rf_core.toml core --schematic` at each corner. ss_hot, where the margin is smallest, is judged since 6b743ec.
+| corner | extracted, 1a5662b | schematic, 1a5662b |
+|---|---|---|
+| tt | 67.4 mS | 75.1 mS |
+| ss_cold | 63.4 mS | 74.3 mS |
+| ss_hot | 50.7 mS | 59.2 mS |
+| ff_hot | 68.6 mS | 72.8 mS |
+
+The extracted column is that run, which simulates Magic's own extraction of the drawn core. The schematic column comes from `signoff sim signoff/rf_core.toml core --schematic --corner tt,ss_cold,ss_hot,ff_hot` on the same commit. ss_hot, where the margin is smallest, is judged since 6b743ec. With the W = 100 um LNA and the passive models of its time, the CI run of ebd3322 read 29.7 mS at ss_hot and 37.9 mS at tt on the extracted core.
 
 Magic counts the metal3-metal4 overlap under every MIM as wiring, although the kit's MIM model holds the plate capacitance. Lone MIMs drawn and extracted as the core is show 84.03 aF/um2 over the top plate's metal4 and 33.13 aF/um along its edge ([mim_overlap.md](mim_overlap.md)). Since commit 6839e28 the netlist that the channel simulates has that overlap taken out, and the MIM devices and all other wiring are kept. `make build` on 6839e28 prints 1568.7 fF of wiring in Magic's extraction of the core and 815.0 fF after 753.7 fF is taken out under its 15 MIMs, by pair of plate nets:
 
@@ -82,9 +84,26 @@ Magic counts the metal3-metal4 overlap under every MIM as wiring, although the k
 | xaux_source_cd aux_p (CD output) | 1 of 10.2 um | 10.175 fF | 9.387 fF | 0.789 fF |
 | xaux_drain_cs aux_n (CS output) | 1 of 6 um | 3.959 fF | 3.388 fF | 0.571 fF |
 
-Of the 14.0 fF between sec and deg on each side, only 7.37 fF is the overlap under Cex, 4.4% of its 169 fF in the kit's typical model. The other 6.6 fF is wiring between the two nets and stays. What remains on the coupling and aux input pairs is mostly the metal4 sidewall between each top plate and its bottom-plate contact.
+Of the 14.0 fF between sec and deg on each side, only 7.37 fF is the overlap under Cex, 4.4% of its 169 fF in the kit's typical model. The other 6.6 fF is wiring between the two nets and stays. What remains on the coupling and aux input pairs is mostly the metal4 sidewall between each top plate and its bottom-plate contact. On commit 1a5662b `make build` prints 1651.1 fF of wiring and 964.8 fF after 686.2 fF is taken out. There each side keeps 10.5 fF of wiring between sec and deg beside the 2.9 fF of overlap under Cex, which is 16% of the 65 fF that the kit's typical model gives a 5.5 um Cex.
 
-The match moved as the extraction lost that capacitance. `signoff sim signoff/rx_channel.toml s11 --corner tt` (extracted core, schematic bias and q_term) reads -12.78 dB at worst from 2.405 to 2.480 GHz and -14.28 dB at 2.44 GHz on commit 965372c, before the change, and -11.96 and -13.42 dB on 6839e28. Over `--corner tt,ss_cold,ss_hot,ff_hot` the worst in band goes from -16.81 to -15.65 dB at ss_cold, from -15.19 to -14.71 dB at ss_hot and from -10.39 to -9.75 dB at ff_hot, so every corner still meets -8 dB. Cex has not been re-centred on the corrected extraction. The `rf_gm` row of signoff/rf_core.toml still simulates Magic's own extraction, which counts each MIM twice, and we have not rerun it.
+The match moved as the extraction lost that capacitance. `signoff sim signoff/rx_channel.toml s11 --corner tt` (extracted core, schematic bias and q_term) reads -12.78 dB at worst from 2.405 to 2.480 GHz and -14.28 dB at 2.44 GHz on commit 965372c, before the change, and -11.96 and -13.42 dB on 6839e28. Over `--corner tt,ss_cold,ss_hot,ff_hot` the worst in band goes from -16.81 to -15.65 dB at ss_cold, from -15.19 to -14.71 dB at ss_hot and from -10.39 to -9.75 dB at ff_hot, so every corner still meets -8 dB. The `rf_gm` row of signoff/rf_core.toml still simulates Magic's own extraction, which counts each MIM twice.
+
+We re-centred Cex on the corrected extraction of the wider LNA. Each size was drawn from commit b58b93d with `cex_size` and the schematic's C1 and C2 set to it, built with `make build` and simulated with `signoff sim signoff/rx_channel.toml s11 noise --corner tt,ss_cold,ss_hot,ff_hot` (extracted core, schematic bias and q_term). S11 is the worst from 2.405 to 2.480 GHz.
+
+| Cex | S11 tt | NF tt | S11 ss_hot | NF ss_hot | S11 ss_cold | S11 ff_hot |
+|---|---|---|---|---|---|---|
+| 5.5 um | -13.93 dB | 3.28 dB | -11.98 dB | 4.02 dB | -13.99 dB | -13.91 dB |
+| 6.0 um | -13.43 dB | 3.33 dB | -11.40 dB | 4.10 dB | -13.28 dB | -13.55 dB |
+| 6.5 um | -12.77 dB | 3.39 dB | -10.75 dB | 4.19 dB | -12.48 dB | -13.02 dB |
+| 7.0 um | -12.04 dB | 3.46 dB | -10.08 dB | 4.30 dB | -11.64 dB | -12.39 dB |
+| 7.5 um | -11.27 dB | 3.54 dB | -9.41 dB | 4.42 dB | -10.82 dB | -11.70 dB |
+| 8.0 um | -10.52 dB | 3.64 dB | -8.77 dB | 4.56 dB | -10.04 dB | -10.99 dB |
+
+We took 5.5 um, the size whose S11 at tt is at most -12.5 dB with the lowest NF at tt, and it keeps S11 under -9 dB at ss_cold and ff_hot (commit 1a5662b). The optimum lies at or below the end of the sweep. NF keeps falling as Cex shrinks, and scratch copies at 5.0, 4.5 and 4.0 um, drawn as on 1a5662b, read S11 -14.24, -14.32 and -13.38 dB with NF 3.24, 3.21 and 3.19 dB at tt. A smaller Cex than 5.5 um would gain at most 0.1 dB of NF and 0.4 dB of S11 at tt, and we have not taken it.
+
+On commit 1a5662b `signoff sim signoff/rx_channel.toml s11 noise balun --corner tt` (extracted core) reads S11 -13.93 dB at worst in band and -15.77 dB at 2.44 GHz, NF 3.28 dB and 67.8 mS of RF current per side. The balun is within 0.019 dB and 0.52 degrees, and the aux stages add 0.57 dB with their part 42.5 degrees off, which stays on the pending list.
+
+The tuning MIM hardly sets the RF current at 2.44 GHz on the wider LNA either. With Cex at 5.5 um the `core` bench at tt reads 68.4, 68.0, 67.4, 66.5 and 65.3 mS for 8, 10, 12, 14 and 16 um on the extracted core (scratch copies of 1a5662b), and 77.3, 76.6, 75.1, 72.6 and 68.7 mS for 4, 8, 12, 16 and 20 um on the schematic. The current rises as the MIM shrinks, so 12 um is no peak, and an 8 um MIM would add 1.5%. It stays at 12 um.
 
 The failures below were met on commit defbd06 and its scratch copies, unless a note names another commit, and on the extracted layout unless it says otherwise.
 
