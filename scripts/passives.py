@@ -137,12 +137,64 @@ class Section:
 
 
 def chain(winding, prefix, turns, first, last, named=None, jog_every=1):
-    """Sections of one half-turn each, joined in series from node first to node last."""
+    """Sections of one half-turn each, joined in series from node first to node last; gives the nodes too."""
     named = named or {}
     nodes = [first] + [named.get(k, f"{prefix}{k}") for k in range(1, len(turns))] + [last]
-    return [Section(f"{prefix}{k + 1}", winding, nodes[k], nodes[k + 1], bars,
-                    1 if k > 0 and k % jog_every == 0 else 0)
-            for k, bars in enumerate(turns)]
+    sections = [Section(f"{prefix}{k + 1}", winding, nodes[k], nodes[k + 1], bars,
+                        1 if k > 0 and k % jog_every == 0 else 0)
+                for k, bars in enumerate(turns)]
+    return sections, nodes
+
+
+# CROSSINGS
+@dataclass
+class Crossing:
+    upper: list        # (node, share) of the bar that passes over
+    lower: list        # (node, share) of the underpass
+    width: float       # both bars are as wide as the winding
+
+
+def ring_points(p_nodes, n_nodes, ring, rings):
+    """Nodes of a symmetric winding's ring where it meets the axis, top and bottom.
+
+    The p half takes the left half of even rings (top to bottom) and the right half of odd
+    rings (bottom to top); the n half, walked from the centre tap, the other half.
+    """
+    k, j = ring, rings - 1 - ring
+    if k % 2 == 0:
+        return {"top": [p_nodes[k], n_nodes[j + 1]], "bottom": [p_nodes[k + 1], n_nodes[j]]}
+    return {"top": [p_nodes[k + 1], n_nodes[j]], "bottom": [p_nodes[k], n_nodes[j + 1]]}
+
+
+def even_shares(nodes):
+    return [(node, 1 / len(nodes)) for node in nodes]
+
+
+def winding_crossings(p_nodes, n_nodes, rings, width, others=()):
+    """Crossings of a symmetric winding: its own jogs from ring to ring, and the centre-tap lead.
+
+    The jogs from ring k to ring k + 1 cross each other at the bottom of the axis for even k
+    and at the top for odd k. The centre-tap lead leaves the inner ring across every outer
+    ring on the side where the tap sits. others holds rings of another winding, each as
+    (slot between which two of these rings, its points), that the jogs and the lead cross too.
+    """
+    crossings = []
+    for k in range(rings - 1):
+        side = "bottom" if k % 2 == 0 else "top"
+        jog_p, jog_n = p_nodes[k + 1], n_nodes[rings - 1 - k]
+        crossings.append(Crossing([(jog_p, 1.0)], [(jog_n, 1.0)], width))
+        for between, points in others:
+            if between == k:
+                crossings.append(Crossing([(jog_p, 1.0)], even_shares(points[side]), width))
+                crossings.append(Crossing([(jog_n, 1.0)], even_shares(points[side]), width))
+    tap_side = "bottom" if (rings - 1) % 2 == 0 else "top"
+    tap = p_nodes[rings]
+    for k in range(rings - 1):
+        crossings.append(Crossing(even_shares(ring_points(p_nodes, n_nodes, k, rings)[tap_side]),
+                                  [(tap, 1.0)], width))
+    for _, points in others:
+        crossings.append(Crossing(even_shares(points[tap_side]), [(tap, 1.0)], width))
+    return crossings
 
 
 # GEOMETRY OF EACH MODEL
@@ -169,17 +221,28 @@ def transformer_sections(spec):
     if not 0 < tap < turns:
         raise GeometryError(f"the tap must lie inside the p half, 1 to {turns - 1} half-turns from the centre tap")
     p_half, n_half = symmetric_winding(sec_rings, secondary["layer"], secondary["width"] * UM)
-    sections = chain("primary", "q", ring_turns(prim_rings, primary["layer"], primary["width"] * UM),
-                     "prim", "0", jog_every=2)
-    sections += chain("secondary", "p", p_half, "sec_p", "sec_ct", named={turns - tap: "tap"})
-    sections += chain("secondary", "n", n_half, "sec_ct", "sec_n")
-    return sections
+    prim, q_nodes = chain("primary", "q", ring_turns(prim_rings, primary["layer"], primary["width"] * UM),
+                          "prim", "0", jog_every=2)
+    p_sections, p_nodes = chain("secondary", "p", p_half, "sec_p", "sec_ct", named={turns - tap: "tap"})
+    n_sections, n_nodes = chain("secondary", "n", n_half, "sec_ct", "sec_n")
+    # each primary ring lies between two secondary rings; its ports sit at the top of the axis
+    slots = [slot for slot, ring in enumerate(spec["order"]) if ring == "s"]
+    others = []
+    for r, slot in enumerate(slot for slot, ring in enumerate(spec["order"]) if ring == "p"):
+        between = sum(1 for s_slot in slots if s_slot < slot) - 1
+        points = {"top": [q_nodes[2 * r], q_nodes[2 * r + 2]], "bottom": [q_nodes[2 * r + 1]]}
+        others.append((between, points))
+    width = min(secondary["width"], primary["width"]) * UM
+    crossings = winding_crossings(p_nodes, n_nodes, turns, width, others)
+    return prim + p_sections + n_sections, crossings
 
 
 def inductor_sections(spec):
     rings = ring_positions(spec["outer"], spec["width"], spec["space"], spec["turns"])
     a_half, b_half = symmetric_winding(rings, spec["layer"], spec["width"] * UM)
-    return chain("winding", "a", a_half, "a", "ct") + chain("winding", "b", b_half, "ct", "b")
+    a_sections, a_nodes = chain("winding", "a", a_half, "a", "ct")
+    b_sections, b_nodes = chain("winding", "b", b_half, "ct", "b")
+    return a_sections + b_sections, winding_crossings(a_nodes, b_nodes, spec["turns"], spec["width"] * UM)
 
 
 # INDUCTANCE AND RESISTANCE
@@ -240,10 +303,23 @@ def _between(a, b, bars, lo, hi):
     return False
 
 
-def capacitances(sections, stack):
+def crossing_farads(width, figures):
+    """A bar over an underpass as wide as itself: plate, and each bar's two edges over the other."""
+    return (width * width * figures["area"] + 2 * width * figures["upper_edge"]
+            + 2 * width * figures["lower_edge"])
+
+
+def capacitances(sections, stack, crossings=(), figures=None):
+    caps = {}
+    for crossing in crossings:
+        farads = crossing_farads(crossing.width, figures)
+        for node_a, share_a in crossing.upper:
+            for node_b, share_b in crossing.lower:
+                if node_a != node_b:
+                    key = tuple(sorted((node_a, node_b)))
+                    caps[key] = caps.get(key, 0.0) + farads * share_a * share_b
     nodes = {section.name: (section.first, section.last) for section in sections}
     bars = [bar for section in sections for bar in section.bars]
-    caps = {}
     shielded = [0.0] * len(bars)
     for i, a in enumerate(bars):
         for j in range(i + 1, len(bars)):
@@ -394,7 +470,7 @@ def read_geometry(path):
         raise GeometryError(f"{path}: no such geometry file") from None
     except tomllib.TOMLDecodeError as error:
         raise GeometryError(f"{path}: {error}") from None
-    for key in ("frequency", "q", "stack", "transformer", "lna_load", "lna_deg"):
+    for key in ("frequency", "q", "stack", "crossing", "transformer", "lna_load", "lna_deg"):
         if key not in geometry:
             raise GeometryError(f"{path}: no {key}")
     return geometry
@@ -431,28 +507,41 @@ def stack_in_si(stack):
     return out
 
 
-def make_model(name, ports, sections, stack, under, space, port_modes):
+def make_model(name, ports, built, stack, under, space, port_modes, figures):
+    sections, crossings = built
     for section in sections:
         for bar in section.bars:
             if bar.layer not in stack:
                 raise GeometryError(f"{name}: no layer {bar.layer} in the stack")
+    if under not in stack:
+        raise GeometryError(f"{name}: no layer {under} in the stack")
     ohms = {s.name: dc_resistance(s, stack, under, space) for s in sections}
     return Model(name, ports, sections, inductance_matrix(sections, stack), ohms,
-                 capacitances(sections, stack), port_modes)
+                 capacitances(sections, stack, crossings, figures), port_modes)
+
+
+def crossing_figures(geometry):
+    try:
+        crossing = geometry["crossing"]
+        return {"area": crossing["area_af_um2"] * 1e-6, "upper_edge": crossing["upper_edge_af_um"] * 1e-12,
+                "lower_edge": crossing["lower_edge_af_um"] * 1e-12}
+    except KeyError as error:
+        raise GeometryError(f"the geometry's crossing figures lack {error}") from None
 
 
 def build_models(geometry, fit=True):
     stack = stack_in_si(geometry["stack"])
+    figures = crossing_figures(geometry)
     try:
         spec = geometry["transformer"]
         models = [make_model("transformer", ["prim", "sec_p", "tap", "sec_ct", "sec_n"],
                              transformer_sections(spec), stack, spec["secondary"]["under_layer"],
                              spec["secondary"]["space"] * UM,
-                             {"primary": ("prim", "0"), "secondary": ("sec_p", "sec_n")})]
+                             {"primary": ("prim", "0"), "secondary": ("sec_p", "sec_n")}, figures)]
         for name in ("lna_load", "lna_deg"):
             spec = geometry[name]
             models.append(make_model(name, ["ct", "a", "b"], inductor_sections(spec), stack,
-                                     spec["under_layer"], spec["space"] * UM, {"winding": ("a", "b")}))
+                                     spec["under_layer"], spec["space"] * UM, {"winding": ("a", "b")}, figures))
     except KeyError as error:
         raise GeometryError(f"the geometry lacks {error}") from None
     for model in models:

@@ -66,10 +66,30 @@ class Inductance(unittest.TestCase):
     def test_symmetric_winding_equals_its_spiral(self):
         rings = passives.ring_positions(300, 10, 2, 4)
         p_half, n_half = passives.symmetric_winding(rings, "met5", 10 * UM)
-        sections = passives.chain("w", "p", p_half, "a", "ct") + passives.chain("w", "n", n_half, "ct", "b")
+        sections = passives.chain("w", "p", p_half, "a", "ct")[0] + passives.chain("w", "n", n_half, "ct", "b")[0]
         matrix = passives.inductance_matrix(sections, stack())
         whole = sum(matrix.values())
         self.assertAlmostEqual(whole / spiral_inductance(4, 300, 10, 2), 1, places=3)
+
+
+class Crossings(unittest.TestCase):
+    def test_crossing_hand_case(self):
+        # 12 um over 12 um: 144 um2 x 84.03 aF/um2 plus 24 um of edge at 70.52 and at 42.64 aF/um
+        figures = passives.crossing_figures(passives.read_geometry(CASE))
+        self.assertAlmostEqual(passives.crossing_farads(12 * UM, figures) * 1e15, 14.816, places=2)
+
+    def test_each_ring_change_crosses_once(self):
+        rings = passives.ring_positions(300, 10, 4, 4)
+        p_half, n_half = passives.symmetric_winding(rings, "met5", 10 * UM)
+        _, p_nodes = passives.chain("w", "p", p_half, "a", "ct")
+        _, n_nodes = passives.chain("w", "n", n_half, "ct", "b")
+        crossings = passives.winding_crossings(p_nodes, n_nodes, 4, 10 * UM)
+        jogs = [c for c in crossings if len(c.upper) == 1]
+        # three ring changes, each joining the p half's node to the n half's at the same place
+        self.assertEqual([(c.upper[0][0], c.lower[0][0]) for c in jogs], [("p1", "n3"), ("p2", "n2"), ("p3", "n1")])
+        # the centre-tap lead crosses the three outer rings
+        self.assertEqual(len(crossings) - len(jogs), 3)
+        self.assertTrue(all(c.lower == [("ct", 1.0)] for c in crossings if c not in jogs))
 
 
 class Models(unittest.TestCase):
@@ -94,6 +114,31 @@ class Models(unittest.TestCase):
         self.assertGreater(to_p, 0)
         self.assertGreater(to_n, 0)
         self.assertAlmostEqual(to_p / to_n, 1, places=2)
+
+    def test_emitted_netlist_has_the_script_inductance(self):
+        # ngspice reads the written model back; at 10 MHz its reactance is the script's inductance
+        geometry = passives.read_geometry(CASE)
+        transformer = passives.build_models(geometry)[0]
+        with tempfile.TemporaryDirectory() as folder:
+            passives.write_models(geometry, passives.build_models(geometry), folder)
+            deck = Path(folder) / "l.sp"
+            deck.write_text(f"""* inductance check
+.include {folder}/transformer.spice
+isec sec_n sec_p dc 0 ac 1
+x1 prim sec_p tap ct sec_n transformer
+rct ct 0 1g
+.control
+ac lin 1 10e6 10e6
+let l_nh = 1e9*imag(v(sec_p) - v(sec_n))/(2*pi*10e6)
+echo "l_nh = $&l_nh"
+.endc
+.end
+""")
+            done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True)
+        found = [line.split("=")[1] for line in done.stdout.splitlines() if line.startswith("l_nh =")]
+        self.assertEqual(len(found), 1, done.stdout + done.stderr)
+        expected = transformer.winding_inductance("secondary") * 1e9
+        self.assertLess(abs(float(found[0]) / expected - 1), 0.005)
 
     def test_unreachable_q_fails(self):
         geometry = passives.read_geometry(CASE)
@@ -135,7 +180,7 @@ class Inputs(unittest.TestCase):
         self.assertIn("error:", done.stderr)
 
     def test_missing_layer_fails(self):
-        self.assertNotEqual(self.run_script(CASE.read_text().replace('shunt = ["met5", "met4"]', 'shunt = ["met5", "met3"]')).returncode, 0)
+        self.assertNotEqual(self.run_script(CASE.read_text().replace('shunt = ["met5", "met4"]', 'shunt = ["met5", "met2"]')).returncode, 0)
 
 
 if __name__ == "__main__":
