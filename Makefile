@@ -99,6 +99,22 @@ check-scripts:
 crossings: build
 	python3 scripts/crossings.py --jobs $(JOBS)
 
+# outside CI: the front-end benches on passive models at the kit's capacitance extremes, each
+# in a copy of the tree whose transformer and inductor models are the variant's
+PASSIVE_VARIANTS := low_cap high_cap
+PASSIVE_CORNERS  := tt,ss_cold,ss_hot,ff_hot
+
+passive-corners: build
+	@status=0; for variant in $(PASSIVE_VARIANTS); do \
+	    tree=build/passive_corners/$$variant; rm -rf $$tree; mkdir -p $$tree/build; \
+	    git ls-files | tar -cf - -T - | tar -xf - -C $$tree || exit 1; \
+	    cp -r build/netlist build/extracted build/layout build/rtl $$tree/build/ || exit 1; \
+	    python3 scripts/passives.py spice/passives.toml $$tree/spice --variant $$variant > $$tree/passives.log || exit 1; \
+	    echo "== $$variant"; \
+	    (cd $$tree && signoff sim signoff/rx_channel.toml s11 noise balun --corner $(PASSIVE_CORNERS) \
+	        -j $(JOBS) --out ../out_$$variant) || status=1; \
+	done; exit $$status
+
 op-table: build
 	python3 scripts/op_table.py
 

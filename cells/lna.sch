@@ -6,7 +6,7 @@ S {}
 E {}
 T {input pair, about 2.8 mA each from the vg_lna replica (20 uA/um there, 2 um fingers); width for noise figure} -300 40 0 0 0.2 0.2 {}
 T {cascodes, same size} -300 -200 0 0 0.2 0.2 {}
-T {Cex 8.5 um (about 0.15 pF) centres the input match over the corners with the degeneration and the balun, on the extracted core} -300 180 0 0 0.2 0.2 {}
+T {Cex 9.5 um (about 0.19 pF) centres the input match over the corners and the passives' capacitance extremes, on the extracted core} -300 180 0 0 0.2 0.2 {}
 T {tuning 12 um (0.3 pF) per side, within 1.5% of the RF current that 8 um gives at 2.44 GHz} 300 -320 0 0 0.2 0.2 {}
 T {enable: own inverter, pass and pull-down on the cascode gates} 300 60 0 0 0.2 0.2 {}
 T {0.5 pF keeps the cascode gate quiet and lets vcas settle fast} 300 300 0 0 0.2 0.2 {}
@@ -44,10 +44,10 @@ C {devices/lab_pin.sym} -80 -170 0 1 {name=l13 lab=out_n}
 C {devices/lab_pin.sym} -120 -140 0 0 {name=l14 lab=cas_gate}
 C {devices/lab_pin.sym} -80 -110 0 1 {name=l15 lab=mid_n}
 C {devices/lab_pin.sym} -80 -140 0 1 {name=l16 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -300 120 0 0 {name=C1 model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -300 120 0 0 {name=C1 model=cap_mim_m3_1 W=9.5 L=9.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -300 90 0 0 {name=l17 lab=in_p}
 C {devices/lab_pin.sym} -300 150 0 0 {name=l18 lab=deg_p}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -100 120 0 0 {name=C2 model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -100 120 0 0 {name=C2 model=cap_mim_m3_1 W=9.5 L=9.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -100 90 0 0 {name=l19 lab=in_n}
 C {devices/lab_pin.sym} -100 150 0 0 {name=l20 lab=deg_n}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -240 0 0 {name=C3 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}

@@ -168,7 +168,7 @@ set ring [extent lna_unit psubdiffcont]
 set lna_rx [expr {[lindex $ring 2] - 0.085}]    ;# guard ring centre lines
 set lna_ry [expr {[lindex $ring 3] - 0.085}]
 
-set cex_size 8.5                      ;# Cex, gate to source
+set cex_size 9.5                      ;# Cex, gate to source
 set tune_size 12                      ;# output tuning
 set dec_size 15.5                     ;# cascode gate decoupling
 device lna_cex sky130_fd_pr__cap_mim_m3_1 [list w $cex_size l $cex_size]

@@ -529,6 +529,36 @@ def crossing_figures(geometry):
         raise GeometryError(f"the geometry's crossing figures lack {error}") from None
 
 
+def with_variant(geometry, name):
+    """The geometry with a capacitance variant's layer and crossing figures in place of the typical ones."""
+    variants = geometry.get("variant", {})
+    if name not in variants:
+        raise GeometryError(f"the geometry has no variant {name}")
+    changed = {"stack": {layer: dict(figures) for layer, figures in geometry["stack"].items()},
+               "crossing": dict(geometry["crossing"])}
+    for section, layers in variants[name].items():
+        if section == "crossing":
+            changed["crossing"].update(layers)
+        elif section == "stack":
+            for layer, figures in layers.items():
+                if layer not in changed["stack"]:
+                    raise GeometryError(f"variant {name} names no layer of the stack: {layer}")
+                changed["stack"][layer].update(figures)
+        else:
+            raise GeometryError(f"variant {name} changes {section}, not the stack or the crossings")
+    return geometry | changed
+
+
+def build_variant(geometry, name):
+    """Models with a variant's capacitances and the typical models' resistances, so the port Q moves."""
+    typical = build_models(geometry)
+    models = build_models(with_variant(geometry, name), fit=False)
+    for model, reference in zip(models, typical):
+        model.dc_ohms = reference.dc_ohms
+        model.scale = reference.scale
+    return models
+
+
 def build_models(geometry, fit=True):
     stack = stack_in_si(geometry["stack"])
     figures = crossing_figures(geometry)
@@ -621,10 +651,14 @@ if __name__ == "__main__":
     parser.add_argument("geometry")
     parser.add_argument("folder", nargs="?", help="where the model files go")
     parser.add_argument("--summary", action="store_true", help="figures at DC resistance, no files")
+    parser.add_argument("--variant", help="a capacitance variant of the geometry file, with the typical resistances")
     args = parser.parse_args()
     try:
         geometry = read_geometry(args.geometry)
-        models = build_models(geometry, fit=not args.summary)
+        if args.variant:
+            models = build_variant(geometry, args.variant)
+        else:
+            models = build_models(geometry, fit=not args.summary)
     except GeometryError as error:
         sys.exit(f"error: {error}")
     for model in models:
