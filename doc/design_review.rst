@@ -1,7 +1,7 @@
 Design review
 =============
 
-The channel plan was reviewed twice by readers who had only the requirements and the plan, the balun change once more by a reader who had only the requirements and the changed part of the plan, and the code override, the model, its bench, the logic benches and the flow by another such reader (R22 to R29). That last review came after the override and the first model were in the tree, and its fixes followed it.
+The channel plan was reviewed twice by readers who had only the requirements and the plan, the balun change once more by a reader who had only the requirements and the changed part of the plan, the code override, the model, its bench, the logic benches and the flow by another such reader (R22 to R29), and the front end on passives derived from one geometry by one more (R39 to R47). R30 to R34 come from a reading of the drawn core and the model side by side. The reviews of R22 to R29 and of R39 to R47 came after the changes were in the tree, and their fixes followed them.
 Each row below is a fault that they showed with a concrete case, the fix that the design carries, and the run that covers it.
 The status says what the latest run in this tree showed; a row whose run is not built yet says so.
 
@@ -189,3 +189,87 @@ The status says what the latest run in this tree showed; a row whose run is not 
      - Benches share no results, and the model is held to the transistor gain of its own corner, so the transients stay. The model bench splits the gain bench's two tone runs into two decks and runs them beside its block decks, three ngspice processes of one thread each, so a corner takes about 3 minutes of wall time and 9 of CPU.
      - CI
      - the first CI run with the model (a8a8f43) took 2615 s for ``make test``, 916 s of it in the faults, where the LO phase slip ran the model bench two corners at a time at 7 to 8.5 minutes each; the side-by-side runs take 3.1 minutes at tt (``signoff sim ... model --corner tt``) with the same figures, the CI run of c5b9da6 took 2232 s for ``make test``, 359 s of it in the faults, and that of f9d0a77, with the power bench's power-down transient shortened, 2335 s, 615 s of it in the faults, on a machine where each ngspice process got about three quarters of a core; the aim of 30 minutes is not met
+   * - R30
+     - The transformer coupled its primary to each secondary half at 0.8 while its own stated geometry gives about 0.47 per half. With that coupling and honest Q, and nothing retuned, NF was 6.93 dB and S11 -5.7 dB at tt.
+     - blocks ``noise_figure`` and ``s11``
+     - scripts/passives.py computes every value of the three models from spice/passives.toml (Greenhouse sums, kit layer figures), with tests against the modified Wheeler expression, a hand case of two filaments and the inductance that ngspice reads back. The winding style is met5 on met4, a 4-turn 450 um secondary with one interleaved primary turn (coupling 0.67), and the front end is retuned on it.
+     - ``noise``, ``s11``, ``balun`` and ``gain`` at every corner; tests/test_passives.py
+     - CIREF_R30
+   * - R31
+     - Q = 8 sat on each half's self-inductance, so the windings' port Q was 8.4 to 11.2, and one series resistance was below its metal's DC resistance.
+     - costs the NF row most of its margin
+     - Each winding's resistance is its DC resistance times one factor, fitted so that the port Q in its working mode, with its capacitances and the other windings open, is 8. The script stops if the factor would fall below 1.
+     - ``port_q`` rows (7.9 to 8.1) at tt; planted fault ``passives_q_per_section``
+     - CIREF_R31
+   * - R32
+     - The noise bench took the source resistor at the corner's temperature, so NF read 0.6 dB low at 85 C and high at -40 C.
+     - costs the NF row 0.6 dB at 85 C
+     - scripts/noise_figure.py, the noise bench's post script, refers the source to 290 K with T read from the circuit (F = 1 + (N_total - N_source)/(N_source 290/T)); the aux NF cost uses the same figure. Its tests hold known answers at 290 K, 85 C and -40 C.
+     - ``noise`` at every corner; tests/test_noise_figure.py
+     - CIREF_R32
+   * - R33
+     - With R30 to R32 together the NF row failed at every corner before retuning, and the aux stages met a different network.
+     - blocks the specification
+     - LNA pair and cascodes at W = 180 um (2.8 mA a side), degeneration 1.55 nH, Cex 9.5 um, tuning MIM 12 um, retuned on the extracted core. The aux stages were redesigned for the new network as a fourth recorded attempt and did not reach their targets (doc/aux_attempts/).
+     - the specification's RF rows at every corner; ``balun_aux_*``
+     - CIREF_R33
+   * - R34
+     - Magic counted the metal3-metal4 overlap under each MIM on top of the kit's MIM model (239 fF on the coupling MIMs, 79 fF on each aux input MIM).
+     - costs S11 margin on silicon
+     - Lone MIMs drawn and extracted (doc/mim_overlap.md) give 84.03 aF/um2 over the top plate's metal4 and 33.13 aF/um of edge; scripts/mim_overlap.py takes that out of the core's netlist, with tests on the lone MIMs and on the core. Cex is re-centred on it.
+     - ``make mim-probe``; tests/test_mim_overlap.py; ``s11`` at every corner
+     - CIREF_R34
+   * - R39
+     - Receive power: the LNA alone at the replica's 20 uA/um would draw 7.2 mA, 12.96 mW, more than the 12.4 mW stated for the channel.
+     - none
+     - None needed. The LNA draws 2.8 mA a side, since the pair's drain sits lower than the replica diode's; the channel draws 6.84 mA at tt, 5.57 mA of it in the LNA (operating point of the power deck on the extracted core, with and without ``lna_en``). The pair's size note says so.
+     - ``receive_power``
+     - CIREF_R39
+   * - R40
+     - The capacitance left out the crossings of the windings (ring changes, jogs over the primary, the centre-tap lead). Counted, they bring the secondary's port Q at DC resistance from 8.62 to about 7.2, below 8, so the script's own rule fails.
+     - blocks the passive models
+     - Crossings are counted as plate and edge capacitance of a met3 underpass (84.03 aF/um2, 70.52 and 42.64 aF/um of edge), with the underpasses' resistance on met3, and the secondary's rings are 4 um apart: port Q at DC resistance 9.95, 10.85 nH.
+     - tests/test_passives.py (a 12 um crossing is 14.82 fF, one crossing per ring change); ``port_q`` rows
+     - CIREF_R40
+   * - R41
+     - The DC-resistance floor does not bound the winding's loss: a 2-D filament solve gives AC over DC resistance of 1.27 (secondary), 1.46 (primary) and 1.15 (degeneration) at 2.44 GHz, so the physical port Q would be about 6 to 7.3.
+     - low for the rows, since the specification states Q = 8
+     - None in the models, which keep the specification's Q = 8 with the DC floor. With 4 um between rings the secondary's DC-limited port Q is 9.95, above the reviewer's AC floor of about 1.22 times DC for it; the primary's is not. Listed here, not mended.
+     - none
+     - open: recorded, the models follow the specification's Q
+   * - R42
+     - Near self-resonance the port-Q reading gives a series resistance of about half of omega L / 8 for the secondary. Read as omega L / R = 8 the balun loses about 1.2 dB more, and NF at ss_hot would approach 6 dB.
+     - costs margin under another reading of Q
+     - None. The specification's Q is read at the winding's port, as a measured inductor's Q is quoted, and the 4 um spacing moved the self-resonance up, so the fitted factor rose from 1.08 to 1.24 times DC.
+     - ``port_q`` rows
+     - not taken: the port reading is the design's definition
+   * - R43
+     - The models use the kit's typical layer figures only; with its minimum-corner capacitance figures the secondary's self-resonance rises and S11 moves by several dB.
+     - costs margin at the crossings of passives against transistors
+     - scripts/passives.py writes models at the kit's minimum and maximum capacitance figures with the typical resistances (``--variant``), and ``make passive-corners`` runs the front-end benches on them at the sign-off corners. Cex was re-centred from 8.5 to 9.5 um, since the low-capacitance models read S11 -7.80 dB at ff_hot with 8.5 um.
+     - ``make passive-corners`` (doc/crossings.md)
+     - CIREF_R43
+   * - R44
+     - The script's checks do not test the windings used: modified Wheeler differs by 8.6% at 2 turns of 450 um and by 4.5% at 4 turns of 200 um, and nothing checks the capacitance or the emitted netlist.
+     - low
+     - The Wheeler test names its geometries; a test reads the emitted transformer back in ngspice and holds its low-frequency inductance to the script's within 0.5%; the crossing capacitance has a hand case. No drawn winding is extracted, since the windings are models outside the drawn core.
+     - tests/test_passives.py
+     - closed in the tests
+   * - R45
+     - The noise shares given for the plan did not reconcile with its NF, and the NF script had no known-answer test.
+     - low
+     - The shares are computed by the same script from the same run, and its tests hold known answers, among them a matched 6 dB pad at 85 C (F = 4.705).
+     - tests/test_noise_figure.py
+     - closed in the tests
+   * - R46
+     - The MIM overlap removal had no stated test, and its edge figure is not in the kit's Magic file.
+     - low
+     - The edge figure comes from the lone MIMs drawn and extracted as the core is; tests hold the removal on those MIMs and on the core, where everything but the MIM overlap is unchanged.
+     - tests/test_mim_overlap.py; doc/mim_overlap.md
+     - closed in the tests
+   * - R47
+     - A CPU budget of 150 minutes meets a 30-minute aim only with five busy cores; on two cores it allows 100 minutes.
+     - low
+     - None: CI's limit is two hours on a machine that may have two cores, which 150 CPU minutes meets. ``.ci/run`` prints the CPU minutes and fails above 200.
+     - CI
+     - not taken

@@ -33,6 +33,10 @@ class NoiseFactor(unittest.TestCase):
     def test_cold_circuit_reads_lower(self):
         self.assertAlmostEqual(noise_figure.noise_factor(2e-18, 1e-18, 233.15), 1 + 233.15 / 290, places=6)
 
+    def test_matched_6_db_pad_at_85_c(self):
+        # the pad passes a quarter of the source's noise power and adds three quarters at T
+        self.assertAlmostEqual(noise_figure.noise_factor(1e-18, 0.25e-18, 358.15), 1 + 3 * 358.15 / 290, places=6)
+
     def test_total_below_source_fails(self):
         with self.assertRaises(Failure):
             noise_figure.noise_factor(1e-18, 2e-18, 300.0)
