@@ -49,7 +49,9 @@ ioff bb_in bb_ip {inject_ua*1u}
 .control
 set num_threads=1
 save v(bb_p) v(bb_n) i(vamm_rf) v(strobe) v(ready) v(lna_en) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-tran 0.5n 6u 0 0.5n
+* The step may grow to 5 ns between events. The clock edges and the latch's own
+* dynamics keep it short where the comparator decides.
+tran 0.5n 6u 0 5n
 
 let vdiff = v(bb_p) - v(bb_n)
 let n = length(time) - 1
@@ -68,12 +70,22 @@ let offset_trim_mv = abs(offset_signed_mv)
 * ready, LNA current and output settling
 meas tran t_ready when v(ready)=0.9 rise=1
 meas tran t_lna_en when v(lna_en)=0.9 rise=1
+* Each settling time is where the last excursion crosses back into its band, interpolated
+* between the time points on either side, so that it does not depend on the step.
+let index = vector(length(time))
 let irf = i(vamm_rf)
-let irf_final = irf[n]
-let outside = abs(irf - irf_final) gt 0.01*abs(irf_final)
-let t_lna_settled = vecmax(time*outside)
-let outside = abs(vdiff - vdiff[n]) gt 1m
-let t_out_settled = vecmax(time*outside)
+let excess = abs(irf - irf[n]) - 0.01*abs(irf[n])
+let k = vecmax(index*(excess gt 0))
+let t_lna_settled = time[k]
+if excess[k] > 0
+  let t_lna_settled = time[k] + (time[k+1] - time[k])*excess[k]/(excess[k] - excess[k+1])
+end
+let excess = abs(vdiff - vdiff[n]) - 1m
+let k = vecmax(index*(excess gt 0))
+let t_out_settled = time[k]
+if excess[k] > 0
+  let t_out_settled = time[k] + (time[k+1] - time[k])*excess[k]/(excess[k] - excess[k+1])
+end
 
 let t_done = t_ready
 if t_lna_settled > t_done
