@@ -46,19 +46,22 @@ cout out 0 5f
 * The latch resolves within a few ns of the strobe. Coarser steps or the default
 * reltol there bias the decision by several millivolts.
 .option reltol=1e-4
+.csparam tclk={tclk} tstart={tstart} vflip={vdd/2}
 
 .control
 set num_threads=1
 save vdd bb_p bb_n out strobe i(vamm_comp)
+
+* The run stops once the output has flipped, since later strobes add nothing to the
+* offset, but not before 1.5 us, so that the current below has whole cycles to average.
+stop when time > 1.5u when v(out) > $&vflip
 tran 0.2n 6.8u 0 0.5n
 
-* decision of each strobe, one per clock; these numbers repeat the .param values
-let tclk = 1/10.24e6
-let tstart = 0.3u
-let vhalf = v(vdd)[0]/2
+* decision of each strobe, one per clock
 let vdiff = v(bb_p) - v(bb_n)
-meas tran t_strobe0 when v(strobe)=$&vhalf rise=1
-meas tran t_flip when v(out)=$&vhalf rise=1 td=$&tstart
+let n = length(time) - 1
+meas tran t_strobe0 when v(strobe)=$&vflip rise=1
+meas tran t_flip when v(out)=$&vflip rise=1 td=$&tstart
 
 * input just before the strobe that flipped, and before the one ahead of it
 let t_last = t_strobe0 + floor((t_flip - t_strobe0)/tclk)*tclk - 1n
@@ -68,7 +71,11 @@ meas tran v_prior find vdiff at=$&t_prior
 let offset_mv = 500*(v_last + v_prior)
 let step_mv = 1000*(v_last - v_prior)
 let decide_ns = 1e9*(t_flip - t_last - 1n)
-meas tran i_comp avg i(vamm_comp) from=1u to=6.5u
+
+* comparator current over the whole clock cycles from 1 us to the end of the run
+let t_from = t_strobe0 + ceil((1u - t_strobe0)/tclk)*tclk - 1n
+let t_to = t_strobe0 + floor((time[n] - t_strobe0)/tclk)*tclk - 1n
+meas tran i_comp avg i(vamm_comp) from=$&t_from to=$&t_to
 let comp_ua = 1e6*i_comp
 print offset_mv step_mv decide_ns comp_ua
 .endc
