@@ -38,9 +38,14 @@ xlo lo_ip lo_in lo_qp lo_qn lo_running flo={flo} tedge={tedge} on={on}
 xrx rf_in lo_ip lo_in lo_qp lo_qn iref bias_en lna_en comp_en
 + code5 code4 code3 code2 code1 code0 half strobe comp bb_p bb_n vdd 0 rx_channel
 
+* The comparator's output latch has a balanced operating point, where it draws about 80 uA,
+* and the solver lands on it in power-down at 85 C. So the latch is set: to the state that the
+* receive run falls into within 1 ns, and in power-down to the one that the figures of record hold.
+.nodeset v(xrx.xbb.xcomp.q)={vdd*(1-on)} v(xrx.xbb.xcomp.qb)={vdd*on}
+
 .control
 set num_threads=1
-save i(vdd) v(vdd)
+save i(vdd) v(vdd) v(xrx.xbb.xcomp.q) v(xrx.xbb.xcomp.qb)
 
 * RECEIVE
 tran 5p 60n 0 10p
@@ -53,12 +58,20 @@ print rx_mw
 * taken from a transient, since a failed operating point would pass silently
 alterparam on=0
 * The LO sources stay at zero, and a slow period keeps their edges from cutting the time step.
-* Steps of 1 ns ring in power-down and read 7% high at ff_hot, so they are held to 0.1 ns.
+* The run starts at its operating point with the latch set, so nothing moves and the step is free.
 alterparam flo=1e3
 reset
-tran 1n 2u 0 0.1n
+tran 1n 2u 0 100n
 meas tran idd_pd avg i(vdd) from=1.5u to=2u
 let pd_ua = -1e6*idd_pd
 print pd_ua
+
+* a balanced latch would add its crowbar current
+let n = length(time) - 1
+let latch = abs(v(xrx.xbb.xcomp.q) - v(xrx.xbb.xcomp.qb))
+let vsup = v(vdd)
+if latch[n] < vsup[n]/2
+  echo "error: the comparator's output latch is unresolved in power-down"
+end
 .endc
 .end
