@@ -1,6 +1,7 @@
 import re
 import subprocess
 import sys
+import time
 import unittest
 from pathlib import Path
 
@@ -48,6 +49,13 @@ class CpuTime(unittest.TestCase):
         self.assertEqual(done.returncode, 3)
         self.assertIsNotNone(REPORT.search(done.stdout))
 
+    def test_orphan_left_running_fails(self):
+        started = time.monotonic()
+        done = run("--limit", "200", "--orphan-wait", "1", "--name", "sleep", "--", "sh", "-c", "sleep 60 & exit 0")
+        self.assertEqual(done.returncode, 1)
+        self.assertIn("still running 1 s after sleep ended", done.stderr)
+        self.assertLess(time.monotonic() - started, 20)
+
     def test_missing_command_fails(self):
         self.assertEqual(run("--limit", "200", "--", "/nonexistent/make").returncode, 2)
         self.assertEqual(run("--limit", "200").returncode, 2)
@@ -58,6 +66,7 @@ class CpuTime(unittest.TestCase):
             self.assertEqual(done.returncode, 2, limit)
             self.assertIsNone(REPORT.search(done.stdout))
         self.assertNotEqual(run("--", "true").returncode, 0)
+        self.assertEqual(run("--limit", "200", "--orphan-wait", "soon", "--", "true").returncode, 2)
 
 
 if __name__ == "__main__":
