@@ -112,7 +112,7 @@ The failures below were met on commit defbd06 and its scratch copies, unless a n
 - The first CI run with the model bench (a8a8f43) took 2615 s for `make test`, against 1673 s before. The faults took 916 s of it, because the LO phase slip reruns the model bench at every corner, two at a time, and each run took 7 to 8.5 minutes, 5 of them in the gain bench's two transients one after the other. The model bench now runs those two transients as two decks beside its block decks, and takes 3.1 minutes at tt with the same figures.
 - The power bench took about 10 minutes a run, nearly all in its 2 us power-down transient, because the LO sources, held at zero, still put an edge every 100 ps into the time step. In power-down they now get a period of 1 ms. The free time step then rang in the supply current (4.1 uA peak to peak at ff_hot, 85 C) and read 1.371 uA against 1.275 uA, so the step is held to 0.1 ns, where the current is flat to 0.06 uA and reads 1.2753 uA as before. A run now takes about 2.5 minutes (`signoff sim signoff/rx_channel.toml power --corner tt,ff_hot` reads 0.12741 and 1.275345 uA, as in the CI run of c5b9da6). The ss corners, at 14 nA, moved from 14.07 to 13.17 nA (CI run of f9d0a77).
 - The layout fault's build was `make layout`, which now also extracts and merges; the extraction refuses a layout that fails LVS, so the fault's build failed instead of its check. The fault now rebuilds only the GDS.
-- CI timed only the wall clock of `make test`. A clean CI run spent about 250 CPU minutes in it, more than two cores give in two hours, and `make test` of 965372c took 79 CPU minutes on the 8-core development machine (4671 s user, 84 s system). `.ci/run` now runs it under `scripts/cpu_time.py`, which prints the user and system time of every process below it, orphans included, and fails above 200 minutes. The CPU times in the entries below are single runs on the development machine, each pair taken one after the other under the same load.
+- CI timed only the wall clock of `make test`. A clean CI run spent about 250 CPU minutes in it, more than two cores give in two hours, and `make test` of 965372c took 79 CPU minutes on the 8-core development machine (4671 s user, 84 s system). `.ci/run` now runs it under `scripts/cpu_time.py`, which prints the user and system time of every process below it, orphans included, and fails above 200 minutes. A process still running 300 s after `make test` ends is killed and fails the run, so that a stray one cannot hold CI. The CPU times in the entries below are single runs on the development machine, each pair taken one after the other under the same load.
 - The wake-up bench took 27 s of CPU a run, and a whole run has 48. Its 0.5 ns maximum step set 12,000 of its 14,230 time points, although only the clock edges and the strobes need short steps, and they cut the step themselves. The step may now grow to 5 ns, and a run takes 11.5 s with 4,200 points. The two settling times were the last time point outside their band, which reads early by up to a step, so each is now interpolated between that point and the next. Runs of `signoff sim signoff/rx_channel.toml wakeup --corner tt,ss_hot --samples 3` and of `wakeup_inject --corner tt` on 217ecfd, against the same on 965372c (extracted core), keep every final code, and every offset within 1e-5 mV. `wake_us` reads 0.05 ns less (4.538138 against 4.538188 us at tt), because the clock reaches the logic at the first time point after its threshold crossing, now 0.20 ns after it instead of 0.25 ns. `lna_margin_us` falls by 0.03 to 0.46 ns (0.19935 against 0.19975 us at tt). At tt the interpolated reading at the old 0.5 ns step falls by as much and lies within 0.13 ns of the new run, so the difference is the old reading's bias.
 - The comparator bench took 16 to 17 s a run, and a whole run has 30. The latch's regeneration and reset take about 150 time points at every strobe, and the run went on through the whole 64-cycle ramp, although the offset is settled at the strobe that flips the output, near the middle. The run now stops once the output has flipped, but not before 1.5 us, and takes 8.4 to 10.8 s. On samples 1 to 3 at tt (`signoff sim signoff/rx_channel.toml comparator --corner tt --samples 3`, 5d23df3 against 965372c, schematic) the offset, the ramp step and the decision time are identical. The reported comparator current, which no row takes, was averaged from 1 to 6.5 us, a window that ended mid-cycle. It is now averaged over whole cycles from 1 us up to the flip and reads 0.04 to 0.06% lower (21.588 against 21.601 uA in sample 1).
 - The power bench took 48 s a run, 5 runs, half of it in the power-down transient at its 0.1 ns step. That transient did not start at rest. With the channel off, the operating point leaves the comparator's output latch balanced, where it draws 82 uA at tt and 85 C, and the trapezoidal rule's error tipped it over in the first nanoseconds. The ringing in the entry above followed that kick. A `.nodeset` now sets the latch to the state that those runs ended in, so the power-down run starts at rest with a free step, and the deck voids a run whose latch is still balanced at the end. A run takes 24 s. `signoff sim signoff/rx_channel.toml power` on 2508ede reads every row figure as `make test` of 965372c did (0.1274052, 0.01316772 and 1.275345 uA at 85 C, and 7.859119 against 7.859118 mW, extracted core). The power-down current printed at tt and 27 C, which no row takes, moved from 6.38 to 5.95 nA, since that operating point had settled in the other latch state. That state draws 7% more at 85 C (0.1367 against 0.1274 uA at tt).
