@@ -140,90 +140,6 @@ def start_gain(folder):
     return [start_deck(folder, name, deck) for name, deck in zip(("gain_tone", "gain_inverted"), decks)]
 
 
-# GAIN OF RECORD
-# In a signoff run the gain bench simulates the same two transients at each corner, and its runs
-# start first. Its figure is taken where its run beside this one matches it in cells, corner and
-# deck. A fault's copy runs the model row alone, so there the transients are simulated here.
-FAILED = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|"
-                    r"^\s*\.?meas\w*\s+\w+\s+\S+.*failed!")
-
-
-def plain(line):
-    """A deck line as signoff writes it into a run's deck, with its spacing evened out."""
-    return " ".join(re.sub(r"\s+(\$\s|;).*", "", line).split())
-
-
-def deck_lines(path, parents=()):
-    """The set of lines that a deck and the project files that it includes give to a run: no title,
-    comments or .end, continuation lines joined, $ROOT filled in. The kit's model files are left out."""
-    if path in parents:
-        return set()
-    text = path.read_text(errors="replace").replace("$ROOT", str(ROOT))
-    lines = [line.strip() for line in text.splitlines()][0 if parents else 1:]
-    joined = []
-    for line in lines:
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        else:
-            joined.append(line)
-    found = set()
-    for line in map(plain, joined):
-        include = re.match(r"(?i)\.inc\w*\s+['\"]?([^'\"\s]+)", line)
-        if include and Path(include[1]).is_file() and Path(include[1]).resolve().is_relative_to(ROOT.resolve()):
-            found |= deck_lines(Path(include[1]), (*parents, path))
-        elif not include or Path(include[1]).resolve().is_relative_to(ROOT.resolve()):
-            # a project file that is missing stays as its .include line, which no run's deck holds
-            found |= {line} - {".end", ""}
-    return found
-
-
-def subcircuits(text):
-    """{name: its lines} of a netlist's subcircuits, without comments or blank lines."""
-    found, lines, name = {}, [], None
-    for line in text.splitlines():
-        line = line.strip()
-        if not line or line.startswith("*"):
-            continue
-        words = line.split()
-        if name is None and words[0].lower() == ".subckt" and len(words) > 1:
-            name, lines = words[1].lower(), []
-        if name is not None:
-            lines.append(line)
-            if words[0].lower() == ".ends":
-                found[name] = lines
-                name = None
-    return found
-
-
-def gain_of_record(folder, bench):
-    """The conversion gain that the gain bench's run beside this run folder found, and that run's
-    log, or None. That run must hold the same cells, the same header but its title line and every
-    line of the bench and its included files as they stand, and must have ended without an error
-    or a failed measure."""
-    run = folder.parent.parent / "gain" / folder.name
-    try:
-        cells = subcircuits((folder / "cells.spice").read_text(errors="replace"))
-        same_cells = cells and subcircuits((run / "cells.spice").read_text(errors="replace")) == cells
-        deck = (run / "run.sp").read_text(errors="replace").splitlines()
-        header = (folder / "header.spice").read_text().splitlines()
-        log = (run / "run.log").read_text(errors="replace")
-    except OSError:
-        return None
-    if not same_cells or len(header) < 2 or deck[1:len(header)] != header[1:] or FAILED.search(log):
-        return None
-    if not deck_lines(bench) <= {plain(line) for line in deck}:
-        return None
-    try:
-        gain = read_printed(log).get("conv_gain_db")
-    except FigureError:
-        return None
-    if gain is None or not math.isfinite(gain):
-        return None
-    return gain, run / "run.log"
-
-
 def transistor_gain(started, corner):
     """The gain bench's figure: half the difference of the two tone runs, times Z_T at 1 MHz."""
     names = ["tone_current_a", "zt_ohm", "vavail_v"]
@@ -250,12 +166,8 @@ def main():
         fail("SIGNOFF_DIR and SIGNOFF_CORNER must name the run folder and corner")
     gain_runs = []
     try:
-        recorded = gain_of_record(folder, ROOT / "benches" / "gain.sp")
-        if recorded:
-            print(f"model note: the transistor gain is the gain bench's, from {recorded[1]}")
-        else:
-            # the gain transients take longest, so they run beside the block decks
-            gain_runs = start_gain(folder)
+        # the gain transients take longest, so they run beside the block decks
+        gain_runs = start_gain(folder)
         made = block_parameters(folder, corner)
         # output volts per volt of LO at the mixer input, as the model converts it
         trim_range = min(31 * made["lsb_up_v"][0], 32 * made["lsb_down_v"][0])
@@ -280,7 +192,7 @@ def main():
         # leakage and OTA offset in phase with lo_ip and in antiphase; the worse counts
         trimmed = [run_model(folder, params, "+wakeup", "+lna_off", *sign) for sign in ([], ["+leak_negative"])]
         lna_on = [run_model(folder, params, "+wakeup", *sign) for sign in ([], ["+leak_negative"])]
-        gain = recorded[0] if recorded else transistor_gain(gain_runs, corner)
+        gain = transistor_gain(gain_runs, corner)
     except (BlockError, FigureError, KeyError, OSError) as error:
         for _, _, process in gain_runs:
             process.kill()
