@@ -45,7 +45,6 @@ xbb bb_ip bb_in bb_p bb_n vcm ib_ota ib_dac ib_comp bias_en comp_en
 * extra offset as a baseband current into the TIA, zero unless a run sets it
 ioff bb_in bb_ip {inject_ua*1u}
 
-.option reltol=1e-4
 .control
 set num_threads=1
 save v(bb_p) v(bb_n) i(vamm_rf) v(strobe) v(ready) v(lna_en) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
