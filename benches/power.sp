@@ -39,9 +39,11 @@ xrx rf_in lo_ip lo_in lo_qp lo_qn iref bias_en lna_en comp_en
 + code5 code4 code3 code2 code1 code0 half strobe comp bb_p bb_n vdd 0 rx_channel
 
 * The comparator's output latch has a balanced operating point, where it draws about 80 uA,
-* and the solver lands on it in power-down at 85 C. So the latch is set: to the state that the
-* receive run falls into within 1 ns, and in power-down to the one that the figures of record hold.
-.nodeset v(xrx.xbb.xcomp.q)={vdd*(1-on)} v(xrx.xbb.xcomp.qb)={vdd*on}
+* and the solver lands on it in power-down. The latch is held set while the operating point
+* is found: to the state that the receive run falls into within 1 ns, and in power-down to
+* the one that the figures of record hold. A .nodeset was not enough at ff, -40 C, 1.98 V.
+* The other state draws about 7% more in power-down at 85 C.
+.ic v(xrx.xbb.xcomp.q)={vdd*(1-on)} v(xrx.xbb.xcomp.qb)={vdd*on}
 
 .control
 set num_threads=1

@@ -171,6 +171,7 @@ The failures below were met on commit defbd06 and its scratch copies, unless a n
 - The power bench took 48 s a run, 5 runs, half of it in the power-down transient at its 0.1 ns step. That transient did not start at rest. With the channel off, the operating point leaves the comparator's output latch balanced, where it draws 82 uA at tt and 85 C, and the trapezoidal rule's error tipped it over in the first nanoseconds. The ringing in the entry above followed that kick. A `.nodeset` now sets the latch to the state that those runs ended in, so the power-down run starts at rest with a free step, and the deck voids a run whose latch is still balanced at the end. A run takes 24 s. `signoff sim signoff/rx_channel.toml power` on 2508ede reads every row figure as `make test` of 965372c did (0.1274052, 0.01316772 and 1.275345 uA at 85 C, and 7.859119 against 7.859118 mW, extracted core). The power-down current printed at tt and 27 C, which no row takes, moved from 6.38 to 5.95 nA, since that operating point had settled in the other latch state. That state draws 7% more at 85 C (0.1367 against 0.1274 uA at tt).
 - The model bench took 3.3 CPU minutes a run, two thirds of it in the gain bench's two transients. Taking the gain bench's figure from the same signoff run would have cut it to 1.1 minutes (commit bd309a5), but benches share no results, so the model bench simulates its own transients again (8c0933f).
 - After these changes a whole `make test` comes to about 53 CPU minutes on the development machine, against 79. The sum is wake-up 48 runs of 11.5 s, comparator 30 of 9.7 s, power 5 of 24 s, gain 4 of 133 s, model 4 of 61 s and 4 of 195 s under the LO phase fault, trim 48 of 2.7 s with its fault's 4, start-up 4 of 9 s, loop gain 8 of 3 s, the front-end benches 12 of 0.7 s, the stock flow 158 s, the logic bench 7 s, and 290 s for signoff itself, the build and the core's checks, the part of the 965372c run that its benches do not account for. If CI keeps its ratio of 250 to 79, that is about 167 CI minutes, under the limit of 200 but above the 150 that two cores give in two hours. What remains is mostly LO-running transients. The gain bench's 4 runs and the model's 4 runs under the fault take 22 of the 53 minutes, and their 300 LO periods at a 4 ps step are what the row and its accuracy need. At 8 ps the gain reads 0.014 dB lower (36.153 against 36.167 dB at tt, with 36.176 dB at 1 ps), and the model's block run at 8 ps moves its mixer conductance by 1%.
+- The `.nodeset` of the power bench did not hold the latch: at the crossing ff, -40 C, 1.98 V, high passives (`make crossings` on 0f94c55) the run ended with the latch balanced and voided itself, and at ff_hot the power-down run fell into the other state (1.3714 against 1.2753 uA at 85 C). The latch is now held by `.ic` while the operating point is found, which gives 1.2761 uA at ff_hot, 85 C and a resolved latch at that crossing (`signoff sim` of the power bench on the commit after 0f94c55).
 - On the retuned front end, `make test` of 8c0933f (`.ci/run` on a fresh clone) used 72.0 CPU minutes on the development machine, against 79 for 965372c, since the model bench simulates its own gain again and the LO-running transients carry the new transformer model. Run one at a time at tt, the gain bench took 162 s, the model bench 231 s (two gain transients, 61 s in its LO-running block), the wake-up bench 14.5 s and the power bench 32 s a run.
 - The gain bench's two transients held the step to 4 ps. At 6 ps a run takes 113 to 118 s instead of 162 to 174 s, and the conversion gain moves by at most 0.004 dB (37.93113 against 37.93071 dB at tt, 38.07696 against 38.08018 dB at ss_cold, 35.47287 against 35.47288 dB at ss_hot, 37.60470 against 37.60459 dB at ff_hot, extracted core, commit 8c0933f and the same with the step changed). The model bench's own gain decks are split from this bench, so they follow. At 8 ps the run costs as much as at 6 ps and reads 0.02 dB high. The model bench's LO-running block gains nothing at 6 ps (66 against 61 s), and a shorter window there moves its current by 5%, so it stays as it is.
 - The wake-up deck carried `reltol=1e-4`, which the comparator bench needs while the latch resolves. In the wake-up runs the decisions lie far from their thresholds, and with the default tolerance the final codes are the same and every offset and settling time agrees within 2e-8 relative on the nominal runs and samples 1 to 3 at tt and ss_hot (`signoff sim signoff/rx_channel.toml wakeup --corner tt,ss_hot --samples 3` on 8c0933f, extracted core, with and without the option). A run takes 9.0 s of CPU instead of 11.5 s, so the option is gone from that deck.
