@@ -6,10 +6,10 @@ Each block's shortest bench runs once, nominal and without mismatch samples, at 
 
 | run | |
 |---|---|
-| commit | 4157268 |
-| date | 2026-12-21 23:57 |
-| command | `signoff sim sweeps/rx_channel_sweeps.toml s11 noise balun gain tia_loop startup trim comparator wakeup power --corner ss_cold_typ,ss_cold_low,ff_cold_high --samples 0 --at temp=-40 -j 5 --out build/crossings/temp_-40` |
-| command | `signoff sim sweeps/rx_channel_sweeps.toml s11 noise balun gain tia_loop startup trim comparator wakeup power --corner ff_hot_lowv_typ,ff_hot_lowv_low,ss_hot_low,ff_hot_high --samples 0 --at temp=85 -j 5 --out build/crossings/temp_85` |
+| commit | 8b12d2c |
+| date | 2026-12-22 17:01 |
+| command | `signoff sim sweeps/rx_channel_sweeps.toml s11 noise balun gain tia_loop startup trim comparator wakeup power --corner ss_cold_typ,ss_cold_low,ff_cold_high --samples 0 --at temp=-40 -j 6 --out build/crossings/temp_-40` |
+| command | `signoff sim sweeps/rx_channel_sweeps.toml s11 noise balun gain tia_loop startup trim comparator wakeup power --corner ff_hot_lowv_typ,ff_hot_lowv_low,ss_hot_low,ff_hot_high --samples 0 --at temp=85 -j 6 --out build/crossings/temp_85` |
 | netlist | extracted layout (capacitance only) of rf_core; schematics of the other cells (no model) |
 
 ## Crossings
@@ -28,91 +28,92 @@ Each block's shortest bench runs once, nominal and without mismatch samples, at 
 
 | crossing | row | figure | value | limit | status |
 |---|---|---|---|---|---|
-| ss_cold_typ | balun_aux_phase | balun.aux_phase_deg | 35.979 | at most 15 deg | missed |
-| ss_cold_typ | balun_aux_gain | balun.aux_gain_db | 0.70044 | at least 1.5 dB | missed |
-| ff_hot_lowv_typ | balun_aux_phase | balun.aux_phase_deg | 44.005 | at most 15 deg | missed |
-| ff_hot_lowv_typ | balun_aux_gain | balun.aux_gain_db | 0.63526 | at least 1.5 dB | missed |
-| ff_hot_lowv_low | balun_aux_phase | balun.aux_phase_deg | 33.601 | at most 15 deg | missed |
-| ff_hot_lowv_low | balun_aux_gain | balun.aux_gain_db | 0.6433 | at least 1.5 dB | missed |
-| ss_cold_low | balun_aux_phase | balun.aux_phase_deg | 25.733 | at most 15 deg | missed |
-| ss_cold_low | balun_aux_gain | balun.aux_gain_db | 0.68778 | at least 1.5 dB | missed |
-| ss_hot_low | balun_aux_phase | balun.aux_phase_deg | 35.025 | at most 15 deg | missed |
-| ss_hot_low | balun_aux_gain | balun.aux_gain_db | 0.66069 | at least 1.5 dB | missed |
-| ff_cold_high | balun_aux_phase | balun.aux_phase_deg | 19.198 | at most 15 deg | missed |
-| ff_cold_high | balun_aux_gain | balun.aux_gain_db | 1.0446 | at least 1.5 dB | missed |
-| ff_hot_high | balun_aux_phase | balun.aux_phase_deg | 37.194 | at most 15 deg | missed |
-| ff_hot_high | balun_aux_gain | balun.aux_gain_db | 0.83263 | at least 1.5 dB | missed |
+| ss_cold_typ | balun_aux_phase | balun.aux_phase_deg | 40.424 | at most 15 deg | missed |
+| ss_cold_typ | balun_aux_gain | balun.aux_gain_db | 0.42622 | at least 1.5 dB | missed |
+| ff_hot_lowv_typ | balun_aux_phase | balun.aux_phase_deg | 55.73 | at most 15 deg | missed |
+| ff_hot_lowv_typ | balun_aux_gain | balun.aux_gain_db | 0.31868 | at least 1.5 dB | missed |
+| ff_hot_lowv_low | balun_aux_phase | balun.aux_phase_deg | 42.84 | at most 15 deg | missed |
+| ff_hot_lowv_low | balun_aux_gain | balun.aux_gain_db | 0.3586 | at least 1.5 dB | missed |
+| ss_cold_low | balun_aux_phase | balun.aux_phase_deg | 27.23 | at most 15 deg | missed |
+| ss_cold_low | balun_aux_gain | balun.aux_gain_db | 0.43948 | at least 1.5 dB | missed |
+| ss_hot_low | balun_aux_phase | balun.aux_phase_deg | 42.261 | at most 15 deg | missed |
+| ss_hot_low | balun_aux_gain | balun.aux_gain_db | 0.39786 | at least 1.5 dB | missed |
+| ff_cold_high | balun_aux_phase | balun.aux_phase_deg | 15.933 | at most 15 deg | missed |
+| ff_cold_high | balun_aux_gain | balun.aux_gain_db | 0.63307 | at least 1.5 dB | missed |
+| ff_hot_high | balun_aux_phase | balun.aux_phase_deg | 42.71 | at most 15 deg | missed |
+| ff_hot_high | balun_aux_gain | balun.aux_gain_db | 0.44069 | at least 1.5 dB | missed |
 
 ## Worst over the crossings
 
 | row | figure | limit | worst | crossing | status |
 |---|---|---|---|---|---|
-| balun_aux_gain (project) | balun.aux_gain_db | at least 1.5 dB | 0.63526 | ff_hot_lowv_typ | missed |
-| balun_aux_nf_cost (project) | noise.aux_nf_cost_db | at most 0.7 dB | -0.078891 | ss_cold_typ | met |
-| balun_aux_phase (project) | balun.aux_phase_deg | at most 15 deg | 44.005 | ff_hot_lowv_typ | missed |
-| balun_gain_imbalance | balun.imbalance_db | at most 1.5 dB | 0.37139 | ff_hot_high | met |
-| balun_phase_imbalance | balun.imbalance_deg | at most 12 deg | 0.4242 | ss_hot_low | met |
+| balun_aux_gain (project) | balun.aux_gain_db | at least 1.5 dB | 0.31868 | ff_hot_lowv_typ | missed |
+| balun_aux_nf_cost (project) | noise.aux_nf_cost_db | at most 0.7 dB | 0.1177 | ff_cold_high | met |
+| balun_aux_phase (project) | balun.aux_phase_deg | at most 15 deg | 55.73 | ff_hot_lowv_typ | missed |
+| balun_gain_imbalance | balun.imbalance_db | at most 1.5 dB | 0.032061 | ss_cold_low | met |
+| balun_phase_imbalance | balun.imbalance_deg | at most 12 deg | 0.55282 | ss_cold_low | met |
 | bias_startup | startup.settle_us | at most 1.5 us | 0.53709 | ff_hot_high | met |
-| cmfb_phase_margin | tia_loop.pm_cm_deg | at least 45 deg | 66.062 | ss_hot_low | met |
-| conversion_gain | gain.conv_gain_db | at least 25 dB | 34.315 | ff_hot_high | met |
+| cmfb_phase_margin | tia_loop.pm_cm_deg | at least 45 deg | 66.244 | ss_hot_low | met |
+| conversion_gain | gain.conv_gain_db | at least 25 dB | 35.369 | ff_hot_high | met |
 | half_unit_step (project) | trim.half_step_mv | at least -2 mV, at most -1 mV | -1.561 | ff_hot_high | met |
-| lna_settled_before_ready (project) | wakeup.lna_margin_us | at least 0 us | 0.16091 | ff_cold_high | met |
-| noise_figure | noise.nf_db | at most 6 dB | 4.9657 | ff_hot_high | met |
+| lna_settled_before_ready (project) | wakeup.lna_margin_us | at least 0 us | 0.1418 | ff_cold_high | met |
+| noise_figure | noise.nf_db | at most 6 dB | 5.024 | ff_hot_high | met |
 | offset_after_trim | wakeup.offset_trim_mv | at most 15 mV | 1.552 | ff_hot_high | met |
-| power_down_current | power.pd_ua | at most 2 uA | 1.2753 | ff_hot_high | met, stretch |
-| s11 | s11.s11_max_db | at most -8 dB | -10.531 | ss_cold_low | met |
-| s11_wideband (project) | s11.s11_wide_max_db | at most 0 dB | -0.68614 | ff_cold_high | met |
-| tia_phase_margin | tia_loop.pm_dm_deg | at least 45 deg | 63.744 | ss_hot_low | met |
+| power_down_current | power.pd_ua | at most 2 uA | 1.2761 | ff_hot_high | met, stretch |
+| s11 | s11.s11_max_db | at most -8 dB | -12.316 | ff_hot_high | met |
+| s11_wideband (project) | s11.s11_wide_max_db | at most 0 dB | -0.92574 | ss_cold_typ | met |
+| tia_phase_margin | tia_loop.pm_dm_deg | at least 45 deg | 63.84 | ss_hot_low | met |
 | tia_release_from_vdd (project) | startup.stuck_high | at most 0 | 0 | ss_cold_typ | met |
 | trim_range_negative | trim.range_neg_mv | at least 80 mV | 93.969 | ss_cold_low | met |
 | trim_range_positive | trim.range_pos_mv | at least 80 mV | 91.101 | ss_cold_low | met |
-| wakeup_time | wakeup.wake_us | at most 5 us | 4.5382 | ss_cold_typ | met |
+| wakeup_time | wakeup.wake_us | at most 5 us | 4.5381 | ss_cold_typ | met |
 
 ## ss_cold_typ: ss, -40 C, 1.62 V, poly and MIM typical
 
 | bench | block | figure | value | row | limit | status |
 |---|---|---|---|---|---|---|
-| s11 | front end | s11_max_db | -13.206 | s11 | at most -8 dB | met |
-| s11 | front end | s11_2g44_db | -15.05 |  |  | reported |
-| s11 | front end | gm_rf_ms | 41.016 |  |  | reported |
-| s11 | front end | s11_wide_max_db | -0.68617 | s11_wideband (project) | at most 0 dB | met |
-| noise | front end | nf_db | 3.7639 | noise_figure | at most 6 dB | met |
-| noise | front end | noise_source_pct | 42.035 |  |  | reported |
-| noise | front end | noise_tank_pct | 2.0652 |  |  | reported |
-| noise | front end | noise_transformer_pct | 14.178 |  |  | reported |
-| noise | front end | noise_degeneration_pct | 0.76101 |  |  | reported |
-| noise | front end | noise_core_pct | 40.961 |  |  | reported |
-| noise | front end | nf_open_db | 3.8428 |  |  | reported |
-| noise | front end | aux_nf_cost_db | -0.078891 | balun_aux_nf_cost (project) | at most 0.7 dB | met |
-| balun | front end | imbalance_db | 0.33126 | balun_gain_imbalance | at most 1.5 dB | met |
-| balun | front end | imbalance_deg | 0.34361 | balun_phase_imbalance | at most 12 deg | met |
-| balun | front end | imbalance_open_db | 0.16839 |  |  | reported |
-| balun | front end | imbalance_open_deg | 0.58636 |  |  | reported |
-| balun | front end | aux_phase_tap_deg | -33.865 |  |  | reported |
-| balun | front end | aux_phase_n_deg | -35.979 |  |  | reported |
-| balun | front end | aux_phase_deg | 35.979 | balun_aux_phase (project) | at most 15 deg | missed |
-| balun | front end | aux_gain_db | 0.70044 | balun_aux_gain (project) | at least 1.5 dB | missed |
-| balun | front end | gm_rf_ms | 41.016 |  |  | reported |
-| balun | front end | gm_rf_n_ms | 41.761 |  |  | reported |
-| balun | front end | gm_tank_ms | 29.571 |  |  | reported |
-| gain | mixer and TIA | rf_phase_deg | 148.38 |  |  | reported |
-| gain | mixer and TIA | gm_rf_ms | 41.091 |  |  | reported |
-| gain | mixer and TIA | zt_1mhz_ohm | 4287.2 |  |  | reported |
-| gain | mixer and TIA | ip_pos | 1.527e-05 |  |  | reported |
-| gain | mixer and TIA | in_pos | -1.7654e-05 |  |  | reported |
-| gain | mixer and TIA | ip_neg | -1.7688e-05 |  |  | reported |
-| gain | mixer and TIA | in_neg | 1.5304e-05 |  |  | reported |
-| gain | mixer and TIA | ibb_ua | 16.479 |  |  | reported |
-| gain | mixer and TIA | conv_gain_db | 36.982 | conversion_gain | at least 25 dB | met |
-| tia_loop | TIA | ugf_dm | 2.3311e+07 |  |  | reported |
-| tia_loop | TIA | ph_dm | -113.95 |  |  | reported |
-| tia_loop | TIA | pm_dm_deg | 66.048 | tia_phase_margin | at least 45 deg | met |
-| tia_loop | TIA | ugf_dm_mhz | 23.311 |  |  | reported |
+| s11 | front end | s11_max_db | -19.831 | s11 | at most -8 dB | met |
+| s11 | front end | s11_2g44_db | -23.616 |  |  | reported |
+| s11 | front end | gm_rf_ms | 61.137 |  |  | reported |
+| s11 | front end | s11_wide_max_db | -0.92574 | s11_wideband (project) | at most 0 dB | met |
+| noise | front end | temp_c | -40 |  |  | reported |
+| noise | front end | nf_db | 2.9988 | noise_figure | at most 6 dB | met |
+| noise | front end | nf_open_db | 2.8835 |  |  | reported |
+| noise | front end | aux_nf_cost_db | 0.11531 | balun_aux_nf_cost (project) | at most 0.7 dB | met |
+| noise | front end | noise_source_pct | 44.697 |  |  | reported |
+| noise | front end | noise_tank_pct | 1.4841 |  |  | reported |
+| noise | front end | noise_transformer_pct | 21.69 |  |  | reported |
+| noise | front end | noise_degeneration_pct | 0.81588 |  |  | reported |
+| noise | front end | noise_core_pct | 31.313 |  |  | reported |
+| balun | front end | imbalance_db | 0.011533 | balun_gain_imbalance | at most 1.5 dB | met |
+| balun | front end | imbalance_deg | 0.51004 | balun_phase_imbalance | at most 12 deg | met |
+| balun | front end | imbalance_open_db | 0.015961 |  |  | reported |
+| balun | front end | imbalance_open_deg | 0.18307 |  |  | reported |
+| balun | front end | aux_phase_tap_deg | -17.14 |  |  | reported |
+| balun | front end | aux_phase_n_deg | -40.424 |  |  | reported |
+| balun | front end | aux_phase_deg | 40.424 | balun_aux_phase (project) | at most 15 deg | missed |
+| balun | front end | aux_gain_db | 0.42622 | balun_aux_gain (project) | at least 1.5 dB | missed |
+| balun | front end | gm_rf_ms | 61.137 |  |  | reported |
+| balun | front end | gm_rf_n_ms | 61.305 |  |  | reported |
+| balun | front end | gm_tank_ms | 41.541 |  |  | reported |
+| gain | mixer and TIA | rf_phase_deg | 147.11 |  |  | reported |
+| gain | mixer and TIA | gm_rf_ms | 61.946 |  |  | reported |
+| gain | mixer and TIA | zt_1mhz_ohm | 4286.8 |  |  | reported |
+| gain | mixer and TIA | ip_pos | 1.8993e-05 |  |  | reported |
+| gain | mixer and TIA | in_pos | -2.1559e-05 |  |  | reported |
+| gain | mixer and TIA | ip_neg | -2.162e-05 |  |  | reported |
+| gain | mixer and TIA | in_neg | 1.9053e-05 |  |  | reported |
+| gain | mixer and TIA | ibb_ua | 20.306 |  |  | reported |
+| gain | mixer and TIA | conv_gain_db | 38.795 | conversion_gain | at least 25 dB | met |
+| tia_loop | TIA | ugf_dm | 2.3448e+07 |  |  | reported |
+| tia_loop | TIA | ph_dm | -113.85 |  |  | reported |
+| tia_loop | TIA | pm_dm_deg | 66.151 | tia_phase_margin | at least 45 deg | met |
+| tia_loop | TIA | ugf_dm_mhz | 23.448 |  |  | reported |
 | tia_loop | TIA | t_dm_dc_db | 69.097 |  |  | reported |
-| tia_loop | TIA | ugf_cm | 1.8765e+07 |  |  | reported |
-| tia_loop | TIA | ph_cm | -109.37 |  |  | reported |
-| tia_loop | TIA | pm_cm_deg | 70.632 | cmfb_phase_margin | at least 45 deg | met |
-| tia_loop | TIA | ugf_cm_mhz | 18.765 |  |  | reported |
+| tia_loop | TIA | ugf_cm | 1.8792e+07 |  |  | reported |
+| tia_loop | TIA | ph_cm | -109.19 |  |  | reported |
+| tia_loop | TIA | pm_cm_deg | 70.809 | cmfb_phase_margin | at least 45 deg | met |
+| tia_loop | TIA | ugf_cm_mhz | 18.792 |  |  | reported |
 | tia_loop | TIA | t_cm_dc_db | 32.966 |  |  | reported |
 | startup | bias and TIA | settle_us | 0.4525 | bias_startup | at most 1.5 us | met |
 | startup | bias and TIA | ib_ota_ua | 10.246 |  |  | reported |
@@ -133,73 +134,74 @@ Each block's shortest bench runs once, nominal and without mismatch samples, at 
 | comparator | comparator | t_flip | 3.5511e-06 |  |  | reported |
 | comparator | comparator | v_last | 0.00010343 |  |  | reported |
 | comparator | comparator | v_prior | -0.00019105 |  |  | reported |
-| comparator | comparator | i_comp | 2.1144e-05 |  |  | reported |
+| comparator | comparator | i_comp | 2.1137e-05 |  |  | reported |
 | comparator | comparator | offset_mv | -0.04381 |  |  | reported (comparator_offset is the sigma of mismatch samples, which a nominal run does not give) |
 | comparator | comparator | step_mv | 0.29448 |  |  | reported |
 | comparator | comparator | decide_ns | 10.559 |  |  | reported |
-| comparator | comparator | comp_ua | 21.144 |  |  | reported |
-| wakeup | whole loop | t_strobe1 | 2.1015e-06 |  |  | reported |
+| comparator | comparator | comp_ua | 21.137 |  |  | reported |
+| wakeup | whole loop | t_strobe1 | 2.1014e-06 |  |  | reported |
 | wakeup | whole loop | vpre | -2.8866e-05 |  |  | reported |
-| wakeup | whole loop | t_ready | 4.7382e-06 |  |  | reported |
-| wakeup | whole loop | t_lna_en | 4.3476e-06 |  |  | reported |
+| wakeup | whole loop | t_ready | 4.7381e-06 |  |  | reported |
+| wakeup | whole loop | t_lna_en | 4.3475e-06 |  |  | reported |
 | wakeup | whole loop | code_final | 32 |  |  | reported |
-| wakeup | whole loop | wake_us | 4.5382 | wakeup_time | at most 5 us | met |
-| wakeup | whole loop | ready_us | 4.5382 |  |  | reported |
-| wakeup | whole loop | lna_settle_us | 0.20269 |  |  | reported |
-| wakeup | whole loop | lna_margin_us | 0.18793 | lna_settled_before_ready (project) | at least 0 us | met |
+| wakeup | whole loop | wake_us | 4.5381 | wakeup_time | at most 5 us | met |
+| wakeup | whole loop | ready_us | 4.5381 |  |  | reported |
+| wakeup | whole loop | lna_settle_us | 0.21974 |  |  | reported |
+| wakeup | whole loop | lna_margin_us | 0.17089 | lna_settled_before_ready (project) | at least 0 us | met |
 | wakeup | whole loop | offset_pre_mv | -0.028866 |  |  | reported (offset_before_trim has no limit) |
 | wakeup | whole loop | offset_signed_mv | 1.4495 |  |  | reported |
 | wakeup | whole loop | offset_trim_mv | 1.4495 | offset_after_trim | at most 15 mV | met |
-| power | whole channel | p_rx | 0.0074604 |  |  | reported |
-| power | whole channel | rx_mw | 7.4604 |  |  | reported (receive_power holds at tt only) |
-| power | whole channel | idd_pd | -2.4304e-10 |  |  | reported |
-| power | whole channel | pd_ua | 0.00024304 |  |  | reported (power_down_current holds at 85 C) |
+| power | whole channel | p_rx | 0.011784 |  |  | reported |
+| power | whole channel | rx_mw | 11.784 |  |  | reported (receive_power holds at tt only) |
+| power | whole channel | idd_pd | -2.4281e-10 |  |  | reported |
+| power | whole channel | pd_ua | 0.00024281 |  |  | reported (power_down_current holds at 85 C) |
 
 ## ff_hot_lowv_typ: ff, 85 C, 1.62 V, poly and MIM typical
 
 | bench | block | figure | value | row | limit | status |
 |---|---|---|---|---|---|---|
-| s11 | front end | s11_max_db | -12.986 | s11 | at most -8 dB | met |
-| s11 | front end | s11_2g44_db | -13.987 |  |  | reported |
-| s11 | front end | gm_rf_ms | 31.519 |  |  | reported |
-| s11 | front end | s11_wide_max_db | -0.68619 | s11_wideband (project) | at most 0 dB | met |
-| noise | front end | nf_db | 4.47 | noise_figure | at most 6 dB | met |
-| noise | front end | noise_source_pct | 35.727 |  |  | reported |
-| noise | front end | noise_tank_pct | 2.8773 |  |  | reported |
-| noise | front end | noise_transformer_pct | 12.054 |  |  | reported |
-| noise | front end | noise_degeneration_pct | 0.61529 |  |  | reported |
-| noise | front end | noise_core_pct | 48.726 |  |  | reported |
-| noise | front end | nf_open_db | 4.6281 |  |  | reported |
-| noise | front end | aux_nf_cost_db | -0.1581 | balun_aux_nf_cost (project) | at most 0.7 dB | met |
-| balun | front end | imbalance_db | 0.32527 | balun_gain_imbalance | at most 1.5 dB | met |
-| balun | front end | imbalance_deg | 0.37852 | balun_phase_imbalance | at most 12 deg | met |
-| balun | front end | imbalance_open_db | 0.16805 |  |  | reported |
-| balun | front end | imbalance_open_deg | 0.57669 |  |  | reported |
-| balun | front end | aux_phase_tap_deg | -42.84 |  |  | reported |
-| balun | front end | aux_phase_n_deg | -44.005 |  |  | reported |
-| balun | front end | aux_phase_deg | 44.005 | balun_aux_phase (project) | at most 15 deg | missed |
-| balun | front end | aux_gain_db | 0.63526 | balun_aux_gain (project) | at least 1.5 dB | missed |
-| balun | front end | gm_rf_ms | 31.519 |  |  | reported |
-| balun | front end | gm_rf_n_ms | 32.004 |  |  | reported |
-| balun | front end | gm_tank_ms | 27.973 |  |  | reported |
-| gain | mixer and TIA | rf_phase_deg | 149.66 |  |  | reported |
-| gain | mixer and TIA | gm_rf_ms | 31.587 |  |  | reported |
-| gain | mixer and TIA | zt_1mhz_ohm | 4745.6 |  |  | reported |
-| gain | mixer and TIA | ip_pos | 1.0933e-05 |  |  | reported |
-| gain | mixer and TIA | in_pos | -1.2469e-05 |  |  | reported |
-| gain | mixer and TIA | ip_neg | -1.2503e-05 |  |  | reported |
-| gain | mixer and TIA | in_neg | 1.0965e-05 |  |  | reported |
-| gain | mixer and TIA | ibb_ua | 11.718 |  |  | reported |
-| gain | mixer and TIA | conv_gain_db | 34.903 | conversion_gain | at least 25 dB | met |
-| tia_loop | TIA | ugf_dm | 1.6121e+07 |  |  | reported |
-| tia_loop | TIA | ph_dm | -114.84 |  |  | reported |
-| tia_loop | TIA | pm_dm_deg | 65.16 | tia_phase_margin | at least 45 deg | met |
-| tia_loop | TIA | ugf_dm_mhz | 16.121 |  |  | reported |
+| s11 | front end | s11_max_db | -14.797 | s11 | at most -8 dB | met |
+| s11 | front end | s11_2g44_db | -18.751 |  |  | reported |
+| s11 | front end | gm_rf_ms | 44.842 |  |  | reported |
+| s11 | front end | s11_wide_max_db | -0.92587 | s11_wideband (project) | at most 0 dB | met |
+| noise | front end | temp_c | 85 |  |  | reported |
+| noise | front end | nf_db | 4.5499 | noise_figure | at most 6 dB | met |
+| noise | front end | nf_open_db | 4.4557 |  |  | reported |
+| noise | front end | aux_nf_cost_db | 0.094254 | balun_aux_nf_cost (project) | at most 0.7 dB | met |
+| noise | front end | noise_source_pct | 40.02 |  |  | reported |
+| noise | front end | noise_tank_pct | 2.1788 |  |  | reported |
+| noise | front end | noise_transformer_pct | 19.413 |  |  | reported |
+| noise | front end | noise_degeneration_pct | 0.68487 |  |  | reported |
+| noise | front end | noise_core_pct | 37.703 |  |  | reported |
+| balun | front end | imbalance_db | 0.0049023 | balun_gain_imbalance | at most 1.5 dB | met |
+| balun | front end | imbalance_deg | 0.51089 | balun_phase_imbalance | at most 12 deg | met |
+| balun | front end | imbalance_open_db | 0.014617 |  |  | reported |
+| balun | front end | imbalance_open_deg | 0.1683 |  |  | reported |
+| balun | front end | aux_phase_tap_deg | -35.329 |  |  | reported |
+| balun | front end | aux_phase_n_deg | -55.73 |  |  | reported |
+| balun | front end | aux_phase_deg | 55.73 | balun_aux_phase (project) | at most 15 deg | missed |
+| balun | front end | aux_gain_db | 0.31868 | balun_aux_gain (project) | at least 1.5 dB | missed |
+| balun | front end | gm_rf_ms | 44.842 |  |  | reported |
+| balun | front end | gm_rf_n_ms | 44.932 |  |  | reported |
+| balun | front end | gm_tank_ms | 37.424 |  |  | reported |
+| gain | mixer and TIA | rf_phase_deg | 149.93 |  |  | reported |
+| gain | mixer and TIA | gm_rf_ms | 45.395 |  |  | reported |
+| gain | mixer and TIA | zt_1mhz_ohm | 4745 |  |  | reported |
+| gain | mixer and TIA | ip_pos | 1.1931e-05 |  |  | reported |
+| gain | mixer and TIA | in_pos | -1.356e-05 |  |  | reported |
+| gain | mixer and TIA | ip_neg | -1.3624e-05 |  |  | reported |
+| gain | mixer and TIA | in_neg | 1.1995e-05 |  |  | reported |
+| gain | mixer and TIA | ibb_ua | 12.777 |  |  | reported |
+| gain | mixer and TIA | conv_gain_db | 35.653 | conversion_gain | at least 25 dB | met |
+| tia_loop | TIA | ugf_dm | 1.6216e+07 |  |  | reported |
+| tia_loop | TIA | ph_dm | -114.75 |  |  | reported |
+| tia_loop | TIA | pm_dm_deg | 65.251 | tia_phase_margin | at least 45 deg | met |
+| tia_loop | TIA | ugf_dm_mhz | 16.216 |  |  | reported |
 | tia_loop | TIA | t_dm_dc_db | 64.007 |  |  | reported |
-| tia_loop | TIA | ugf_cm | 1.3147e+07 |  |  | reported |
-| tia_loop | TIA | ph_cm | -111.25 |  |  | reported |
-| tia_loop | TIA | pm_cm_deg | 68.754 | cmfb_phase_margin | at least 45 deg | met |
-| tia_loop | TIA | ugf_cm_mhz | 13.147 |  |  | reported |
+| tia_loop | TIA | ugf_cm | 1.3164e+07 |  |  | reported |
+| tia_loop | TIA | ph_cm | -111.09 |  |  | reported |
+| tia_loop | TIA | pm_cm_deg | 68.913 | cmfb_phase_margin | at least 45 deg | met |
+| tia_loop | TIA | ugf_cm_mhz | 13.164 |  |  | reported |
 | tia_loop | TIA | t_cm_dc_db | 34.687 |  |  | reported |
 | startup | bias and TIA | settle_us | 0.47888 | bias_startup | at most 1.5 us | met |
 | startup | bias and TIA | ib_ota_ua | 9.3528 |  |  | reported |
@@ -220,73 +222,74 @@ Each block's shortest bench runs once, nominal and without mismatch samples, at 
 | comparator | comparator | t_flip | 3.544e-06 |  |  | reported |
 | comparator | comparator | v_last | 7.4655e-05 |  |  | reported |
 | comparator | comparator | v_prior | -0.0002581 |  |  | reported |
-| comparator | comparator | i_comp | 1.9933e-05 |  |  | reported |
+| comparator | comparator | i_comp | 1.9947e-05 |  |  | reported |
 | comparator | comparator | offset_mv | -0.091723 |  |  | reported (comparator_offset is the sigma of mismatch samples, which a nominal run does not give) |
 | comparator | comparator | step_mv | 0.33276 |  |  | reported |
 | comparator | comparator | decide_ns | 3.4759 |  |  | reported |
-| comparator | comparator | comp_ua | 19.933 |  |  | reported |
-| wakeup | whole loop | t_strobe1 | 2.1015e-06 |  |  | reported |
+| comparator | comparator | comp_ua | 19.947 |  |  | reported |
+| wakeup | whole loop | t_strobe1 | 2.1014e-06 |  |  | reported |
 | wakeup | whole loop | vpre | -1.22e-05 |  |  | reported |
-| wakeup | whole loop | t_ready | 4.7382e-06 |  |  | reported |
-| wakeup | whole loop | t_lna_en | 4.3476e-06 |  |  | reported |
-| wakeup | whole loop | code_final | 32 |  |  | reported |
-| wakeup | whole loop | wake_us | 4.5382 | wakeup_time | at most 5 us | met |
-| wakeup | whole loop | ready_us | 4.5382 |  |  | reported |
-| wakeup | whole loop | lna_settle_us | 0.18936 |  |  | reported |
-| wakeup | whole loop | lna_margin_us | 0.20126 | lna_settled_before_ready (project) | at least 0 us | met |
+| wakeup | whole loop | t_ready | 4.7381e-06 |  |  | reported |
+| wakeup | whole loop | t_lna_en | 4.3475e-06 |  |  | reported |
+| wakeup | whole loop | code_final | 31 |  |  | reported |
+| wakeup | whole loop | wake_us | 4.5381 | wakeup_time | at most 5 us | met |
+| wakeup | whole loop | ready_us | 4.5381 |  |  | reported |
+| wakeup | whole loop | lna_settle_us | 0.20667 |  |  | reported |
+| wakeup | whole loop | lna_margin_us | 0.18395 | lna_settled_before_ready (project) | at least 0 us | met |
 | wakeup | whole loop | offset_pre_mv | -0.0122 |  |  | reported (offset_before_trim has no limit) |
-| wakeup | whole loop | offset_signed_mv | 1.4922 |  |  | reported |
+| wakeup | whole loop | offset_signed_mv | -1.4922 |  |  | reported |
 | wakeup | whole loop | offset_trim_mv | 1.4922 | offset_after_trim | at most 15 mV | met |
-| power | whole channel | p_rx | 0.0059606 |  |  | reported |
-| power | whole channel | rx_mw | 5.9606 |  |  | reported (receive_power holds at tt only) |
-| power | whole channel | idd_pd | -6.2404e-07 |  |  | reported |
-| power | whole channel | pd_ua | 0.62404 | power_down_current | at most 2 uA | met, stretch |
+| power | whole channel | p_rx | 0.0091741 |  |  | reported |
+| power | whole channel | rx_mw | 9.1741 |  |  | reported (receive_power holds at tt only) |
+| power | whole channel | idd_pd | -6.248e-07 |  |  | reported |
+| power | whole channel | pd_ua | 0.6248 | power_down_current | at most 2 uA | met, stretch |
 
 ## ff_hot_lowv_low: ff, 85 C, 1.62 V, poly and MIM low
 
 | bench | block | figure | value | row | limit | status |
 |---|---|---|---|---|---|---|
-| s11 | front end | s11_max_db | -11.071 | s11 | at most -8 dB | met |
-| s11 | front end | s11_2g44_db | -12.393 |  |  | reported |
-| s11 | front end | gm_rf_ms | 35.758 |  |  | reported |
-| s11 | front end | s11_wide_max_db | -0.6862 | s11_wideband (project) | at most 0 dB | met |
-| noise | front end | nf_db | 4.0409 | noise_figure | at most 6 dB | met |
-| noise | front end | noise_source_pct | 39.437 |  |  | reported |
-| noise | front end | noise_tank_pct | 2.6179 |  |  | reported |
-| noise | front end | noise_transformer_pct | 13.495 |  |  | reported |
-| noise | front end | noise_degeneration_pct | 0.729 |  |  | reported |
-| noise | front end | noise_core_pct | 43.721 |  |  | reported |
-| noise | front end | nf_open_db | 4.2201 |  |  | reported |
-| noise | front end | aux_nf_cost_db | -0.17912 | balun_aux_nf_cost (project) | at most 0.7 dB | met |
-| balun | front end | imbalance_db | 0.27858 | balun_gain_imbalance | at most 1.5 dB | met |
-| balun | front end | imbalance_deg | 0.39719 | balun_phase_imbalance | at most 12 deg | met |
-| balun | front end | imbalance_open_db | 0.15518 |  |  | reported |
-| balun | front end | imbalance_open_deg | 0.56907 |  |  | reported |
-| balun | front end | aux_phase_tap_deg | -29.433 |  |  | reported |
-| balun | front end | aux_phase_n_deg | -33.601 |  |  | reported |
-| balun | front end | aux_phase_deg | 33.601 | balun_aux_phase (project) | at most 15 deg | missed |
-| balun | front end | aux_gain_db | 0.6433 | balun_aux_gain (project) | at least 1.5 dB | missed |
-| balun | front end | gm_rf_ms | 35.759 |  |  | reported |
-| balun | front end | gm_rf_n_ms | 36.223 |  |  | reported |
-| balun | front end | gm_tank_ms | 32.737 |  |  | reported |
-| gain | mixer and TIA | rf_phase_deg | 160.02 |  |  | reported |
-| gain | mixer and TIA | gm_rf_ms | 35.958 |  |  | reported |
-| gain | mixer and TIA | zt_1mhz_ohm | 4244.1 |  |  | reported |
-| gain | mixer and TIA | ip_pos | 1.2738e-05 |  |  | reported |
-| gain | mixer and TIA | in_pos | -1.4593e-05 |  |  | reported |
-| gain | mixer and TIA | ip_neg | -1.4638e-05 |  |  | reported |
-| gain | mixer and TIA | in_neg | 1.2783e-05 |  |  | reported |
-| gain | mixer and TIA | ibb_ua | 13.688 |  |  | reported |
-| gain | mixer and TIA | conv_gain_db | 35.282 | conversion_gain | at least 25 dB | met |
-| tia_loop | TIA | ugf_dm | 2.0777e+07 |  |  | reported |
-| tia_loop | TIA | ph_dm | -116.05 |  |  | reported |
-| tia_loop | TIA | pm_dm_deg | 63.951 | tia_phase_margin | at least 45 deg | met |
-| tia_loop | TIA | ugf_dm_mhz | 20.777 |  |  | reported |
+| s11 | front end | s11_max_db | -20.214 | s11 | at most -8 dB | met |
+| s11 | front end | s11_2g44_db | -30.92 |  |  | reported |
+| s11 | front end | gm_rf_ms | 51.137 |  |  | reported |
+| s11 | front end | s11_wide_max_db | -0.92587 | s11_wideband (project) | at most 0 dB | met |
+| noise | front end | temp_c | 85 |  |  | reported |
+| noise | front end | nf_db | 4.1577 | noise_figure | at most 6 dB | met |
+| noise | front end | nf_open_db | 4.1159 |  |  | reported |
+| noise | front end | aux_nf_cost_db | 0.041808 | balun_aux_nf_cost (project) | at most 0.7 dB | met |
+| noise | front end | noise_source_pct | 43.489 |  |  | reported |
+| noise | front end | noise_tank_pct | 1.8939 |  |  | reported |
+| noise | front end | noise_transformer_pct | 21.496 |  |  | reported |
+| noise | front end | noise_degeneration_pct | 0.80778 |  |  | reported |
+| noise | front end | noise_core_pct | 32.313 |  |  | reported |
+| balun | front end | imbalance_db | 0.024922 | balun_gain_imbalance | at most 1.5 dB | met |
+| balun | front end | imbalance_deg | 0.55116 | balun_phase_imbalance | at most 12 deg | met |
+| balun | front end | imbalance_open_db | 0.027421 |  |  | reported |
+| balun | front end | imbalance_open_deg | 0.19034 |  |  | reported |
+| balun | front end | aux_phase_tap_deg | -17.92 |  |  | reported |
+| balun | front end | aux_phase_n_deg | -42.84 |  |  | reported |
+| balun | front end | aux_phase_deg | 42.84 | balun_aux_phase (project) | at most 15 deg | missed |
+| balun | front end | aux_gain_db | 0.3586 | balun_aux_gain (project) | at least 1.5 dB | missed |
+| balun | front end | gm_rf_ms | 51.137 |  |  | reported |
+| balun | front end | gm_rf_n_ms | 51.232 |  |  | reported |
+| balun | front end | gm_tank_ms | 44.069 |  |  | reported |
+| gain | mixer and TIA | rf_phase_deg | 158.06 |  |  | reported |
+| gain | mixer and TIA | gm_rf_ms | 51.913 |  |  | reported |
+| gain | mixer and TIA | zt_1mhz_ohm | 4243.7 |  |  | reported |
+| gain | mixer and TIA | ip_pos | 1.4845e-05 |  |  | reported |
+| gain | mixer and TIA | in_pos | -1.6804e-05 |  |  | reported |
+| gain | mixer and TIA | ip_neg | -1.6884e-05 |  |  | reported |
+| gain | mixer and TIA | in_neg | 1.4926e-05 |  |  | reported |
+| gain | mixer and TIA | ibb_ua | 15.865 |  |  | reported |
+| gain | mixer and TIA | conv_gain_db | 36.563 | conversion_gain | at least 25 dB | met |
+| tia_loop | TIA | ugf_dm | 2.0913e+07 |  |  | reported |
+| tia_loop | TIA | ph_dm | -115.95 |  |  | reported |
+| tia_loop | TIA | pm_dm_deg | 64.048 | tia_phase_margin | at least 45 deg | met |
+| tia_loop | TIA | ugf_dm_mhz | 20.913 |  |  | reported |
 | tia_loop | TIA | t_dm_dc_db | 63.558 |  |  | reported |
-| tia_loop | TIA | ugf_cm | 1.6668e+07 |  |  | reported |
-| tia_loop | TIA | ph_cm | -113.05 |  |  | reported |
-| tia_loop | TIA | pm_cm_deg | 66.945 | cmfb_phase_margin | at least 45 deg | met |
-| tia_loop | TIA | ugf_cm_mhz | 16.668 |  |  | reported |
+| tia_loop | TIA | ugf_cm | 1.6692e+07 |  |  | reported |
+| tia_loop | TIA | ph_cm | -112.87 |  |  | reported |
+| tia_loop | TIA | pm_cm_deg | 67.126 | cmfb_phase_margin | at least 45 deg | met |
+| tia_loop | TIA | ugf_cm_mhz | 16.692 |  |  | reported |
 | tia_loop | TIA | t_cm_dc_db | 34.486 |  |  | reported |
 | startup | bias and TIA | settle_us | 0.42562 | bias_startup | at most 1.5 us | met |
 | startup | bias and TIA | ib_ota_ua | 10.946 |  |  | reported |
@@ -307,73 +310,74 @@ Each block's shortest bench runs once, nominal and without mismatch samples, at 
 | comparator | comparator | t_flip | 3.5438e-06 |  |  | reported |
 | comparator | comparator | v_last | 0.00012932 |  |  | reported |
 | comparator | comparator | v_prior | -0.00015477 |  |  | reported |
-| comparator | comparator | i_comp | 2.3098e-05 |  |  | reported |
+| comparator | comparator | i_comp | 2.3114e-05 |  |  | reported |
 | comparator | comparator | offset_mv | -0.012725 |  |  | reported (comparator_offset is the sigma of mismatch samples, which a nominal run does not give) |
 | comparator | comparator | step_mv | 0.28409 |  |  | reported |
 | comparator | comparator | decide_ns | 3.3259 |  |  | reported |
-| comparator | comparator | comp_ua | 23.098 |  |  | reported |
-| wakeup | whole loop | t_strobe1 | 2.1015e-06 |  |  | reported |
+| comparator | comparator | comp_ua | 23.114 |  |  | reported |
+| wakeup | whole loop | t_strobe1 | 2.1014e-06 |  |  | reported |
 | wakeup | whole loop | vpre | -1.3295e-05 |  |  | reported |
-| wakeup | whole loop | t_ready | 4.7382e-06 |  |  | reported |
-| wakeup | whole loop | t_lna_en | 4.3476e-06 |  |  | reported |
-| wakeup | whole loop | code_final | 32 |  |  | reported |
-| wakeup | whole loop | wake_us | 4.5382 | wakeup_time | at most 5 us | met |
-| wakeup | whole loop | ready_us | 4.5382 |  |  | reported |
-| wakeup | whole loop | lna_settle_us | 0.14786 |  |  | reported |
-| wakeup | whole loop | lna_margin_us | 0.24276 | lna_settled_before_ready (project) | at least 0 us | met |
+| wakeup | whole loop | t_ready | 4.7381e-06 |  |  | reported |
+| wakeup | whole loop | t_lna_en | 4.3475e-06 |  |  | reported |
+| wakeup | whole loop | code_final | 31 |  |  | reported |
+| wakeup | whole loop | wake_us | 4.5381 | wakeup_time | at most 5 us | met |
+| wakeup | whole loop | ready_us | 4.5381 |  |  | reported |
+| wakeup | whole loop | lna_settle_us | 0.16321 |  |  | reported |
+| wakeup | whole loop | lna_margin_us | 0.22741 | lna_settled_before_ready (project) | at least 0 us | met |
 | wakeup | whole loop | offset_pre_mv | -0.013295 |  |  | reported (offset_before_trim has no limit) |
-| wakeup | whole loop | offset_signed_mv | 1.4882 |  |  | reported |
+| wakeup | whole loop | offset_signed_mv | -1.4882 |  |  | reported |
 | wakeup | whole loop | offset_trim_mv | 1.4882 | offset_after_trim | at most 15 mV | met |
-| power | whole channel | p_rx | 0.0069901 |  |  | reported |
-| power | whole channel | rx_mw | 6.9901 |  |  | reported (receive_power holds at tt only) |
-| power | whole channel | idd_pd | -6.7037e-07 |  |  | reported |
-| power | whole channel | pd_ua | 0.67037 | power_down_current | at most 2 uA | met, stretch |
+| power | whole channel | p_rx | 0.010761 |  |  | reported |
+| power | whole channel | rx_mw | 10.761 |  |  | reported (receive_power holds at tt only) |
+| power | whole channel | idd_pd | -6.248e-07 |  |  | reported |
+| power | whole channel | pd_ua | 0.6248 | power_down_current | at most 2 uA | met, stretch |
 
 ## ss_cold_low: ss, -40 C, 1.62 V, poly and MIM low
 
 | bench | block | figure | value | row | limit | status |
 |---|---|---|---|---|---|---|
-| s11 | front end | s11_max_db | -10.531 | s11 | at most -8 dB | met |
-| s11 | front end | s11_2g44_db | -11.938 |  |  | reported |
-| s11 | front end | gm_rf_ms | 45.317 |  |  | reported |
-| s11 | front end | s11_wide_max_db | -0.68618 | s11_wideband (project) | at most 0 dB | met |
-| noise | front end | nf_db | 3.4631 | noise_figure | at most 6 dB | met |
-| noise | front end | noise_source_pct | 45.05 |  |  | reported |
-| noise | front end | noise_tank_pct | 1.9465 |  |  | reported |
-| noise | front end | noise_transformer_pct | 15.4 |  |  | reported |
-| noise | front end | noise_degeneration_pct | 0.875 |  |  | reported |
-| noise | front end | noise_core_pct | 36.729 |  |  | reported |
-| noise | front end | nf_open_db | 3.5716 |  |  | reported |
-| noise | front end | aux_nf_cost_db | -0.10851 | balun_aux_nf_cost (project) | at most 0.7 dB | met |
-| balun | front end | imbalance_db | 0.28237 | balun_gain_imbalance | at most 1.5 dB | met |
-| balun | front end | imbalance_deg | 0.35915 | balun_phase_imbalance | at most 12 deg | met |
-| balun | front end | imbalance_open_db | 0.15526 |  |  | reported |
-| balun | front end | imbalance_open_deg | 0.57767 |  |  | reported |
-| balun | front end | aux_phase_tap_deg | -20.602 |  |  | reported |
-| balun | front end | aux_phase_n_deg | -25.733 |  |  | reported |
-| balun | front end | aux_phase_deg | 25.733 | balun_aux_phase (project) | at most 15 deg | missed |
-| balun | front end | aux_gain_db | 0.68778 | balun_aux_gain (project) | at least 1.5 dB | missed |
-| balun | front end | gm_rf_ms | 45.318 |  |  | reported |
-| balun | front end | gm_rf_n_ms | 45.988 |  |  | reported |
-| balun | front end | gm_tank_ms | 34.132 |  |  | reported |
-| gain | mixer and TIA | rf_phase_deg | 156.98 |  |  | reported |
-| gain | mixer and TIA | gm_rf_ms | 45.565 |  |  | reported |
-| gain | mixer and TIA | zt_1mhz_ohm | 3804.9 |  |  | reported |
-| gain | mixer and TIA | ip_pos | 1.7285e-05 |  |  | reported |
-| gain | mixer and TIA | in_pos | -1.9876e-05 |  |  | reported |
-| gain | mixer and TIA | ip_neg | -1.9919e-05 |  |  | reported |
-| gain | mixer and TIA | in_neg | 1.7327e-05 |  |  | reported |
-| gain | mixer and TIA | ibb_ua | 18.602 |  |  | reported |
-| gain | mixer and TIA | conv_gain_db | 36.998 | conversion_gain | at least 25 dB | met |
-| tia_loop | TIA | ugf_dm | 2.9944e+07 |  |  | reported |
-| tia_loop | TIA | ph_dm | -115.36 |  |  | reported |
-| tia_loop | TIA | pm_dm_deg | 64.644 | tia_phase_margin | at least 45 deg | met |
-| tia_loop | TIA | ugf_dm_mhz | 29.944 |  |  | reported |
+| s11 | front end | s11_max_db | -16.811 | s11 | at most -8 dB | met |
+| s11 | front end | s11_2g44_db | -20.448 |  |  | reported |
+| s11 | front end | gm_rf_ms | 67.784 |  |  | reported |
+| s11 | front end | s11_wide_max_db | -0.92585 | s11_wideband (project) | at most 0 dB | met |
+| noise | front end | temp_c | -40 |  |  | reported |
+| noise | front end | nf_db | 2.7715 | noise_figure | at most 6 dB | met |
+| noise | front end | nf_open_db | 2.7017 |  |  | reported |
+| noise | front end | aux_nf_cost_db | 0.069825 | balun_aux_nf_cost (project) | at most 0.7 dB | met |
+| noise | front end | noise_source_pct | 47.376 |  |  | reported |
+| noise | front end | noise_tank_pct | 1.3517 |  |  | reported |
+| noise | front end | noise_transformer_pct | 23.406 |  |  | reported |
+| noise | front end | noise_degeneration_pct | 0.93668 |  |  | reported |
+| noise | front end | noise_core_pct | 26.929 |  |  | reported |
+| balun | front end | imbalance_db | 0.032061 | balun_gain_imbalance | at most 1.5 dB | met |
+| balun | front end | imbalance_deg | 0.55282 | balun_phase_imbalance | at most 12 deg | met |
+| balun | front end | imbalance_open_db | 0.02951 |  |  | reported |
+| balun | front end | imbalance_open_deg | 0.20382 |  |  | reported |
+| balun | front end | aux_phase_tap_deg | -0.49431 |  |  | reported |
+| balun | front end | aux_phase_n_deg | -27.23 |  |  | reported |
+| balun | front end | aux_phase_deg | 27.23 | balun_aux_phase (project) | at most 15 deg | missed |
+| balun | front end | aux_gain_db | 0.43948 | balun_aux_gain (project) | at least 1.5 dB | missed |
+| balun | front end | gm_rf_ms | 67.784 |  |  | reported |
+| balun | front end | gm_rf_n_ms | 67.969 |  |  | reported |
+| balun | front end | gm_tank_ms | 48.158 |  |  | reported |
+| gain | mixer and TIA | rf_phase_deg | 154.24 |  |  | reported |
+| gain | mixer and TIA | gm_rf_ms | 68.92 |  |  | reported |
+| gain | mixer and TIA | zt_1mhz_ohm | 3804.7 |  |  | reported |
+| gain | mixer and TIA | ip_pos | 2.2414e-05 |  |  | reported |
+| gain | mixer and TIA | in_pos | -2.522e-05 |  |  | reported |
+| gain | mixer and TIA | ip_neg | -2.5296e-05 |  |  | reported |
+| gain | mixer and TIA | in_neg | 2.249e-05 |  |  | reported |
+| gain | mixer and TIA | ibb_ua | 23.855 |  |  | reported |
+| gain | mixer and TIA | conv_gain_db | 39.158 | conversion_gain | at least 25 dB | met |
+| tia_loop | TIA | ugf_dm | 3.0149e+07 |  |  | reported |
+| tia_loop | TIA | ph_dm | -115.25 |  |  | reported |
+| tia_loop | TIA | pm_dm_deg | 64.751 | tia_phase_margin | at least 45 deg | met |
+| tia_loop | TIA | ugf_dm_mhz | 30.149 |  |  | reported |
 | tia_loop | TIA | t_dm_dc_db | 68.802 |  |  | reported |
-| tia_loop | TIA | ugf_cm | 2.3624e+07 |  |  | reported |
-| tia_loop | TIA | ph_cm | -111.16 |  |  | reported |
-| tia_loop | TIA | pm_cm_deg | 68.839 | cmfb_phase_margin | at least 45 deg | met |
-| tia_loop | TIA | ugf_cm_mhz | 23.624 |  |  | reported |
+| tia_loop | TIA | ugf_cm | 2.3662e+07 |  |  | reported |
+| tia_loop | TIA | ph_cm | -110.96 |  |  | reported |
+| tia_loop | TIA | pm_cm_deg | 69.039 | cmfb_phase_margin | at least 45 deg | met |
+| tia_loop | TIA | ugf_cm_mhz | 23.662 |  |  | reported |
 | tia_loop | TIA | t_cm_dc_db | 32.256 |  |  | reported |
 | startup | bias and TIA | settle_us | 0.4223 | bias_startup | at most 1.5 us | met |
 | startup | bias and TIA | ib_ota_ua | 12.001 |  |  | reported |
@@ -394,73 +398,74 @@ Each block's shortest bench runs once, nominal and without mismatch samples, at 
 | comparator | comparator | t_flip | 3.5502e-06 |  |  | reported |
 | comparator | comparator | v_last | 0.00013855 |  |  | reported |
 | comparator | comparator | v_prior | -0.00011294 |  |  | reported |
-| comparator | comparator | i_comp | 2.4601e-05 |  |  | reported |
+| comparator | comparator | i_comp | 2.4594e-05 |  |  | reported |
 | comparator | comparator | offset_mv | 0.012806 |  |  | reported (comparator_offset is the sigma of mismatch samples, which a nominal run does not give) |
 | comparator | comparator | step_mv | 0.25149 |  |  | reported |
-| comparator | comparator | decide_ns | 9.7359 |  |  | reported |
-| comparator | comparator | comp_ua | 24.601 |  |  | reported |
-| wakeup | whole loop | t_strobe1 | 2.1015e-06 |  |  | reported |
+| comparator | comparator | decide_ns | 9.7329 |  |  | reported |
+| comparator | comparator | comp_ua | 24.594 |  |  | reported |
+| wakeup | whole loop | t_strobe1 | 2.1014e-06 |  |  | reported |
 | wakeup | whole loop | vpre | -3.6662e-05 |  |  | reported |
-| wakeup | whole loop | t_ready | 4.7382e-06 |  |  | reported |
-| wakeup | whole loop | t_lna_en | 4.3476e-06 |  |  | reported |
+| wakeup | whole loop | t_ready | 4.7381e-06 |  |  | reported |
+| wakeup | whole loop | t_lna_en | 4.3475e-06 |  |  | reported |
 | wakeup | whole loop | code_final | 32 |  |  | reported |
-| wakeup | whole loop | wake_us | 4.5382 | wakeup_time | at most 5 us | met |
-| wakeup | whole loop | ready_us | 4.5382 |  |  | reported |
-| wakeup | whole loop | lna_settle_us | 0.15686 |  |  | reported |
-| wakeup | whole loop | lna_margin_us | 0.23376 | lna_settled_before_ready (project) | at least 0 us | met |
+| wakeup | whole loop | wake_us | 4.5381 | wakeup_time | at most 5 us | met |
+| wakeup | whole loop | ready_us | 4.5381 |  |  | reported |
+| wakeup | whole loop | lna_settle_us | 0.17162 |  |  | reported |
+| wakeup | whole loop | lna_margin_us | 0.21901 | lna_settled_before_ready (project) | at least 0 us | met |
 | wakeup | whole loop | offset_pre_mv | -0.036662 |  |  | reported (offset_before_trim has no limit) |
 | wakeup | whole loop | offset_signed_mv | 1.4344 |  |  | reported |
 | wakeup | whole loop | offset_trim_mv | 1.4344 | offset_after_trim | at most 15 mV | met |
-| power | whole channel | p_rx | 0.0086734 |  |  | reported |
-| power | whole channel | rx_mw | 8.6734 |  |  | reported (receive_power holds at tt only) |
-| power | whole channel | idd_pd | -2.4304e-10 |  |  | reported |
-| power | whole channel | pd_ua | 0.00024304 |  |  | reported (power_down_current holds at 85 C) |
+| power | whole channel | p_rx | 0.013676 |  |  | reported |
+| power | whole channel | rx_mw | 13.676 |  |  | reported (receive_power holds at tt only) |
+| power | whole channel | idd_pd | -2.4281e-10 |  |  | reported |
+| power | whole channel | pd_ua | 0.00024281 |  |  | reported (power_down_current holds at 85 C) |
 
 ## ss_hot_low: ss, 85 C, 1.62 V, poly and MIM low
 
 | bench | block | figure | value | row | limit | status |
 |---|---|---|---|---|---|---|
-| s11 | front end | s11_max_db | -10.822 | s11 | at most -8 dB | met |
-| s11 | front end | s11_2g44_db | -12.206 |  |  | reported |
-| s11 | front end | gm_rf_ms | 38.02 |  |  | reported |
-| s11 | front end | s11_wide_max_db | -0.68619 | s11_wideband (project) | at most 0 dB | met |
-| noise | front end | nf_db | 3.8473 | noise_figure | at most 6 dB | met |
-| noise | front end | noise_source_pct | 41.236 |  |  | reported |
-| noise | front end | noise_tank_pct | 2.3875 |  |  | reported |
-| noise | front end | noise_transformer_pct | 14.071 |  |  | reported |
-| noise | front end | noise_degeneration_pct | 0.79988 |  |  | reported |
-| noise | front end | noise_core_pct | 41.506 |  |  | reported |
-| noise | front end | nf_open_db | 3.9879 |  |  | reported |
-| noise | front end | aux_nf_cost_db | -0.14067 | balun_aux_nf_cost (project) | at most 0.7 dB | met |
-| balun | front end | imbalance_db | 0.28575 | balun_gain_imbalance | at most 1.5 dB | met |
-| balun | front end | imbalance_deg | 0.4242 | balun_phase_imbalance | at most 12 deg | met |
-| balun | front end | imbalance_open_db | 0.15517 |  |  | reported |
-| balun | front end | imbalance_open_deg | 0.57132 |  |  | reported |
-| balun | front end | aux_phase_tap_deg | -30.717 |  |  | reported |
-| balun | front end | aux_phase_n_deg | -35.025 |  |  | reported |
-| balun | front end | aux_phase_deg | 35.025 | balun_aux_phase (project) | at most 15 deg | missed |
-| balun | front end | aux_gain_db | 0.66069 | balun_aux_gain (project) | at least 1.5 dB | missed |
-| balun | front end | gm_rf_ms | 38.02 |  |  | reported |
-| balun | front end | gm_rf_n_ms | 38.508 |  |  | reported |
-| balun | front end | gm_tank_ms | 36.419 |  |  | reported |
-| gain | mixer and TIA | rf_phase_deg | 159.33 |  |  | reported |
-| gain | mixer and TIA | gm_rf_ms | 38.18 |  |  | reported |
-| gain | mixer and TIA | zt_1mhz_ohm | 4006.3 |  |  | reported |
-| gain | mixer and TIA | ip_pos | 1.3328e-05 |  |  | reported |
-| gain | mixer and TIA | in_pos | -1.6553e-05 |  |  | reported |
-| gain | mixer and TIA | ip_neg | -1.6596e-05 |  |  | reported |
-| gain | mixer and TIA | in_neg | 1.3371e-05 |  |  | reported |
-| gain | mixer and TIA | ibb_ua | 14.962 |  |  | reported |
-| gain | mixer and TIA | conv_gain_db | 35.555 | conversion_gain | at least 25 dB | met |
-| tia_loop | TIA | ugf_dm | 2.1821e+07 |  |  | reported |
-| tia_loop | TIA | ph_dm | -116.26 |  |  | reported |
-| tia_loop | TIA | pm_dm_deg | 63.744 | tia_phase_margin | at least 45 deg | met |
-| tia_loop | TIA | ugf_dm_mhz | 21.821 |  |  | reported |
+| s11 | front end | s11_max_db | -21.486 | s11 | at most -8 dB | met |
+| s11 | front end | s11_2g44_db | -30.125 |  |  | reported |
+| s11 | front end | gm_rf_ms | 54.153 |  |  | reported |
+| s11 | front end | s11_wide_max_db | -0.92586 | s11_wideband (project) | at most 0 dB | met |
+| noise | front end | temp_c | 85 |  |  | reported |
+| noise | front end | nf_db | 4.0409 | noise_figure | at most 6 dB | met |
+| noise | front end | nf_open_db | 3.9737 |  |  | reported |
+| noise | front end | aux_nf_cost_db | 0.067245 | balun_aux_nf_cost (project) | at most 0.7 dB | met |
+| noise | front end | noise_source_pct | 44.574 |  |  | reported |
+| noise | front end | noise_tank_pct | 1.6837 |  |  | reported |
+| noise | front end | noise_transformer_pct | 21.934 |  |  | reported |
+| noise | front end | noise_degeneration_pct | 0.87894 |  |  | reported |
+| noise | front end | noise_core_pct | 30.93 |  |  | reported |
+| balun | front end | imbalance_db | 0.027965 | balun_gain_imbalance | at most 1.5 dB | met |
+| balun | front end | imbalance_deg | 0.55233 | balun_phase_imbalance | at most 12 deg | met |
+| balun | front end | imbalance_open_db | 0.028399 |  |  | reported |
+| balun | front end | imbalance_open_deg | 0.19477 |  |  | reported |
+| balun | front end | aux_phase_tap_deg | -17.564 |  |  | reported |
+| balun | front end | aux_phase_n_deg | -42.261 |  |  | reported |
+| balun | front end | aux_phase_deg | 42.261 | balun_aux_phase (project) | at most 15 deg | missed |
+| balun | front end | aux_gain_db | 0.39786 | balun_aux_gain (project) | at least 1.5 dB | missed |
+| balun | front end | gm_rf_ms | 54.153 |  |  | reported |
+| balun | front end | gm_rf_n_ms | 54.253 |  |  | reported |
+| balun | front end | gm_tank_ms | 48.8 |  |  | reported |
+| gain | mixer and TIA | rf_phase_deg | 158.85 |  |  | reported |
+| gain | mixer and TIA | gm_rf_ms | 54.827 |  |  | reported |
+| gain | mixer and TIA | zt_1mhz_ohm | 4005.9 |  |  | reported |
+| gain | mixer and TIA | ip_pos | 1.574e-05 |  |  | reported |
+| gain | mixer and TIA | in_pos | -1.9157e-05 |  |  | reported |
+| gain | mixer and TIA | ip_neg | -1.9236e-05 |  |  | reported |
+| gain | mixer and TIA | in_neg | 1.5819e-05 |  |  | reported |
+| gain | mixer and TIA | ibb_ua | 17.488 |  |  | reported |
+| gain | mixer and TIA | conv_gain_db | 36.909 | conversion_gain | at least 25 dB | met |
+| tia_loop | TIA | ugf_dm | 2.1966e+07 |  |  | reported |
+| tia_loop | TIA | ph_dm | -116.16 |  |  | reported |
+| tia_loop | TIA | pm_dm_deg | 63.84 | tia_phase_margin | at least 45 deg | met |
+| tia_loop | TIA | ugf_dm_mhz | 21.966 |  |  | reported |
 | tia_loop | TIA | t_dm_dc_db | 64.094 |  |  | reported |
-| tia_loop | TIA | ugf_cm | 1.7634e+07 |  |  | reported |
-| tia_loop | TIA | ph_cm | -113.94 |  |  | reported |
-| tia_loop | TIA | pm_cm_deg | 66.062 | cmfb_phase_margin | at least 45 deg | met |
-| tia_loop | TIA | ugf_cm_mhz | 17.634 |  |  | reported |
+| tia_loop | TIA | ugf_cm | 1.766e+07 |  |  | reported |
+| tia_loop | TIA | ph_cm | -113.76 |  |  | reported |
+| tia_loop | TIA | pm_cm_deg | 66.244 | cmfb_phase_margin | at least 45 deg | met |
+| tia_loop | TIA | ugf_cm_mhz | 17.66 |  |  | reported |
 | tia_loop | TIA | t_cm_dc_db | 34.603 |  |  | reported |
 | startup | bias and TIA | settle_us | 0.42436 | bias_startup | at most 1.5 us | met |
 | startup | bias and TIA | ib_ota_ua | 11.628 |  |  | reported |
@@ -481,73 +486,74 @@ Each block's shortest bench runs once, nominal and without mismatch samples, at 
 | comparator | comparator | t_flip | 3.5449e-06 |  |  | reported |
 | comparator | comparator | v_last | 0.00013306 |  |  | reported |
 | comparator | comparator | v_prior | -0.00013295 |  |  | reported |
-| comparator | comparator | i_comp | 2.433e-05 |  |  | reported |
+| comparator | comparator | i_comp | 2.4321e-05 |  |  | reported |
 | comparator | comparator | offset_mv | 5.695e-05 |  |  | reported (comparator_offset is the sigma of mismatch samples, which a nominal run does not give) |
 | comparator | comparator | step_mv | 0.26601 |  |  | reported |
 | comparator | comparator | decide_ns | 4.3709 |  |  | reported |
-| comparator | comparator | comp_ua | 24.33 |  |  | reported |
-| wakeup | whole loop | t_strobe1 | 2.1015e-06 |  |  | reported |
+| comparator | comparator | comp_ua | 24.321 |  |  | reported |
+| wakeup | whole loop | t_strobe1 | 2.1014e-06 |  |  | reported |
 | wakeup | whole loop | vpre | -2.2659e-05 |  |  | reported |
-| wakeup | whole loop | t_ready | 4.7382e-06 |  |  | reported |
-| wakeup | whole loop | t_lna_en | 4.3476e-06 |  |  | reported |
+| wakeup | whole loop | t_ready | 4.7381e-06 |  |  | reported |
+| wakeup | whole loop | t_lna_en | 4.3475e-06 |  |  | reported |
 | wakeup | whole loop | code_final | 32 |  |  | reported |
-| wakeup | whole loop | wake_us | 4.5382 | wakeup_time | at most 5 us | met |
-| wakeup | whole loop | ready_us | 4.5382 |  |  | reported |
-| wakeup | whole loop | lna_settle_us | 0.15286 |  |  | reported |
-| wakeup | whole loop | lna_margin_us | 0.23776 | lna_settled_before_ready (project) | at least 0 us | met |
+| wakeup | whole loop | wake_us | 4.5381 | wakeup_time | at most 5 us | met |
+| wakeup | whole loop | ready_us | 4.5381 |  |  | reported |
+| wakeup | whole loop | lna_settle_us | 0.16769 |  |  | reported |
+| wakeup | whole loop | lna_margin_us | 0.22293 | lna_settled_before_ready (project) | at least 0 us | met |
 | wakeup | whole loop | offset_pre_mv | -0.022659 |  |  | reported (offset_before_trim has no limit) |
 | wakeup | whole loop | offset_signed_mv | 1.4937 |  |  | reported |
 | wakeup | whole loop | offset_trim_mv | 1.4937 | offset_after_trim | at most 15 mV | met |
-| power | whole channel | p_rx | 0.0086277 |  |  | reported |
-| power | whole channel | rx_mw | 8.6277 |  |  | reported (receive_power holds at tt only) |
-| power | whole channel | idd_pd | -1.4074e-08 |  |  | reported |
-| power | whole channel | pd_ua | 0.014075 | power_down_current | at most 2 uA | met, stretch |
+| power | whole channel | p_rx | 0.013567 |  |  | reported |
+| power | whole channel | rx_mw | 13.567 |  |  | reported (receive_power holds at tt only) |
+| power | whole channel | idd_pd | -1.3313e-08 |  |  | reported |
+| power | whole channel | pd_ua | 0.013313 | power_down_current | at most 2 uA | met, stretch |
 
 ## ff_cold_high: ff, -40 C, 1.98 V, poly and MIM high
 
 | bench | block | figure | value | row | limit | status |
 |---|---|---|---|---|---|---|
-| s11 | front end | s11_max_db | -14.239 | s11 | at most -8 dB | met |
-| s11 | front end | s11_2g44_db | -15.18 |  |  | reported |
-| s11 | front end | gm_rf_ms | 36.624 |  |  | reported |
-| s11 | front end | s11_wide_max_db | -0.68614 | s11_wideband (project) | at most 0 dB | met |
-| noise | front end | nf_db | 4.2306 | noise_figure | at most 6 dB | met |
-| noise | front end | noise_source_pct | 37.752 |  |  | reported |
-| noise | front end | noise_tank_pct | 2.3112 |  |  | reported |
-| noise | front end | noise_transformer_pct | 12.57 |  |  | reported |
-| noise | front end | noise_degeneration_pct | 0.60352 |  |  | reported |
-| noise | front end | noise_core_pct | 46.764 |  |  | reported |
-| noise | front end | nf_open_db | 4.4536 |  |  | reported |
-| noise | front end | aux_nf_cost_db | -0.22297 | balun_aux_nf_cost (project) | at most 0.7 dB | met |
-| balun | front end | imbalance_db | 0.36832 | balun_gain_imbalance | at most 1.5 dB | met |
-| balun | front end | imbalance_deg | 0.26114 | balun_phase_imbalance | at most 12 deg | met |
-| balun | front end | imbalance_open_db | 0.1798 |  |  | reported |
-| balun | front end | imbalance_open_deg | 0.59024 |  |  | reported |
-| balun | front end | aux_phase_tap_deg | -19.198 |  |  | reported |
-| balun | front end | aux_phase_n_deg | -18.921 |  |  | reported |
-| balun | front end | aux_phase_deg | 19.198 | balun_aux_phase (project) | at most 15 deg | missed |
-| balun | front end | aux_gain_db | 1.0446 | balun_aux_gain (project) | at least 1.5 dB | missed |
-| balun | front end | gm_rf_ms | 36.624 |  |  | reported |
-| balun | front end | gm_rf_n_ms | 37.529 |  |  | reported |
-| balun | front end | gm_tank_ms | 17.366 |  |  | reported |
-| gain | mixer and TIA | rf_phase_deg | 141.29 |  |  | reported |
-| gain | mixer and TIA | gm_rf_ms | 36.639 |  |  | reported |
-| gain | mixer and TIA | zt_1mhz_ohm | 4855 |  |  | reported |
-| gain | mixer and TIA | ip_pos | 1.2435e-05 |  |  | reported |
-| gain | mixer and TIA | in_pos | -1.3856e-05 |  |  | reported |
-| gain | mixer and TIA | ip_neg | -1.3897e-05 |  |  | reported |
-| gain | mixer and TIA | in_neg | 1.2475e-05 |  |  | reported |
-| gain | mixer and TIA | ibb_ua | 13.166 |  |  | reported |
-| gain | mixer and TIA | conv_gain_db | 36.113 | conversion_gain | at least 25 dB | met |
-| tia_loop | TIA | ugf_dm | 1.9382e+07 |  |  | reported |
-| tia_loop | TIA | ph_dm | -110.63 |  |  | reported |
-| tia_loop | TIA | pm_dm_deg | 69.374 | tia_phase_margin | at least 45 deg | met |
-| tia_loop | TIA | ugf_dm_mhz | 19.382 |  |  | reported |
+| s11 | front end | s11_max_db | -14.704 | s11 | at most -8 dB | met |
+| s11 | front end | s11_2g44_db | -18.305 |  |  | reported |
+| s11 | front end | gm_rf_ms | 56.797 |  |  | reported |
+| s11 | front end | s11_wide_max_db | -0.92585 | s11_wideband (project) | at most 0 dB | met |
+| noise | front end | temp_c | -40 |  |  | reported |
+| noise | front end | nf_db | 3.3681 | noise_figure | at most 6 dB | met |
+| noise | front end | nf_open_db | 3.2504 |  |  | reported |
+| noise | front end | aux_nf_cost_db | 0.1177 | balun_aux_nf_cost (project) | at most 0.7 dB | met |
+| noise | front end | noise_source_pct | 40.692 |  |  | reported |
+| noise | front end | noise_tank_pct | 1.7587 |  |  | reported |
+| noise | front end | noise_transformer_pct | 19.558 |  |  | reported |
+| noise | front end | noise_degeneration_pct | 0.64212 |  |  | reported |
+| noise | front end | noise_core_pct | 37.349 |  |  | reported |
+| balun | front end | imbalance_db | 0.01265 | balun_gain_imbalance | at most 1.5 dB | met |
+| balun | front end | imbalance_deg | 0.36854 | balun_phase_imbalance | at most 12 deg | met |
+| balun | front end | imbalance_open_db | 0.0042304 |  |  | reported |
+| balun | front end | imbalance_open_deg | 0.15599 |  |  | reported |
+| balun | front end | aux_phase_tap_deg | 4.5047 |  |  | reported |
+| balun | front end | aux_phase_n_deg | -15.933 |  |  | reported |
+| balun | front end | aux_phase_deg | 15.933 | balun_aux_phase (project) | at most 15 deg | missed |
+| balun | front end | aux_gain_db | 0.63307 | balun_aux_gain (project) | at least 1.5 dB | missed |
+| balun | front end | gm_rf_ms | 56.797 |  |  | reported |
+| balun | front end | gm_rf_n_ms | 56.984 |  |  | reported |
+| balun | front end | gm_tank_ms | 25.551 |  |  | reported |
+| gain | mixer and TIA | rf_phase_deg | 134.98 |  |  | reported |
+| gain | mixer and TIA | gm_rf_ms | 57.663 |  |  | reported |
+| gain | mixer and TIA | zt_1mhz_ohm | 4854.5 |  |  | reported |
+| gain | mixer and TIA | ip_pos | 1.6293e-05 |  |  | reported |
+| gain | mixer and TIA | in_pos | -1.7869e-05 |  |  | reported |
+| gain | mixer and TIA | ip_neg | -1.7938e-05 |  |  | reported |
+| gain | mixer and TIA | in_neg | 1.6362e-05 |  |  | reported |
+| gain | mixer and TIA | ibb_ua | 17.115 |  |  | reported |
+| gain | mixer and TIA | conv_gain_db | 38.391 | conversion_gain | at least 25 dB | met |
+| tia_loop | TIA | ugf_dm | 1.9519e+07 |  |  | reported |
+| tia_loop | TIA | ph_dm | -110.83 |  |  | reported |
+| tia_loop | TIA | pm_dm_deg | 69.169 | tia_phase_margin | at least 45 deg | met |
+| tia_loop | TIA | ugf_dm_mhz | 19.519 |  |  | reported |
 | tia_loop | TIA | t_dm_dc_db | 69.196 |  |  | reported |
-| tia_loop | TIA | ugf_cm | 1.5703e+07 |  |  | reported |
-| tia_loop | TIA | ph_cm | -105.89 |  |  | reported |
-| tia_loop | TIA | pm_cm_deg | 74.112 | cmfb_phase_margin | at least 45 deg | met |
-| tia_loop | TIA | ugf_cm_mhz | 15.703 |  |  | reported |
+| tia_loop | TIA | ugf_cm | 1.5723e+07 |  |  | reported |
+| tia_loop | TIA | ph_cm | -105.73 |  |  | reported |
+| tia_loop | TIA | pm_cm_deg | 74.267 | cmfb_phase_margin | at least 45 deg | met |
+| tia_loop | TIA | ugf_cm_mhz | 15.723 |  |  | reported |
 | tia_loop | TIA | t_cm_dc_db | 37.78 |  |  | reported |
 | startup | bias and TIA | settle_us | 0.47307 | bias_startup | at most 1.5 us | met |
 | startup | bias and TIA | ib_ota_ua | 8.826 |  |  | reported |
@@ -568,73 +574,74 @@ Each block's shortest bench runs once, nominal and without mismatch samples, at 
 | comparator | comparator | t_flip | 3.5425e-06 |  |  | reported |
 | comparator | comparator | v_last | 2.141e-05 |  |  | reported |
 | comparator | comparator | v_prior | -0.00033645 |  |  | reported |
-| comparator | comparator | i_comp | 1.9106e-05 |  |  | reported |
+| comparator | comparator | i_comp | 1.9092e-05 |  |  | reported |
 | comparator | comparator | offset_mv | -0.15752 |  |  | reported (comparator_offset is the sigma of mismatch samples, which a nominal run does not give) |
 | comparator | comparator | step_mv | 0.35786 |  |  | reported |
 | comparator | comparator | decide_ns | 1.9869 |  |  | reported |
-| comparator | comparator | comp_ua | 19.106 |  |  | reported |
-| wakeup | whole loop | t_strobe1 | 2.1015e-06 |  |  | reported |
-| wakeup | whole loop | vpre | -8.5574e-06 |  |  | reported |
-| wakeup | whole loop | t_ready | 4.7382e-06 |  |  | reported |
-| wakeup | whole loop | t_lna_en | 4.3476e-06 |  |  | reported |
-| wakeup | whole loop | code_final | 32 |  |  | reported |
-| wakeup | whole loop | wake_us | 4.5382 | wakeup_time | at most 5 us | met |
-| wakeup | whole loop | ready_us | 4.5382 |  |  | reported |
-| wakeup | whole loop | lna_settle_us | 0.22971 |  |  | reported |
-| wakeup | whole loop | lna_margin_us | 0.16091 | lna_settled_before_ready (project) | at least 0 us | met |
-| wakeup | whole loop | offset_pre_mv | -0.0085574 |  |  | reported (offset_before_trim has no limit) |
-| wakeup | whole loop | offset_signed_mv | 1.5256 |  |  | reported |
+| comparator | comparator | comp_ua | 19.092 |  |  | reported |
+| wakeup | whole loop | t_strobe1 | 2.1014e-06 |  |  | reported |
+| wakeup | whole loop | vpre | -8.5576e-06 |  |  | reported |
+| wakeup | whole loop | t_ready | 4.7381e-06 |  |  | reported |
+| wakeup | whole loop | t_lna_en | 4.3475e-06 |  |  | reported |
+| wakeup | whole loop | code_final | 31 |  |  | reported |
+| wakeup | whole loop | wake_us | 4.5381 | wakeup_time | at most 5 us | met |
+| wakeup | whole loop | ready_us | 4.5381 |  |  | reported |
+| wakeup | whole loop | lna_settle_us | 0.24882 |  |  | reported |
+| wakeup | whole loop | lna_margin_us | 0.1418 | lna_settled_before_ready (project) | at least 0 us | met |
+| wakeup | whole loop | offset_pre_mv | -0.0085576 |  |  | reported (offset_before_trim has no limit) |
+| wakeup | whole loop | offset_signed_mv | -1.5256 |  |  | reported |
 | wakeup | whole loop | offset_trim_mv | 1.5256 | offset_after_trim | at most 15 mV | met |
-| power | whole channel | p_rx | 0.0069952 |  |  | reported |
-| power | whole channel | rx_mw | 6.9952 |  |  | reported (receive_power holds at tt only) |
-| power | whole channel | idd_pd | -1.8812e-09 |  |  | reported |
-| power | whole channel | pd_ua | 0.0018812 |  |  | reported (power_down_current holds at 85 C) |
+| power | whole channel | p_rx | 0.010655 |  |  | reported |
+| power | whole channel | rx_mw | 10.655 |  |  | reported (receive_power holds at tt only) |
+| power | whole channel | idd_pd | -1.8813e-09 |  |  | reported |
+| power | whole channel | pd_ua | 0.0018813 |  |  | reported (power_down_current holds at 85 C) |
 
 ## ff_hot_high: ff, 85 C, 1.98 V, poly and MIM high
 
 | bench | block | figure | value | row | limit | status |
 |---|---|---|---|---|---|---|
-| s11 | front end | s11_max_db | -13.152 | s11 | at most -8 dB | met |
-| s11 | front end | s11_2g44_db | -13.709 |  |  | reported |
-| s11 | front end | gm_rf_ms | 29.785 |  |  | reported |
-| s11 | front end | s11_wide_max_db | -0.68615 | s11_wideband (project) | at most 0 dB | met |
-| noise | front end | nf_db | 4.9657 | noise_figure | at most 6 dB | met |
-| noise | front end | noise_source_pct | 31.873 |  |  | reported |
-| noise | front end | noise_tank_pct | 2.8156 |  |  | reported |
-| noise | front end | noise_transformer_pct | 10.596 |  |  | reported |
-| noise | front end | noise_degeneration_pct | 0.50707 |  |  | reported |
-| noise | front end | noise_core_pct | 54.209 |  |  | reported |
-| noise | front end | nf_open_db | 5.2023 |  |  | reported |
-| noise | front end | aux_nf_cost_db | -0.23655 | balun_aux_nf_cost (project) | at most 0.7 dB | met |
-| balun | front end | imbalance_db | 0.37139 | balun_gain_imbalance | at most 1.5 dB | met |
-| balun | front end | imbalance_deg | 0.046127 | balun_phase_imbalance | at most 12 deg | met |
-| balun | front end | imbalance_open_db | 0.17944 |  |  | reported |
-| balun | front end | imbalance_open_deg | 0.58446 |  |  | reported |
-| balun | front end | aux_phase_tap_deg | -37.194 |  |  | reported |
-| balun | front end | aux_phase_n_deg | -36.182 |  |  | reported |
-| balun | front end | aux_phase_deg | 37.194 | balun_aux_phase (project) | at most 15 deg | missed |
-| balun | front end | aux_gain_db | 0.83263 | balun_aux_gain (project) | at least 1.5 dB | missed |
-| balun | front end | gm_rf_ms | 29.785 |  |  | reported |
-| balun | front end | gm_rf_n_ms | 30.337 |  |  | reported |
-| balun | front end | gm_tank_ms | 20.973 |  |  | reported |
-| gain | mixer and TIA | rf_phase_deg | 139.84 |  |  | reported |
-| gain | mixer and TIA | gm_rf_ms | 29.779 |  |  | reported |
-| gain | mixer and TIA | zt_1mhz_ohm | 5073.4 |  |  | reported |
-| gain | mixer and TIA | ip_pos | 9.5428e-06 |  |  | reported |
-| gain | mixer and TIA | in_pos | -1.0908e-05 |  |  | reported |
-| gain | mixer and TIA | ip_neg | -1.0945e-05 |  |  | reported |
-| gain | mixer and TIA | in_neg | 9.5788e-06 |  |  | reported |
-| gain | mixer and TIA | ibb_ua | 10.243 |  |  | reported |
-| gain | mixer and TIA | conv_gain_db | 34.315 | conversion_gain | at least 25 dB | met |
-| tia_loop | TIA | ugf_dm | 1.3822e+07 |  |  | reported |
-| tia_loop | TIA | ph_dm | -112.52 |  |  | reported |
-| tia_loop | TIA | pm_dm_deg | 67.481 | tia_phase_margin | at least 45 deg | met |
-| tia_loop | TIA | ugf_dm_mhz | 13.822 |  |  | reported |
+| s11 | front end | s11_max_db | -12.316 | s11 | at most -8 dB | met |
+| s11 | front end | s11_2g44_db | -14.902 |  |  | reported |
+| s11 | front end | gm_rf_ms | 43.745 |  |  | reported |
+| s11 | front end | s11_wide_max_db | -0.92586 | s11_wideband (project) | at most 0 dB | met |
+| noise | front end | temp_c | 85 |  |  | reported |
+| noise | front end | nf_db | 5.024 | noise_figure | at most 6 dB | met |
+| noise | front end | nf_open_db | 4.9094 |  |  | reported |
+| noise | front end | aux_nf_cost_db | 0.11464 | balun_aux_nf_cost (project) | at most 0.7 dB | met |
+| noise | front end | noise_source_pct | 36.166 |  |  | reported |
+| noise | front end | noise_tank_pct | 2.2445 |  |  | reported |
+| noise | front end | noise_transformer_pct | 17.274 |  |  | reported |
+| noise | front end | noise_degeneration_pct | 0.56714 |  |  | reported |
+| noise | front end | noise_core_pct | 43.749 |  |  | reported |
+| balun | front end | imbalance_db | 0.014762 | balun_gain_imbalance | at most 1.5 dB | met |
+| balun | front end | imbalance_deg | 0.42379 | balun_phase_imbalance | at most 12 deg | met |
+| balun | front end | imbalance_open_db | 0.0039881 |  |  | reported |
+| balun | front end | imbalance_open_deg | 0.14774 |  |  | reported |
+| balun | front end | aux_phase_tap_deg | -24.016 |  |  | reported |
+| balun | front end | aux_phase_n_deg | -42.71 |  |  | reported |
+| balun | front end | aux_phase_deg | 42.71 | balun_aux_phase (project) | at most 15 deg | missed |
+| balun | front end | aux_gain_db | 0.44069 | balun_aux_gain (project) | at least 1.5 dB | missed |
+| balun | front end | gm_rf_ms | 43.745 |  |  | reported |
+| balun | front end | gm_rf_n_ms | 43.851 |  |  | reported |
+| balun | front end | gm_tank_ms | 28.993 |  |  | reported |
+| gain | mixer and TIA | rf_phase_deg | 139.38 |  |  | reported |
+| gain | mixer and TIA | gm_rf_ms | 44.295 |  |  | reported |
+| gain | mixer and TIA | zt_1mhz_ohm | 5072.6 |  |  | reported |
+| gain | mixer and TIA | ip_pos | 1.0858e-05 |  |  | reported |
+| gain | mixer and TIA | in_pos | -1.2208e-05 |  |  | reported |
+| gain | mixer and TIA | ip_neg | -1.2276e-05 |  |  | reported |
+| gain | mixer and TIA | in_neg | 1.0925e-05 |  |  | reported |
+| gain | mixer and TIA | ibb_ua | 11.567 |  |  | reported |
+| gain | mixer and TIA | conv_gain_db | 35.369 | conversion_gain | at least 25 dB | met |
+| tia_loop | TIA | ugf_dm | 1.3893e+07 |  |  | reported |
+| tia_loop | TIA | ph_dm | -112.43 |  |  | reported |
+| tia_loop | TIA | pm_dm_deg | 67.573 | tia_phase_margin | at least 45 deg | met |
+| tia_loop | TIA | ugf_dm_mhz | 13.893 |  |  | reported |
 | tia_loop | TIA | t_dm_dc_db | 64.844 |  |  | reported |
-| tia_loop | TIA | ugf_cm | 1.138e+07 |  |  | reported |
-| tia_loop | TIA | ph_cm | -108.71 |  |  | reported |
-| tia_loop | TIA | pm_cm_deg | 71.287 | cmfb_phase_margin | at least 45 deg | met |
-| tia_loop | TIA | ugf_cm_mhz | 11.38 |  |  | reported |
+| tia_loop | TIA | ugf_cm | 1.1393e+07 |  |  | reported |
+| tia_loop | TIA | ph_cm | -108.57 |  |  | reported |
+| tia_loop | TIA | pm_cm_deg | 71.429 | cmfb_phase_margin | at least 45 deg | met |
+| tia_loop | TIA | ugf_cm_mhz | 11.393 |  |  | reported |
 | tia_loop | TIA | t_cm_dc_db | 37.145 |  |  | reported |
 | startup | bias and TIA | settle_us | 0.53709 | bias_startup | at most 1.5 us | met |
 | startup | bias and TIA | ib_ota_ua | 8.4648 |  |  | reported |
@@ -655,25 +662,25 @@ Each block's shortest bench runs once, nominal and without mismatch samples, at 
 | comparator | comparator | t_flip | 3.6395e-06 |  |  | reported |
 | comparator | comparator | v_last | 0.00036753 |  |  | reported |
 | comparator | comparator | v_prior | -1.1126e-05 |  |  | reported |
-| comparator | comparator | i_comp | 1.9027e-05 |  |  | reported |
+| comparator | comparator | i_comp | 1.9063e-05 |  |  | reported |
 | comparator | comparator | offset_mv | 0.1782 |  |  | reported (comparator_offset is the sigma of mismatch samples, which a nominal run does not give) |
 | comparator | comparator | step_mv | 0.37866 |  |  | reported |
 | comparator | comparator | decide_ns | 1.3537 |  |  | reported |
-| comparator | comparator | comp_ua | 19.027 |  |  | reported |
-| wakeup | whole loop | t_strobe1 | 2.1015e-06 |  |  | reported |
-| wakeup | whole loop | vpre | -8.8477e-06 |  |  | reported |
-| wakeup | whole loop | t_ready | 4.7382e-06 |  |  | reported |
-| wakeup | whole loop | t_lna_en | 4.3476e-06 |  |  | reported |
-| wakeup | whole loop | code_final | 32 |  |  | reported |
-| wakeup | whole loop | wake_us | 4.5382 | wakeup_time | at most 5 us | met |
-| wakeup | whole loop | ready_us | 4.5382 |  |  | reported |
-| wakeup | whole loop | lna_settle_us | 0.22721 |  |  | reported |
-| wakeup | whole loop | lna_margin_us | 0.16341 | lna_settled_before_ready (project) | at least 0 us | met |
-| wakeup | whole loop | offset_pre_mv | -0.0088477 |  |  | reported (offset_before_trim has no limit) |
-| wakeup | whole loop | offset_signed_mv | 1.552 |  |  | reported |
+| comparator | comparator | comp_ua | 19.063 |  |  | reported |
+| wakeup | whole loop | t_strobe1 | 2.1014e-06 |  |  | reported |
+| wakeup | whole loop | vpre | -8.8479e-06 |  |  | reported |
+| wakeup | whole loop | t_ready | 4.7381e-06 |  |  | reported |
+| wakeup | whole loop | t_lna_en | 4.3475e-06 |  |  | reported |
+| wakeup | whole loop | code_final | 31 |  |  | reported |
+| wakeup | whole loop | wake_us | 4.5381 | wakeup_time | at most 5 us | met |
+| wakeup | whole loop | ready_us | 4.5381 |  |  | reported |
+| wakeup | whole loop | lna_settle_us | 0.24595 |  |  | reported |
+| wakeup | whole loop | lna_margin_us | 0.14468 | lna_settled_before_ready (project) | at least 0 us | met |
+| wakeup | whole loop | offset_pre_mv | -0.0088479 |  |  | reported (offset_before_trim has no limit) |
+| wakeup | whole loop | offset_signed_mv | -1.552 |  |  | reported |
 | wakeup | whole loop | offset_trim_mv | 1.552 | offset_after_trim | at most 15 mV | met |
-| power | whole channel | p_rx | 0.0069637 |  |  | reported |
-| power | whole channel | rx_mw | 6.9637 |  |  | reported (receive_power holds at tt only) |
-| power | whole channel | idd_pd | -1.2753e-06 |  |  | reported |
-| power | whole channel | pd_ua | 1.2753 | power_down_current | at most 2 uA | met, stretch |
+| power | whole channel | p_rx | 0.010602 |  |  | reported |
+| power | whole channel | rx_mw | 10.602 |  |  | reported (receive_power holds at tt only) |
+| power | whole channel | idd_pd | -1.2761e-06 |  |  | reported |
+| power | whole channel | pd_ua | 1.2761 | power_down_current | at most 2 uA | met, stretch |
 
