@@ -6,8 +6,8 @@ The channel's bias point at ss_cold (ss, -40 C, 1.62 V, poly and MIM high), simu
 
 | run | |
 |---|---|
-| commit | 4157268 |
-| date | 2026-12-21 23:57 |
+| commit | 9117c16 |
+| date | 2026-12-22 17:05 |
 | command | `signoff sim sweeps/rx_channel_sweeps.toml op_point --corner ss_cold --schematic --out build/op_table` |
 | netlist | schematic of every cell (`--schematic`), no wiring |
 
@@ -15,10 +15,10 @@ Vgs - Vth and Vds - Vdsat are taken in each device's own sense, so a PMOS reads 
 
 | block | device | instance | region | Id (uA) | Vgs - Vth (mV) | Vds - Vdsat (mV) |
 |---|---|---|---|---|---|---|
-| LNA | input pair, p side | `xrf.xcore.xlna.XM1` | saturation | 1575 | 65 | 488 |
-| LNA | input pair, n side | `xrf.xcore.xlna.XM2` | saturation | 1575 | 65 | 488 |
-| LNA | cascode, p side | `xrf.xcore.xlna.XM3` | saturation | 1575 | 38 | 963 |
-| LNA | cascode, n side | `xrf.xcore.xlna.XM4` | saturation | 1575 | 38 | 963 |
+| LNA | input pair, p side | `xrf.xcore.xlna.XM1` | saturation | 2778 | 63 | 489 |
+| LNA | input pair, n side | `xrf.xcore.xlna.XM2` | saturation | 2778 | 63 | 489 |
+| LNA | cascode, p side | `xrf.xcore.xlna.XM3` | saturation | 2778 | 37 | 957 |
+| LNA | cascode, n side | `xrf.xcore.xlna.XM4` | saturation | 2778 | 37 | 957 |
 | balun aux | common drain | `xrf.xcore.xaux.XM1` | saturation | 291 | -29 | 936 |
 | balun aux | common source | `xrf.xcore.xaux.XM2` | saturation | 291 | -31 | 275 |
 | mixer | I switch on `lo_ip` (on) | `xrf.xcore.xmix.XM1` | triode | 9.845e-07 | 546 | -223 |
