@@ -13,7 +13,7 @@ specification's limit is 15 mV on every sample.
 lowest and highest values are signed.
 
 <!-- begin of the table written by scripts/mc_summary.py from a make mc run -->
-Run of `signoff sim signoff/rx_channel.toml wakeup --corner tt,ss_hot --samples 50 -j 3 --out build/mc` on commit 1e2b0d9, 2026-12-22, simulated on the drawn core's extraction and every other cell's schematic.
+Run of `signoff sim signoff/rx_channel.toml wakeup --corner tt,ss_hot --samples 50 -j 3 --out build/mc` on commit 1b4d860, 2026-12-22, simulated on the drawn core's extraction and every other cell's schematic.
 signoff sim exited with status 0 (every run finished and every row held).
 Offsets after trim are in mV.
 
