@@ -229,7 +229,8 @@ def load(runs, mc_dir, corners, samples):
     transistor_db, = read_figures(runs / "model" / "spec" / "model" / "tt" / "command.log", ["gain_transistor_db"])
 
     names = ["nf_db"] + [f"noise_{part}_pct" for part, _ in NOISE_PARTS]
-    nf_db, *shares = read_figures(runs / "noise" / "spec" / "noise" / "tt" / "run.log", names)
+    # the noise bench's figures come from its post script, which signoff logs apart
+    nf_db, *shares = read_figures(runs / "noise" / "spec" / "noise" / "tt" / "post.log", names)
 
     inject = runs / "wakeup_inject" / "spec" / "wakeup_inject"
     waves = [(f"{float(current) * 5:+.0f} mV injected", read_columns(inject / f"tt_inject_ua_{current}" /
