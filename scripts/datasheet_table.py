@@ -77,6 +77,10 @@ def limit_text(row):
     return f"at least {row['min']:g} {unit}".strip()
 
 
+# the lumped models of spice/transformer.spice and spice/inductors.spice
+PASSIVE_MODELS = {"transformer", "lna_load", "lna_deg"}
+
+
 def source(bench):
     """Which netlist a bench's figures come from."""
     if "command" in bench:
@@ -89,7 +93,12 @@ def source(bench):
             return "routed logic"
         raise TableError(f"bench {bench['name']} is a command that the table does not know")
     deck = re.sub(r"\n\+", " ", Path(bench["deck"]).read_text().lower())
-    return "extracted" if re.search(r"(?m)^x\S*\s.*\b(rx_channel|rx_rf|rf_core)\s*$", deck) else "schematic"
+    if re.search(r"(?m)^x\S*\s.*\b(rx_channel|rx_rf|rf_core)\s*$", deck):
+        return "extracted"
+    instances = re.findall(r"(?m)^x\S*[ \t].*[ \t](\S+)[ \t]*$", deck)
+    if instances and all(name in PASSIVE_MODELS for name in instances):
+        return "passive models"
+    return "schematic"
 
 
 def table(rows, benches, values, pending):
@@ -109,6 +118,8 @@ def table(rows, benches, values, pending):
             continue
         where, value = worst(row, figures)
         status = "met" if margin(row, value) >= 0 else "unmet"
+        if row.get("out_of_reach"):
+            status += ", out of reach"
         if row["name"] in pending:
             status += ", pending"
         if row.get("stretch"):

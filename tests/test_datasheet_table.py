@@ -59,6 +59,14 @@ class Table(unittest.TestCase):
         row = self.build()["before"]
         self.assertEqual(row[1:3], ["reported", "-3.3 to 1.5 mV"])
 
+    def test_passive_model_rows_say_so(self):
+        self.assertEqual(self.build()["q"][5], "passive models")
+
+    def test_out_of_reach_row(self):
+        row = self.build()["aux"]
+        self.assertEqual(row[4], "-1.4 dB")
+        self.assertEqual(row[6], "unmet, out of reach, pending")
+
     def test_model_rows_say_model(self):
         self.assertEqual(self.build()["agreement"][5], "model")
 
