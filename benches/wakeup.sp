@@ -50,7 +50,7 @@ set num_threads=1
 save v(bb_p) v(bb_n) i(vamm_rf) v(strobe) v(ready) v(lna_en) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 * The step may grow to 5 ns between events. The clock edges and the latch's own
 * dynamics keep it short where the comparator decides.
-tran 0.5n 6u 0 5n
+tran 0.5n 6u 0 20n
 
 let vdiff = v(bb_p) - v(bb_n)
 let n = length(time) - 1

@@ -175,6 +175,7 @@ The failures below were met on commit defbd06 and its scratch copies, unless a n
 - On the retuned front end, `make test` of 8c0933f (`.ci/run` on a fresh clone) used 72.0 CPU minutes on the development machine, against 79 for 965372c, since the model bench simulates its own gain again and the LO-running transients carry the new transformer model. Run one at a time at tt, the gain bench took 162 s, the model bench 231 s (two gain transients, 61 s in its LO-running block), the wake-up bench 14.5 s and the power bench 32 s a run.
 - The gain bench's two transients held the step to 4 ps. At 6 ps a run takes 113 to 118 s instead of 162 to 174 s, and the conversion gain moves by at most 0.004 dB (37.93113 against 37.93071 dB at tt, 38.07696 against 38.08018 dB at ss_cold, 35.47287 against 35.47288 dB at ss_hot, 37.60470 against 37.60459 dB at ff_hot, extracted core, commit 8c0933f and the same with the step changed). The model bench's own gain decks are split from this bench, so they follow. At 8 ps the run costs as much as at 6 ps and reads 0.02 dB high. The model bench's LO-running block gains nothing at 6 ps (66 against 61 s), and a shorter window there moves its current by 5%, so it stays as it is.
 - The wake-up deck carried `reltol=1e-4`, which the comparator bench needs while the latch resolves. In the wake-up runs the decisions lie far from their thresholds, and with the default tolerance the final codes are the same and every offset and settling time agrees within 2e-8 relative on the nominal runs and samples 1 to 3 at tt and ss_hot (`signoff sim signoff/rx_channel.toml wakeup --corner tt,ss_hot --samples 3` on 8c0933f, extracted core, with and without the option). A run takes 9.0 s of CPU instead of 11.5 s, so the option is gone from that deck.
+- The wake-up deck's step may now grow to 20 ns between the clock edges and strobes, which cut it themselves. On the same eight runs the final codes, wake-up times and offsets are unchanged to 1e-8 relative, and `lna_margin_us` reads up to 1.8 ns lower (0.11867 against 0.12043 us at ss_hot, sample 1), since the RF current's re-entry into its band is interpolated across longer steps. The runs take 20% less CPU (58.9 against 73.6 s for the eight).
 
 ## Corner crossings
 
