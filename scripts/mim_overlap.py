@@ -11,6 +11,9 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from merge_fingers import NetlistError, join_continuations  # noqa: E402
+
 # LONE MIM FIGURES
 # Magic's coupling between the plates of a lone cap_mim_m3_1, as `make mim-probe` measures it.
 # The metal4 plate is the MIM less 0.195 um on each side. The fringe is the mean over the
@@ -23,10 +26,6 @@ FRINGE_AF_UM = 33.13
 INSET_UM = 0.39
 
 SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-
-
-class NetlistError(ValueError):
-    pass
 
 
 def plate_overlap(w, l):
@@ -42,18 +41,6 @@ def farads(word, line):
     if not match:
         raise NetlistError(f"a capacitor's value is no number: {line}")
     return float(match[1]) * SCALE.get(match[2].lower(), 1.0)
-
-
-def join_continuations(text):
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+"):
-            if not lines:
-                raise NetlistError("the netlist starts with a continuation line")
-            lines[-1] += " " + raw[1:].strip()
-        else:
-            lines.append(raw.rstrip())
-    return lines
 
 
 def words_of(line):
