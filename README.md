@@ -16,33 +16,33 @@ On every wake-up a 6-bit current DAC, a clocked comparator and a small SystemVer
 
 ## Results
 
-Every figure below comes from the CI run of commit f9d0a77 (`.ci/run` on a fresh clone, `signoff run signoff/rx_channel.toml`), in the table that `scripts/datasheet_table.py` writes from the run's `spec/values.csv`.
+Every figure below comes from the CI run of commit 5879bcf (`.ci/run` on a fresh clone with HOME empty, `signoff run signoff/rx_channel.toml`), in the table that `scripts/datasheet_table.py` writes from the run's `spec/values.csv`.
 The worst value is taken over the corners tt, ss_cold, ss_hot and ff_hot, and over the mismatch samples where the row has them.
-The source says which netlist a figure comes from: "extracted" is a bench that simulates the drawn core (`rf_core`: aux stages, LNA and both mixer quads) from its extracted layout, capacitance only, with every other block as a schematic; "schematic" is a bench that places no part of the core; "model" is the real-number model with its parameters from block runs on the extracted core at the same corner; "RTL and model" and "routed logic" are the Icarus benches of `cal_ctrl` and its run through OpenROAD's stock flow.
-signoff's own table labels every row "on the schematic"; that label is a tool row in `signoff/pending`.
+The source says which netlist a figure comes from: "extracted" is a bench that simulates the drawn core (`rf_core`: aux stages, LNA and both mixer quads) from its extracted layout, capacitance only, with every MIM counted once and every other block as a schematic; "schematic" is a bench that places no part of the core; "passive models" is the port-Q bench of the generated transformer and inductor models; "model" is the real-number model with its parameters from block runs on the extracted core at the same corner; "RTL and model" and "routed logic" are the Icarus benches of `cal_ctrl` and its run through OpenROAD's stock flow.
+Every row whose bench places the RF section simulates `rf_core` drawn and extracted, and every row simulates `ota`, `dac`, `comparator`, `bias` and `q_term` from their schematics, since those cells are not drawn; signoff therefore labels the rows of `signoff/rx_channel.toml` "on the schematic".
 
 | row | limit | worst | where | margin | source | status |
 |---|---|---|---|---|---|---|
-| function_tt | at least 25 dB | 36.17 dB | tt | 11.2 dB | extracted | met |
-| conversion_gain | at least 25 dB | 34.93 dB | ss_hot | 9.93 dB | extracted | met |
-| s11 | at most -8 dB | -10.39 dB | ff_hot | 2.39 dB | extracted | met |
-| noise_figure | at most 6 dB | 4.553 dB | ss_hot | 1.45 dB | extracted | met |
-| balun_gain_imbalance | at most 1.5 dB | 0.3805 dB | ss_hot | 1.12 dB | extracted | met |
-| balun_phase_imbalance | at most 12 deg | 0.4148 deg | ss_hot | 11.6 deg | extracted | met |
+| function_tt | at least 25 dB | 37.93 dB | tt | 12.9 dB | extracted | met |
+| conversion_gain | at least 25 dB | 35.47 dB | ss_hot | 10.5 dB | extracted | met |
+| s11 | at most -8 dB | -13.37 dB | ss_hot | 5.37 dB | extracted | met |
+| noise_figure | at most 6 dB | 4.719 dB | ss_hot | 1.28 dB | extracted | met |
+| balun_gain_imbalance | at most 1.5 dB | 0.02179 dB | ff_hot | 1.48 dB | extracted | met |
+| balun_phase_imbalance | at most 12 deg | 0.5197 deg | ff_hot | 11.5 deg | extracted | met |
 | wakeup_time | at most 5 us | 4.538 us | ss_cold | 0.462 us | extracted | met |
 | offset_after_trim | at most 15 mV | 1.82 mV | ss_hot sample 9 | 13.2 mV | extracted | met |
 | offset_before_trim | reported | -3.322 to 1.459 mV | | | extracted | reported |
 | trim_range_positive | at least 80 mV | 88.94 mV | ss_cold sample 1 | 8.94 mV | schematic | met |
 | trim_range_negative | at least 80 mV | 92.09 mV | ss_cold sample 1 | 12.1 mV | schematic | met |
 | comparator_offset | at most 4 mV | 0.9067 mV | tt, sigma of 30 samples | 3.09 mV | schematic | met |
-| receive_power | at most 17 mW | 7.859 mW | tt | 9.14 mW | extracted | met |
-| power_down_current | at most 2 uA | 1.275 uA | ff_hot temp=85 | 0.725 uA | extracted | met (stretch) |
-| tia_phase_margin | at least 45 deg | 65.14 deg | ff_hot temp=85 | 20.1 deg | extracted | met |
-| cmfb_phase_margin | at least 45 deg | 68.01 deg | ff_hot temp=85 | 23 deg | extracted | met |
+| receive_power | at most 17 mW | 12.21 mW | tt | 4.79 mW | extracted | met |
+| power_down_current | at most 2 uA | 1.276 uA | ff_hot temp=85 | 0.724 uA | extracted | met (stretch) |
+| tia_phase_margin | at least 45 deg | 65.25 deg | ff_hot temp=85 | 20.2 deg | extracted | met |
+| cmfb_phase_margin | at least 45 deg | 68.19 deg | ff_hot temp=85 | 23.2 deg | extracted | met |
 | bias_startup | at most 1.5 us | 0.5298 us | ss_hot | 0.97 us | schematic | met |
-| model_gain_agreement | at most 1 dB | 0.565 dB | ss_hot | 0.435 dB | model | met |
-| model_selfmix_cancelled | at most 15 mV | 2.478 mV | tt | 12.5 mV | model | met |
-| iip3 | at least -20 dBm | 0.651 dBm | ss_hot | 20.7 dBm | model | met (stretch) |
+| model_gain_agreement | at most 1 dB | 0.4492 dB | ff_hot | 0.551 dB | model | met |
+| model_selfmix_cancelled | at most 15 mV | 2.185 mV | ss_hot | 12.8 mV | model | met |
+| iip3 | at least -20 dBm | 2.316 dBm | ss_hot | 22.3 dBm | model | met (stretch) |
 | logic_bench | at most 0 | 0 | tt | 0 | RTL and model | met |
 | logic_reset | at most 0 | 0 | tt | 0 | RTL and model | met |
 | logic_routed | at most 0 | 0 | tt | 0 | routed logic | met |
@@ -51,20 +51,25 @@ signoff's own table labels every row "on the schematic"; that label is a tool ro
 | logic_setup_fast | at least 0 ns | 38.86 ns | tt | 38.9 ns | routed logic | met |
 | logic_hold_fast | at least 0 ns | 0.2013 ns | tt | 0.201 ns | routed logic | met |
 | offset_after_trim_injected | at most 15 mV | 1.038 mV | tt inject_ua=-14 | 14 mV | extracted | met |
-| lna_settled_before_ready | at least 0 us | 0.1371 us | ss_cold | 0.137 us | extracted | met |
+| lna_settled_before_ready | at least 0 us | 0.1151 us | ss_cold | 0.115 us | extracted | met |
 | tia_release_from_vdd | at most 0 | 0 | tt | 0 | schematic | met |
 | half_unit_step | -2 to -1 mV | -1.556 mV | ff_hot | 0.444 mV | schematic | met |
 | trim_rounding_injected | at most 2 mV | 1.038 mV | tt inject_ua=-14 | 0.962 mV | extracted | met |
-| balun_aux_gain_tt | at least 2 dB | 0.7945 dB | tt | -1.21 dB | extracted | unmet, pending |
-| balun_aux_gain | at least 1.5 dB | 0.582 dB | ss_hot | -0.918 dB | extracted | unmet, pending |
-| balun_aux_phase | at most 15 deg | 55.02 deg | ss_hot | -40 deg | extracted | unmet, pending |
-| balun_aux_nf_cost | at most 0.7 dB | -0.03026 dB | ss_cold | 0.73 dB | extracted | met |
-| s11_wideband | at most 0 dB | -0.6862 dB | ss_cold | 0.686 dB | extracted | met |
+| balun_aux_gain_tt | at least 2 dB | 0.4759 dB | tt | -1.52 dB | extracted | unmet, out of reach, pending |
+| balun_aux_gain | at least 1.5 dB | 0.2882 dB | ss_hot | -1.21 dB | extracted | unmet, out of reach, pending |
+| balun_aux_phase | at most 15 deg | 64.44 deg | ss_hot | -49.4 deg | extracted | unmet, out of reach, pending |
+| balun_aux_nf_cost | at most 0.7 dB | 0.2108 dB | ss_hot | 0.489 dB | extracted | met |
+| s11_wideband | at most 0 dB | -0.9258 dB | ss_cold | 0.926 dB | extracted | met |
+| port_q_primary | 7.9 to 8.1 | 8 | tt | 0.1 | passive models | met |
+| port_q_secondary | 7.9 to 8.1 | 8 | tt | 0.1 | passive models | met |
+| port_q_lna_load | 7.9 to 8.1 | 8 | tt | 0.1 | passive models | met |
+| port_q_lna_deg | 7.9 to 8.1 | 8 | tt | 0.1 | passive models | met |
 
-`signoff run signoff/rx_channel.toml` ends `SIGNOFF OPEN`, and the three planted faults of that configuration (a TIA feedback slip, an LO phase slip that only the model's agreement catches, and a settling cycle moved between two bits of the search) are each caught.
-The open items are the three aux rows of the hybrid balun, which three recorded attempts and the review of the balun change (doc/design_review.rst, R18) found out of reach for this structure; they are listed in `signoff/pending` with their figures.
-In the same CI run, `signoff run signoff/rf_core.toml` ends `SIGNOFF PASS`: the drawn core (133.7 by 174.5 um) has no DRC error in KLayout's deck or Magic's, matches its schematic in netgen, carries 1569 fF of extracted wiring, holds at least 29.7 mS of RF current per side on its extraction (ss_hot), and its planted layout fault (a dropped LNA source via) is caught.
-Outside CI, `make crossings` met every row of the specification at seven crossings of the ranges on the extracted core (doc/crossings.md, commit 4157268), and `make mc` gave 1.24 and 1.21 mV sigma of offset after trim over 50 samples at tt and at ss_hot, 2.96 mV at worst (doc/monte_carlo.md, commit 1e2b0d9, extracted core).
+`signoff run signoff/rx_channel.toml` ends `SIGNOFF OPEN`, and the four planted faults of that configuration (a TIA feedback slip, an LO phase slip that only the model's agreement catches, a settling cycle moved between two bits of the search, and the geometry script quoting Q on each half-turn instead of at the winding's port) are each caught.
+The only open items are the aux stages' gain and phase rows of the hybrid balun. Four recorded attempts (doc/aux_attempts/) found them out of reach for this structure within its noise-figure cost, and they carry `out_of_reach` with those records and stay in `signoff/pending` with their figures.
+In the same CI run, `signoff run signoff/rf_core.toml` ends `SIGNOFF PASS`: the drawn core (168.6 by 164.7 um) has no DRC error in KLayout's deck or Magic's, matches its schematic in netgen, carries 1665 fF of wiring in Magic's own extraction, holds at least 41.7 mS of RF current per side on it (ss_hot), and its planted layout fault (a dropped LNA source via) is caught.
+The transformer, LNA load and degeneration are lumped models that `scripts/passives.py` generates from the geometry in `spice/passives.toml`, with Q = 8 at each winding's own port.
+Outside CI, on the extracted core, `make crossings` met every row of the specification at seven crossings of the ranges (doc/crossings.md, commit 8b12d2c), `make passive-corners` met the front-end rows with the passive models at the kit's capacitance extremes (doc/passive_corners.md, commit 4046350), and `make mc` gave 1.24 and 1.21 mV sigma of offset after trim over 50 samples at tt and at ss_hot, 2.96 mV at worst (doc/monte_carlo.md, commit 1b4d860).
 
 ## Getting started
 
@@ -74,7 +79,10 @@ The project needs the tools of this machine image: ngspice 45 with XSPICE d_cosi
 ```
 make            # netlists the cells, draws and extracts the core, builds the logic, runs the main job: conversion gain at tt
 make test       # what CI runs: the build, the script tests, signoff run on every configuration, and the pending list
+make models     # writes spice/transformer.spice and spice/inductors.spice from spice/passives.toml
 make crossings  # outside CI: each block's shortest bench at seven crossings of the ranges, into doc/crossings.md
+make passive-corners  # outside CI: the front-end benches on the passive models at the kit's capacitance extremes
+make mim-probe  # draws and extracts lone MIMs, for the overlap that the core's extraction takes out
 make mc         # outside CI: 50 wake-up samples at tt and ss_hot, into doc/monte_carlo.md
 make op-table   # the operating points at ss_cold, into doc/op_table_ss_cold.md
 make plots      # the datasheet's curves from tt runs, the model's sweeps and the last make mc, into doc/img/
@@ -82,7 +90,8 @@ make flow       # cal_ctrl through OpenROAD's stock flow on sky130hd, into build
 ```
 
 `make sim BENCH=noise CORNER=ss_hot` runs one bench at one corner.
-`.ci/run` installs what is missing and calls `make test`; on this 8-core machine `make test` took 2335 s (about 39 minutes) on a fresh clone of f9d0a77 with HOME empty, 1682 s of it in the benches and 615 s in the planted faults.
+`.ci/run` installs what is missing and calls `make test` under `scripts/cpu_time.py`, which prints the CPU minutes (user and system) of every process below it and fails above 200.
+On the 8-core development machine `make test` of 5879bcf took 536 s and 57.7 CPU minutes on a fresh clone with HOME empty; the same machine took 79 CPU minutes for 965372c, against about 250 reported for a clean-clone `.ci/run` of that commit.
 
 The datasheet is `doc/datasheet.md`. `make plots` redraws its curves in `doc/img/` (S11 and gain against frequency, noise shares, the wake-up with injected offsets, the offset histogram of the last `make mc`, IIP3 from the model, and the core's layout through `make layout-png`).
 
@@ -91,7 +100,7 @@ The datasheet is `doc/datasheet.md`. `make plots` redraws its curves in `doc/img
 | path | contents |
 |---|---|
 | `cells/` | leaf cells as xschem schematics: `balun_aux`, `lna`, `mixer`, `q_term`, `ota`, `dac`, `comparator`, `bias` |
-| `spice/` | written upper levels (`tia.spice`, `rx_channel.spice`, `rf_core.spice`) and the lumped transformer and inductor models |
+| `spice/` | written upper levels (`tia.spice`, `rx_channel.spice`, `rf_core.spice`), the passives' geometry (`passives.toml`) and the transformer and inductor models generated from it |
 | `layout/` | `rf_core.tcl`, the Magic script that draws the RF core (aux stages, LNA, mixer quads) into `build/layout/` |
 | `rtl/` | `cal_ctrl.sv`, the wake-up sequencer and SAR controller |
 | `model/` | `rx_channel_model.sv`, the real-number model of the channel, its testbench, and the block decks from which `scripts/model_bench.py` takes its parameters at each corner |
@@ -99,9 +108,9 @@ The datasheet is `doc/datasheet.md`. `make plots` redraws its curves in `doc/img
 | `benches/` | one ngspice deck per bench, each printing `name = value`, and `sources.spice`, the reference and LO drivers they share |
 | `signoff/` | `rx_channel.toml`, the locked limits, `rf_core.toml` for the drawn core, and the pending list |
 | `sweeps/` | the crossing corners and the operating-point deck, run by `signoff sim` outside CI |
-| `scripts/` | the model bench, the flow's figures, the crossing, Monte Carlo and operating-point records, the finger merge of the extracted core, the datasheet table, the plots |
+| `scripts/` | the passive models' generator, the noise figure at 290 K, the model bench, the flow's figures, the crossing, Monte Carlo and operating-point records, the MIM overlap removal and finger merge of the extracted core, the datasheet table, the plots, the CPU report of CI |
 | `tests/` | tests of those scripts (`tests/cases/` holds their inputs), the logic bench and reset test of `cal_ctrl` (`tests/logic/`), and the planted faults (`tests/faults/`) |
-| `doc/` | datasheet, design review table, design notes, crossing, Monte Carlo and operating-point records |
+| `doc/` | datasheet, design review table, design notes, the aux stages' recorded attempts, crossing, passive-corner, Monte Carlo, lone-MIM and operating-point records |
 
 ## Interfaces
 

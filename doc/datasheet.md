@@ -2,19 +2,21 @@
 
 The channel converts a 2.4 GHz IEEE 802.15.4 signal at a single-ended 50-ohm input into a differential baseband voltage at a 0.25 V common mode.
 A hybrid balun (a planar transformer with a common-drain and a common-source aux stage on one bias current) drives a differential cascode LNA with an inductive load.
+The transformer and the LNA's load and degeneration inductors are lumped models generated from one stated geometry, with Q = 8 at each winding's own port.
 The LNA's current is commutated by a 25% passive mixer into an active-RC TIA with its pole near 2 MHz.
 On every wake-up a 6-bit current DAC at the TIA inputs, a clocked comparator on its output and the SAR logic `cal_ctrl` cancel the baseband offset, LO self-mixing included, and `ready` rises within 5 us.
 The channel runs from one 1.8 V supply (1.62 to 1.98 V) from -40 to 85 C on SKY130.
 
-Unless a figure names another run, it comes from the CI run of commit f9d0a77 (`.ci/run` on a fresh clone, `signoff run signoff/rx_channel.toml`).
+Unless a figure names another run, it comes from the CI run of commit 5879bcf (`.ci/run` on a fresh clone with HOME empty, `signoff run signoff/rx_channel.toml`).
 Each figure's source is one of these:
-- "extracted": a bench that simulates the drawn core (`rf_core`: aux stages, LNA and both mixer quads) from its extracted layout, capacitance only, with every other block as a schematic.
+- "extracted": a bench that simulates the drawn core (`rf_core`: aux stages, LNA and both mixer quads) from its extracted layout, capacitance only, with every MIM counted once and every other block as a schematic.
 - "schematic": a bench that places no part of the core.
+- "passive models": the port-Q bench of the generated transformer and inductor models alone.
 - "model": the real-number model, with its parameters taken from block runs on the extracted core at the same corner.
 - "RTL and model": Icarus benches of `cal_ctrl`.
 - "routed logic": `cal_ctrl` after OpenROAD's stock flow.
 
-signoff's own table calls every row "on the schematic", which is a tool row in `signoff/pending`.
+Every row whose bench places the RF section simulates `rf_core` drawn and extracted, and every row simulates `ota`, `dac`, `comparator`, `bias` and `q_term` from their schematics, since those cells are not drawn; signoff's own table therefore calls the rows "on the schematic".
 
 ## Pins
 
@@ -46,30 +48,30 @@ signoff's own table calls every row "on the schematic", which is a tool row in `
 
 Every row of the specification and every project row, with the worst figure over the corners and samples that the row names.
 The margin is the distance to the nearer limit, and negative where the row is not met.
-The table is written by `scripts/datasheet_table.py signoff/rx_channel.toml build/signoff/rx_channel/spec/values.csv` from the CI run of f9d0a77.
+The table is written by `scripts/datasheet_table.py signoff/rx_channel.toml build/signoff/rx_channel/spec/values.csv` from the CI run of 5879bcf.
 
 | row | limit | worst | where | margin | source | status |
 |---|---|---|---|---|---|---|
-| function_tt | at least 25 dB | 36.17 dB | tt | 11.2 dB | extracted | met |
-| conversion_gain | at least 25 dB | 34.93 dB | ss_hot | 9.93 dB | extracted | met |
-| s11 | at most -8 dB | -10.39 dB | ff_hot | 2.39 dB | extracted | met |
-| noise_figure | at most 6 dB | 4.553 dB | ss_hot | 1.45 dB | extracted | met |
-| balun_gain_imbalance | at most 1.5 dB | 0.3805 dB | ss_hot | 1.12 dB | extracted | met |
-| balun_phase_imbalance | at most 12 deg | 0.4148 deg | ss_hot | 11.6 deg | extracted | met |
+| function_tt | at least 25 dB | 37.93 dB | tt | 12.9 dB | extracted | met |
+| conversion_gain | at least 25 dB | 35.47 dB | ss_hot | 10.5 dB | extracted | met |
+| s11 | at most -8 dB | -13.37 dB | ss_hot | 5.37 dB | extracted | met |
+| noise_figure | at most 6 dB | 4.719 dB | ss_hot | 1.28 dB | extracted | met |
+| balun_gain_imbalance | at most 1.5 dB | 0.02179 dB | ff_hot | 1.48 dB | extracted | met |
+| balun_phase_imbalance | at most 12 deg | 0.5197 deg | ff_hot | 11.5 deg | extracted | met |
 | wakeup_time | at most 5 us | 4.538 us | ss_cold | 0.462 us | extracted | met |
 | offset_after_trim | at most 15 mV | 1.82 mV | ss_hot sample 9 | 13.2 mV | extracted | met |
 | offset_before_trim | reported | -3.322 to 1.459 mV | | | extracted | reported |
 | trim_range_positive | at least 80 mV | 88.94 mV | ss_cold sample 1 | 8.94 mV | schematic | met |
 | trim_range_negative | at least 80 mV | 92.09 mV | ss_cold sample 1 | 12.1 mV | schematic | met |
 | comparator_offset | at most 4 mV | 0.9067 mV | tt, sigma of 30 samples | 3.09 mV | schematic | met |
-| receive_power | at most 17 mW | 7.859 mW | tt | 9.14 mW | extracted | met |
-| power_down_current | at most 2 uA | 1.275 uA | ff_hot temp=85 | 0.725 uA | extracted | met (stretch) |
-| tia_phase_margin | at least 45 deg | 65.14 deg | ff_hot temp=85 | 20.1 deg | extracted | met |
-| cmfb_phase_margin | at least 45 deg | 68.01 deg | ff_hot temp=85 | 23 deg | extracted | met |
+| receive_power | at most 17 mW | 12.21 mW | tt | 4.79 mW | extracted | met |
+| power_down_current | at most 2 uA | 1.276 uA | ff_hot temp=85 | 0.724 uA | extracted | met (stretch) |
+| tia_phase_margin | at least 45 deg | 65.25 deg | ff_hot temp=85 | 20.2 deg | extracted | met |
+| cmfb_phase_margin | at least 45 deg | 68.19 deg | ff_hot temp=85 | 23.2 deg | extracted | met |
 | bias_startup | at most 1.5 us | 0.5298 us | ss_hot | 0.97 us | schematic | met |
-| model_gain_agreement | at most 1 dB | 0.565 dB | ss_hot | 0.435 dB | model | met |
-| model_selfmix_cancelled | at most 15 mV | 2.478 mV | tt | 12.5 mV | model | met |
-| iip3 | at least -20 dBm | 0.651 dBm | ss_hot | 20.7 dBm | model | met (stretch) |
+| model_gain_agreement | at most 1 dB | 0.4492 dB | ff_hot | 0.551 dB | model | met |
+| model_selfmix_cancelled | at most 15 mV | 2.185 mV | ss_hot | 12.8 mV | model | met |
+| iip3 | at least -20 dBm | 2.316 dBm | ss_hot | 22.3 dBm | model | met (stretch) |
 | logic_bench | at most 0 | 0 | tt | 0 | RTL and model | met |
 | logic_reset | at most 0 | 0 | tt | 0 | RTL and model | met |
 | logic_routed | at most 0 | 0 | tt | 0 | routed logic | met |
@@ -78,36 +80,41 @@ The table is written by `scripts/datasheet_table.py signoff/rx_channel.toml buil
 | logic_setup_fast | at least 0 ns | 38.86 ns | tt | 38.9 ns | routed logic | met |
 | logic_hold_fast | at least 0 ns | 0.2013 ns | tt | 0.201 ns | routed logic | met |
 | offset_after_trim_injected | at most 15 mV | 1.038 mV | tt inject_ua=-14 | 14 mV | extracted | met |
-| lna_settled_before_ready | at least 0 us | 0.1371 us | ss_cold | 0.137 us | extracted | met |
+| lna_settled_before_ready | at least 0 us | 0.1151 us | ss_cold | 0.115 us | extracted | met |
 | tia_release_from_vdd | at most 0 | 0 | tt | 0 | schematic | met |
 | half_unit_step | -2 to -1 mV | -1.556 mV | ff_hot | 0.444 mV | schematic | met |
 | trim_rounding_injected | at most 2 mV | 1.038 mV | tt inject_ua=-14 | 0.962 mV | extracted | met |
-| balun_aux_gain_tt | at least 2 dB | 0.7945 dB | tt | -1.21 dB | extracted | unmet, pending |
-| balun_aux_gain | at least 1.5 dB | 0.582 dB | ss_hot | -0.918 dB | extracted | unmet, pending |
-| balun_aux_phase | at most 15 deg | 55.02 deg | ss_hot | -40 deg | extracted | unmet, pending |
-| balun_aux_nf_cost | at most 0.7 dB | -0.03026 dB | ss_cold | 0.73 dB | extracted | met |
-| s11_wideband | at most 0 dB | -0.6862 dB | ss_cold | 0.686 dB | extracted | met |
+| balun_aux_gain_tt | at least 2 dB | 0.4759 dB | tt | -1.52 dB | extracted | unmet, out of reach, pending |
+| balun_aux_gain | at least 1.5 dB | 0.2882 dB | ss_hot | -1.21 dB | extracted | unmet, out of reach, pending |
+| balun_aux_phase | at most 15 deg | 64.44 deg | ss_hot | -49.4 deg | extracted | unmet, out of reach, pending |
+| balun_aux_nf_cost | at most 0.7 dB | 0.2108 dB | ss_hot | 0.489 dB | extracted | met |
+| s11_wideband | at most 0 dB | -0.9258 dB | ss_cold | 0.926 dB | extracted | met |
+| port_q_primary | 7.9 to 8.1 | 8 | tt | 0.1 | passive models | met |
+| port_q_secondary | 7.9 to 8.1 | 8 | tt | 0.1 | passive models | met |
+| port_q_lna_load | 7.9 to 8.1 | 8 | tt | 0.1 | passive models | met |
+| port_q_lna_deg | 7.9 to 8.1 | 8 | tt | 0.1 | passive models | met |
 
-The three aux rows are project rows of the hybrid balun. Three recorded attempts (doc/design_notes.md) and the review of the balun change (doc/design_review.rst, R18) found them out of reach for this structure, and they stay in `signoff/pending` with these figures.
-The logic and flow rows are judged once, at tt, because the benches have no process corner and the flow runs over its own slow and fast corners.
+The three aux rows are project rows of the hybrid balun. Four recorded attempts (doc/aux_attempts/) found them out of reach for this structure within its noise-figure cost, and they carry `out_of_reach` and stay in `signoff/pending` with these figures.
+The logic and flow rows are judged once, at tt, because the benches have no process corner and the flow runs over its own slow and fast corners; the port-Q rows are judged at tt, because the passive models are the same at every corner.
 
-The conversion gain is 36.2 dB at tt and 34.9 dB at ss_hot (gain bench, extracted core). The RF path turns the switch current by 149 degrees at tt, which the gain bench takes out by advancing the tone, and the TIA transimpedance at 1 MHz is 4.50 kilohm. The noise figure at tt is 4.12 dB, 0.16 dB below that with the aux outputs open (noise bench, extracted core).
+The conversion gain is 37.9 dB at tt and 35.5 dB at ss_hot (gain bench, extracted core). The RF path turns the switch current by 146 degrees at tt, which the gain bench takes out by advancing the tone, and the TIA transimpedance at 1 MHz is 4.50 kilohm. The noise figure, with the source referred to 290 K, is 3.83 dB at tt and 4.72 dB at ss_hot, 0.10 and 0.21 dB above that with the aux outputs open (noise bench, extracted core).
+The receive power is 12.2 mW at tt (power bench, extracted core). Of the 6.8 mA, the LNA takes 5.6 mA, 2.8 mA a side, which its 180 um pair spends for noise figure; the rest of the channel takes about 1.3 mA (operating point of the power deck at tt with and without `lna_en`, extracted core, commit 6e52b8a).
 
 ![S11 from 0.1 to 10 GHz and the model's conversion gain against the tone's offset from the LO, tt](img/s11_gain.png)
 
 S11 comes from the s11 bench on the extracted core and the gain curve from the model with its tt parameters; the dashed line is the gain bench's figure.
-The curves were drawn by `make plots` on commit d28d32f, which runs the s11, noise, model and wakeup_inject benches at tt through `signoff sim` and the model's tone sweeps in Icarus, and reads the histogram's samples from the last `make mc`. The gain bench's figure is the tone at the LO itself, so it sits at zero offset on this axis.
+The curves were drawn by `make plots` on commit 07f5c0d, which runs the s11, noise, model and wakeup_inject benches at tt through `signoff sim` and the model's tone sweeps in Icarus, and reads the histogram's samples from the last `make mc`. The gain bench's figure is the tone at the LO itself, so it sits at zero offset on this axis.
 
 ![Shares of the output noise power at 2.44 GHz, tt](img/noise.png)
 
-At tt the source takes 38.7% of the output noise power, the transformer 13.1%, the LNA load 2.3%, the degeneration 0.7% and the devices of the core 45.2% (noise bench, extracted core).
+At tt the source takes 42.2% of the output noise power at the circuit's temperature, the transformer 20.6%, the LNA load 1.7%, the degeneration 0.8% and the devices of the core 34.8% (noise bench, extracted core).
 
 ## Wake-up and calibration
 
 The calibration clock is 10.24 MHz.
 `cal_ctrl` holds the channel in start-up for 16 cycles, searches the six DAC bits in 4 + 5 + 5 + 4 + 4 + 4 cycles and finishes in 4 cycles, so `ready` rises 46 cycles (4.49 us) after the first clock edge that sees `wake`.
 During the search the LNA is off, the half unit moves the output by -LSB/2 so that the search rounds, and a bit is kept while the comparator reads the output below zero.
-`lna_en` rises 4 cycles before `ready`, and the RF supply current settles 0.14 us before `ready` at worst (ss_cold, wake-up bench, extracted core).
+`lna_en` rises 4 cycles before `ready`, and the RF supply current settles 0.12 us before `ready` at worst (ss_cold, wake-up bench, extracted core).
 The DAC LSB is 3.06 mV at tt (2.97 to 3.11 mV over the corners, from the model bench's DAC block run, which places no part of the core, so schematic).
 
 ![Differential output during wake-up with about -70, -30, +30 and +70 mV of offset injected, tt](img/wakeup.png)
@@ -128,7 +135,7 @@ The slacks come from OpenSTA on the routed layout with its OpenRCX parasitics, o
 | detailed-route violations | 0 | | 0 |
 
 The kit has no sky130_fd_sc_hd Liberty at 1.62 or 1.98 V, so the corners use the nearest views, 1.60 V and 1.95 V.
-These figures come from the flow bench of the CI run of f9d0a77, which runs the whole flow from the RTL.
+These figures come from the flow bench of the CI run of 5879bcf, which runs the whole flow from the RTL.
 
 The code override lets the DAC take a given code in place of the search result.
 
@@ -141,7 +148,7 @@ The code override lets the DAC take a given code in place of the search result.
 The logic bench (`tests/logic/run.sh`) runs `cal_ctrl` around the real-number model with the tt parameter file `tests/cases/model/params_tt.txt`, which the model bench wrote.
 It places the offset through the model's own variables, and the ideal code is the largest code whose settled output with the half unit on, plus the comparator offset, is below zero.
 Its 120 wake-ups cover every code and beyond both ends, comparator offsets of both signs, `wake` dropped and reset asserted in every phase, and the override, and they check the code, the cycle count of each phase, `ready` at cycle 46 and the levels of `lna_en`, `half` and `comp_en`.
-In the CI run of f9d0a77 (model and RTL, no transistor simulation) it reports `failures = 0` out of 3414 checks.
+In the CI run of 5879bcf (model and RTL, no transistor simulation) it reports `failures = 0` out of 3414 checks.
 The reset test in the same run, with the inputs unknown or toggling while reset is held and random known inputs after each release, reports `reset_unknown_outputs = 0` over 14338 samples.
 
 ## Model
@@ -151,30 +158,31 @@ The model bench (`scripts/model_bench.py`) runs six block decks and the gain ben
 
 | parameter | tt | ss_cold | ss_hot | ff_hot | block run |
 |---|---|---|---|---|---|
-| RF switch current per available volt | 37.9 mS | 37.0 mS | 30.9 mS | 38.5 mS | `.ac`, `lo_ip` held on |
-| LNA third-order term, g3/g1 at the gates | -0.50 /V2 | -0.58 /V2 | -0.59 /V2 | -0.25 /V2 | DC transfer, odd fit |
+| RF switch current per available volt | 57.9 mS | 55.6 mS | 44.3 mS | 58.1 mS | `.ac`, `lo_ip` held on |
+| LNA third-order term, g3/g1 at the gates | -0.54 /V2 | -0.63 /V2 | -0.61 /V2 | -0.29 /V2 | DC transfer, odd fit |
 | TIA Z_T at DC and pole | 4.97 kilohm, 2.15 MHz | 5.31 kilohm, 1.79 MHz | 5.57 kilohm, 1.77 MHz | 4.53 kilohm, 2.66 MHz | `.ac`, one-pole fit |
 | TIA input impedance at 1 MHz and 1 kHz | 159 and 11 ohm | 169 and 9 ohm | 251 and 16 ohm | 134 and 13 ohm | `.ac` |
-| running mixer's conductance between the TIA inputs | 1.54 mS | 1.34 mS | 1.16 mS | 1.69 mS | LO-running transient, 2 mV step at the OTA |
+| running mixer's conductance between the TIA inputs | 2.69 mS | 2.42 mS | 2.29 mS | 2.90 mS | LO-running transient, 2 mV step at the OTA |
 | DAC LSB above and below mid-scale | 3.06 mV | 2.97 mV | 3.05 mV | 3.11 mV | DC at codes 0, 32 and 63 |
-| bias start-up, LNA settling time constant | 304 ns, 41 ns | 398 ns, 55 ns | 369 ns, 53 ns | 230 ns, 31 ns | transients from power-down and from `lna_en` |
+| bias start-up, LNA settling time constant | 304 ns, 45 ns | 398 ns, 59 ns | 369 ns, 57 ns | 230 ns, 34 ns | transients from power-down and from `lna_en` |
 
 The model's gain is the 25% mixer's sqrt(2)/pi times the RF switch current and the one-pole Z_T, divided by 1 + G Z_in because the running mixer's conductance shunts the TIA input.
-It is 0.15 to 0.57 dB below the transistor gain over the corners (limit 1 dB).
+It is 0.24 to 0.45 dB above the transistor gain over the corners (limit 1 dB).
+The running mixer's conductance rose from 1.54 to 2.69 mS at tt with the retuned front end, so the model's shunt factor is now about 0.70 at tt.
 The stated values are the OTA offset (1.5 mV, one sigma as sized), the comparator offset (1.7 mV, its sigma in the channel), an LO leakage at `rf_in` of -70 dBm, and an LO leakage at the mixer input sized to take 55% of the trim range at each corner, since a run without mismatch has none of these.
-With the LNA held off and the LO running, the offset before trim is 63 to 66 mV of either sign, and the search leaves 2.0 to 2.5 mV (limit 15 mV).
-Once the LNA turns on, the leakage that it amplifies is not in the calibration, and the offset grows to 8.3 to 10.8 mV, a figure the model prints for information.
+With the LNA held off and the LO running, the offset before trim is 71 to 74 mV of either sign, and the search leaves 1.7 to 2.2 mV (limit 15 mV).
+Once the LNA turns on, the leakage that it amplifies is not in the calibration, and the offset grows to 11.8 to 14.7 mV, a figure the model prints for information.
 
 ![Fundamental and third-order product against input power per tone, model at tt](img/iip3.png)
 
-The IIP3 is +1.2 dBm at tt and +0.65 dBm at worst (ss_hot), from a two-tone run of the model with the third-order term fitted from the LNA's DC transfer.
+The IIP3 is +2.6 dBm at tt and +2.3 dBm at worst (ss_hot), from a two-tone run of the model with the third-order term fitted from the LNA's DC transfer.
 The LNA is a pseudo-differential pair with no tail, so the square-law parts of its transfer cancel and the fitted term is only the short-channel part.
 The model has no limit on the LNA's output swing or the switches' overdrive, so its IIP3 is an upper bound.
 
 ## Offset over mismatch
 
 The CI run holds the offset after trim over ten mismatch samples at each corner: 1.82 mV at worst (ss_hot, sample 9, wake-up bench, extracted core).
-Outside CI, `make mc` on commit 1e2b0d9 ran the wake-up bench with 50 samples at tt and at ss_hot on the extracted core ([monte_carlo.md](monte_carlo.md)).
+Outside CI, `make mc` on commit 1b4d860 ran the wake-up bench with 50 samples at tt and at ss_hot on the extracted core ([monte_carlo.md](monte_carlo.md)).
 
 | corner | mean | sigma | worst | abs(mean) + 3 sigma |
 |---|---|---|---|---|
@@ -185,26 +193,27 @@ Outside CI, `make mc` on commit 1e2b0d9 ran the wake-up bench with 50 samples at
 
 ## Crossings of the ranges
 
-`make crossings` on commit 4157268 ran each block's shortest bench on the extracted core at seven crossings of process, supply, temperature and passives that the sign-off corners leave out ([crossings.md](crossings.md)).
-Every row of the specification is met there, with S11 at worst -10.5 dB, NF 4.97 dB and conversion gain 34.3 dB.
-The aux rows miss there as they do at the sign-off corners (aux gain 0.64 to 1.04 dB, phase 19 to 44 degrees).
-The design has not changed in the RF path since that run; the model, the logic and the flow came after it.
+`make crossings` on commit 8b12d2c ran each block's shortest bench on the extracted core at seven crossings of process, supply, temperature and passives that the sign-off corners leave out ([crossings.md](crossings.md)).
+Every row of the specification is met there, with S11 at worst -12.3 dB, NF 5.02 dB and conversion gain 35.4 dB.
+The aux rows miss there as they do at the sign-off corners (aux gain 0.32 to 0.63 dB, phase 16 to 56 degrees).
+
+The transformer and inductor models take the kit's typical layer figures. `make passive-corners` on commit 4046350 wrote them again with the kit's minimum and maximum capacitance figures and ran the front-end benches on them at the four sign-off corners ([passive_corners.md](passive_corners.md)). S11 is at worst -9.9 dB with the low figures (ff_hot) and -9.1 dB with the high ones (ss_hot), and NF at worst 5.12 dB (high, ss_hot).
 
 ## Area
 
 | part | area | source |
 |---|---|---|
-| drawn core (`rf_core`) | 133.7 by 174.5 um, 0.023 mm2 | Magic layout, LVS clean (`signoff run signoff/rf_core.toml`, CI run of f9d0a77) |
-| calibration logic (`cal_ctrl`) | 75.3 by 75.3 um, 0.0057 mm2 (cells 2170 um2) | stock flow, CI run of f9d0a77 |
-| transformer | about 0.144 mm2 | estimated: 380 um square outline from the model's stated geometry |
-| LNA load and degeneration inductors | about 0.08 mm2 | estimated: two spirals of about 200 um square |
+| drawn core (`rf_core`) | 168.6 by 164.7 um, 0.028 mm2 | Magic layout, LVS clean (`signoff run signoff/rf_core.toml`, CI run of 5879bcf) |
+| calibration logic (`cal_ctrl`) | 75.3 by 75.3 um, 0.0057 mm2 (cells 2170 um2) | stock flow, CI run of 5879bcf |
+| transformer | about 0.20 mm2 | estimated: the 450 um square outline of spice/passives.toml |
+| LNA load and degeneration inductors | about 0.13 mm2 | estimated: the 300 and 200 um square outlines of spice/passives.toml |
 | TIA, DAC, comparator, bias and Q termination | about 0.10 mm2 | estimated: 0.066 mm2 of MIM and about 3300 um2 of devices and resistors from the schematics, with 30% for spacing and five times the device area for wiring |
-| total | about 0.35 mm2 | estimated, the inductive parts dominating |
+| total | about 0.47 mm2 | estimated, the inductive parts dominating |
 
 ## Operating points at ss_cold
 
 The bias point of every signal-path device at ss_cold (ss, -40 C, 1.62 V, poly and MIM high) is tabulated in [op_table_ss_cold.md](op_table_ss_cold.md), which `make op-table` regenerates from the schematic through `signoff sim`.
-In the run of commit 4157268 every device that must be saturated keeps at least 156 mV of Vds - Vdsat.
+In the run of commit 9117c16 every device that must be saturated keeps at least 156 mV of Vds - Vdsat, and the LNA pair carries 2.78 mA a side.
 The smallest margins are the OTA tail (156 mV), the DAC common-mode sinks (167 mV), the OTA second stage (176 mV) and the comparator preamp tail (189 mV).
 The OTA input pair sits 6 mV below threshold, and the aux common-drain and common-source devices about 30 mV below, in moderate and weak inversion as sized.
 
@@ -212,4 +221,6 @@ The OTA input pair sits 6 mV below threshold, and the aux common-drain and commo
 
 ![The drawn core, rf_core](img/rf_core.png)
 
-The core passes KLayout's and Magic's DRC and netgen's LVS, carries 1569 fF of extracted wiring, and holds at least 29.7 mS of RF current per side (ss_hot).
+The core passes KLayout's and Magic's DRC and netgen's LVS and holds at least 41.7 mS of RF current per side (ss_hot) on Magic's own extraction (CI run of 5879bcf).
+Magic extracts 1665 fF of wiring, which counts the metal3-metal4 overlap under every MIM on top of the kit's MIM model; the netlist that the channel simulates takes out 697 fF of it under the 15 MIMs and keeps 968 fF ([mim_overlap.md](mim_overlap.md)).
+The LNA's pair and cascodes are 180 um wide, drawn as two interdigitated columns of 45 fingers a device, mirror-symmetric about the core's axis, with Cex at 9.5 um and the tuning MIMs at 12 um.
