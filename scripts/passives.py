@@ -6,8 +6,9 @@ Inductance is a Greenhouse sum: the partial self-inductance of every bar plus th
 inductance of every pair of parallel bars, each bar split into filaments across its width.
 Series resistance is the metal's DC resistance times the one factor per winding that gives
 the stated Q at the winding's own port, in the mode it works in, with its capacitances and
-the other windings open. Capacitance to substrate and between bars comes from the kit's
-layer figures and is spread to the two nodes of each section by the bar's place along it.
+the other windings open. Capacitance to substrate, between facing bars and at each crossing
+comes from the kit's layer figures and is spread to the two nodes of each section by the bar's
+place along it.
 
     python3 scripts/passives.py spice/passives.toml spice     # writes the two model files
     python3 scripts/passives.py spice/passives.toml --summary # figures at DC resistance
@@ -205,18 +206,16 @@ def ring_positions(outer, width, space, count):
 def transformer_sections(spec):
     secondary, primary = spec["secondary"], spec["primary"]
     turns = secondary["turns"]
-    if "order" in spec:
-        # planar: both windings on one layer, rings listed from the outside in
-        if spec["order"].count("s") != turns:
-            raise GeometryError("the ring order must hold every secondary turn")
-        sec_rings, prim_rings, edge = [], [], secondary["outer"] / 2
-        for ring in spec["order"]:
-            width = secondary["width"] if ring == "s" else primary["width"]
-            centre = edge - width / 2
-            (sec_rings if ring == "s" else prim_rings).append(centre * UM)
-            edge = centre - width / 2 - secondary["space"]
-    else:
-        raise GeometryError("the transformer needs a ring order")
+    if spec["order"].count("s") != turns or set(spec["order"]) - {"s", "p"}:
+        raise GeometryError("the ring order must hold every secondary turn, as s, and the primary's, as p")
+
+    # both windings share one layer; rings from the outside in
+    sec_rings, prim_rings, edge = [], [], secondary["outer"] / 2
+    for ring in spec["order"]:
+        width = secondary["width"] if ring == "s" else primary["width"]
+        centre = edge - width / 2
+        (sec_rings if ring == "s" else prim_rings).append(centre * UM)
+        edge = centre - width / 2 - secondary["space"]
     tap = spec["tap_half_turns"]
     if not 0 < tap < turns:
         raise GeometryError(f"the tap must lie inside the p half, 1 to {turns - 1} half-turns from the centre tap")
@@ -456,7 +455,7 @@ class Model:
                     else:
                         high = self.scale[winding]
 
-    def winding_inductance(self, winding, ends=None):
+    def winding_inductance(self, winding):
         names = [s.name for s in self.sections if s.winding == winding]
         return sum(self.inductance[a, b] for a in names for b in names)
 
@@ -626,8 +625,9 @@ HEADER = """\
 * sums over the stated bars (partial self-inductance of each bar, mutual inductance of each pair
 * of parallel bars in filaments across their width). Resistances are the metal's DC resistance,
 * crossings included, times one factor per winding that gives Q = {q:g} at its own port at
-* {frequency:g} Hz with its capacitances, the other windings open. Capacitances to substrate and
-* between bars are the kit's layer figures, spread to each section's nodes by the bar's place.
+* {frequency:g} Hz with its capacitances, the other windings open. Capacitances to substrate,
+* between facing bars and at each crossing are the kit's layer figures, spread to each section's
+* nodes by the bar's place.
 """
 
 
