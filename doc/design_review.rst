@@ -188,49 +188,49 @@ The status says what the latest run in this tree showed; a row whose run is not 
      - CI time
      - Benches share no results, and the model is held to the transistor gain of its own corner, so the transients stay. The model bench splits the gain bench's two tone runs into two decks and runs them beside its block decks, three ngspice processes of one thread each, so a corner takes about 3 minutes of wall time and 9 of CPU.
      - CI
-     - the first CI run with the model (a8a8f43) took 2615 s for ``make test``, 916 s of it in the faults, where the LO phase slip ran the model bench two corners at a time at 7 to 8.5 minutes each; the side-by-side runs take 3.1 minutes at tt (``signoff sim ... model --corner tt``) with the same figures, the CI run of c5b9da6 took 2232 s for ``make test``, 359 s of it in the faults, and that of f9d0a77, with the power bench's power-down transient shortened, 2335 s, 615 s of it in the faults, on a machine where each ngspice process got about three quarters of a core; the aim of 30 minutes is not met. ``.ci/run`` now prints the CPU minutes of ``make test`` and fails above 200: the CI run of 5879bcf took 536 s and 57.7 CPU minutes on the 8-core development machine, which took 79 CPU minutes for 965372c
+     - the first CI run with the model (a8a8f43) took 2615 s for ``make test``, 916 s of it in the faults, where the LO phase slip ran the model bench two corners at a time at 7 to 8.5 minutes each; the side-by-side runs take 3.1 minutes at tt (``signoff sim ... model --corner tt``) with the same figures, the CI run of c5b9da6 took 2232 s for ``make test``, 359 s of it in the faults, and that of f9d0a77, with the power bench's power-down transient shortened, 2335 s, 615 s of it in the faults, on a machine where each ngspice process got about three quarters of a core; the aim of 30 minutes is not met. ``.ci/run`` now prints the CPU minutes of ``make test`` and fails above 200: the CI run of c2092e8 took 518 s and 55.4 CPU minutes on the 8-core development machine, which took 79 CPU minutes for 965372c
    * - R30
      - The transformer coupled its primary to each secondary half at 0.8 while its own stated geometry gives about 0.47 per half. With that coupling and honest Q, and nothing retuned, NF was 6.93 dB and S11 -5.7 dB at tt.
      - blocks ``noise_figure`` and ``s11``
      - scripts/passives.py computes every value of the three models from spice/passives.toml (Greenhouse sums, kit layer figures), with tests against the modified Wheeler expression, a hand case of two filaments and the inductance that ngspice reads back. The winding style is met5 on met4, a 4-turn 450 um secondary with one interleaved primary turn (coupling 0.67), and the front end is retuned on it.
      - ``noise``, ``s11``, ``balun`` and ``gain`` at every corner; tests/test_passives.py
-     - closed on the extracted core: NF 3.83 dB at tt and 4.72 dB at worst (ss_hot), S11 -13.4 dB at worst, conversion gain 35.5 dB at worst, imbalance 0.022 dB and 0.52 degrees (CI run of 5879bcf), whose script tests include tests/test_passives.py
+     - closed on the extracted core: NF 3.83 dB at tt and 4.72 dB at worst (ss_hot), S11 -13.4 dB at worst, conversion gain 35.5 dB at worst, imbalance 0.022 dB and 0.52 degrees (CI run of c2092e8), whose script tests include tests/test_passives.py
    * - R31
      - Q = 8 sat on each half's self-inductance, so the windings' port Q was 8.4 to 11.2, and one series resistance was below its metal's DC resistance.
      - costs the NF row most of its margin
      - Each winding's resistance is its DC resistance times one factor, fitted so that the port Q in its working mode, with its capacitances and the other windings open, is 8. The script stops if the factor would fall below 1.
      - ``port_q`` rows (7.9 to 8.1) at tt; planted fault ``passives_q_per_section``
-     - closed: the four port-Q rows read 8.00 and the planted fault ``passives_q_per_section`` is caught (CI run of 5879bcf)
+     - closed: the four port-Q rows read 8.00 and the planted fault ``passives_q_per_section`` is caught (CI run of c2092e8)
    * - R32
      - The noise bench took the source resistor at the corner's temperature, so NF read 0.6 dB low at 85 C and high at -40 C.
      - costs the NF row 0.6 dB at 85 C
      - scripts/noise_figure.py, the noise bench's post script, refers the source to 290 K with T read from the circuit (F = 1 + (N_total - N_source)/(N_source 290/T)); the aux NF cost uses the same figure. Its tests hold known answers at 290 K, 85 C and -40 C.
      - ``noise`` at every corner; tests/test_noise_figure.py
-     - closed: NF 4.72 dB at ss_hot with the source at 290 K (CI run of 5879bcf), where the old reading gave 0.6 dB less
+     - closed: NF 4.72 dB at ss_hot with the source at 290 K (CI run of c2092e8), where the old reading gave 0.6 dB less
    * - R33
      - With R30 to R32 together the NF row failed at every corner before retuning, and the aux stages met a different network.
      - blocks the specification
      - LNA pair and cascodes at W = 180 um (2.8 mA a side), degeneration 1.55 nH, Cex 9.5 um, tuning MIM 12 um, retuned on the extracted core. The aux stages were redesigned for the new network as a fourth recorded attempt and did not reach their targets (doc/aux_attempts/).
      - the specification's RF rows at every corner; ``balun_aux_*``
-     - closed for the specification's rows on the extracted core (CI run of 5879bcf); the aux gain and phase rows are out of reach with four records and stay in ``signoff/pending``
+     - closed for the specification's rows on the extracted core (CI run of c2092e8); the aux gain and phase rows are out of reach with four records and stay in ``signoff/pending``
    * - R34
      - Magic counted the metal3-metal4 overlap under each MIM on top of the kit's MIM model (239 fF on the coupling MIMs, 79 fF on each aux input MIM).
      - costs S11 margin on silicon
      - Lone MIMs drawn and extracted (doc/mim_overlap.md) give 84.03 aF/um2 over the top plate's metal4 and 33.13 aF/um of edge; scripts/mim_overlap.py takes that out of the core's netlist, with tests on the lone MIMs and on the core. Cex is re-centred on it.
      - ``make mim-probe``; tests/test_mim_overlap.py; ``s11`` at every corner
-     - closed: the core's netlist loses 697 fF under its 15 MIMs (1665 to 968 fF, build of the CI run of 5879bcf), and S11 is -13.4 dB at worst with Cex re-centred at 9.5 um
+     - closed: the core's netlist loses 697 fF under its 15 MIMs (1665 to 968 fF, build of the CI run of c2092e8), and S11 is -13.4 dB at worst with Cex re-centred at 9.5 um
    * - R39
      - Receive power: the LNA alone at the replica's 20 uA/um would draw 7.2 mA, 12.96 mW, more than the 12.4 mW stated for the channel.
      - none
      - None needed. The LNA draws 2.8 mA a side, since the pair's drain sits lower than the replica diode's; the channel draws 6.84 mA at tt, 5.57 mA of it in the LNA (operating point of the power deck on the extracted core, with and without ``lna_en``, commit 6e52b8a). The pair's size note says so.
      - ``receive_power``
-     - no fault in the design: receive power 12.2 mW at tt (CI run of 5879bcf); the LNA's 5.57 mA of 6.84 mA from the power deck's operating point on commit 6e52b8a
+     - no fault in the design: receive power 12.2 mW at tt (CI run of c2092e8); the LNA's 5.57 mA of 6.84 mA from the power deck's operating point on commit 6e52b8a
    * - R40
      - The capacitance left out the crossings of the windings (ring changes, jogs over the primary, the centre-tap lead). Counted, they bring the secondary's port Q at DC resistance from 8.62 to about 7.2, below 8, so the script's own rule fails.
      - blocks the passive models
      - Crossings are counted as plate and edge capacitance of a met3 underpass (84.03 aF/um2, 70.52 and 42.64 aF/um of edge), with the underpasses' resistance on met3, and the secondary's rings are 4 um apart: port Q at DC resistance 9.95, 10.85 nH. Cex was re-centred on the new models.
      - tests/test_passives.py (a 12 um crossing is 14.82 fF, one crossing per ring change); ``port_q`` rows
-     - closed: the secondary's port Q at DC resistance is 9.95 with its crossings, and the port-Q rows read 8.00 (CI run of 5879bcf)
+     - closed: the secondary's port Q at DC resistance is 9.95 with its crossings, and the port-Q rows read 8.00 (CI run of c2092e8)
    * - R41
      - The DC-resistance floor does not bound the winding's loss: a 2-D filament solve gives AC over DC resistance of 1.27 (secondary), 1.46 (primary) and 1.15 (degeneration) at 2.44 GHz, so the physical port Q would be about 6 to 7.3.
      - low for the rows, since the specification states Q = 8

@@ -16,7 +16,7 @@ On every wake-up a 6-bit current DAC, a clocked comparator and a small SystemVer
 
 ## Results
 
-Every figure below comes from the CI run of commit 5879bcf (`.ci/run` on a fresh clone with HOME empty, `signoff run signoff/rx_channel.toml`), in the table that `scripts/datasheet_table.py` writes from the run's `spec/values.csv`.
+Every figure below comes from the CI run of commit c2092e8 (`.ci/run` on a fresh clone with HOME empty, `signoff run signoff/rx_channel.toml`), in the table that `scripts/datasheet_table.py` writes from the run's `spec/values.csv`.
 The worst value is taken over the corners tt, ss_cold, ss_hot and ff_hot, and over the mismatch samples where the row has them.
 The source says which netlist a figure comes from: "extracted" is a bench that simulates the drawn core (`rf_core`: aux stages, LNA and both mixer quads) from its extracted layout, capacitance only, with every MIM counted once and every other block as a schematic; "schematic" is a bench that places no part of the core; "passive models" is the port-Q bench of the generated transformer and inductor models; "model" is the real-number model with its parameters from block runs on the extracted core at the same corner; "RTL and model" and "routed logic" are the Icarus benches of `cal_ctrl` and its run through OpenROAD's stock flow.
 Every row whose bench places the RF section simulates `rf_core` drawn and extracted, and every row simulates `ota`, `dac`, `comparator`, `bias` and `q_term` from their schematics, since those cells are not drawn; signoff therefore labels the rows of `signoff/rx_channel.toml` "on the schematic".
@@ -91,7 +91,7 @@ make flow       # cal_ctrl through OpenROAD's stock flow on sky130hd, into build
 
 `make sim BENCH=noise CORNER=ss_hot` runs one bench at one corner.
 `.ci/run` installs what is missing and calls `make test` under `scripts/cpu_time.py`, which prints the CPU minutes (user and system) of every process below it and fails above 200.
-On the 8-core development machine `make test` of 5879bcf took 536 s and 57.7 CPU minutes on a fresh clone with HOME empty; the same machine took 79 CPU minutes for 965372c, against about 250 reported for a clean-clone `.ci/run` of that commit.
+On the 8-core development machine `make test` of c2092e8 took 518 s and 55.4 CPU minutes on a fresh clone with HOME empty; the same machine took 79 CPU minutes for 965372c, against about 250 reported for a clean-clone `.ci/run` of that commit.
 
 The datasheet is `doc/datasheet.md`. `make plots` redraws its curves in `doc/img/` (S11 and gain against frequency, noise shares, the wake-up with injected offsets, the offset histogram of the last `make mc`, IIP3 from the model, and the core's layout through `make layout-png`).
 

@@ -7,7 +7,7 @@ The LNA's current is commutated by a 25% passive mixer into an active-RC TIA wit
 On every wake-up a 6-bit current DAC at the TIA inputs, a clocked comparator on its output and the SAR logic `cal_ctrl` cancel the baseband offset, LO self-mixing included, and `ready` rises within 5 us.
 The channel runs from one 1.8 V supply (1.62 to 1.98 V) from -40 to 85 C on SKY130.
 
-Unless a figure names another run, it comes from the CI run of commit 5879bcf (`.ci/run` on a fresh clone with HOME empty, `signoff run signoff/rx_channel.toml`).
+Unless a figure names another run, it comes from the CI run of commit c2092e8 (`.ci/run` on a fresh clone with HOME empty, `signoff run signoff/rx_channel.toml`).
 Each figure's source is one of these:
 - "extracted": a bench that simulates the drawn core (`rf_core`: aux stages, LNA and both mixer quads) from its extracted layout, capacitance only, with every MIM counted once and every other block as a schematic.
 - "schematic": a bench that places no part of the core.
@@ -48,7 +48,7 @@ Every row whose bench places the RF section simulates `rf_core` drawn and extrac
 
 Every row of the specification and every project row, with the worst figure over the corners and samples that the row names.
 The margin is the distance to the nearer limit, and negative where the row is not met.
-The table is written by `scripts/datasheet_table.py signoff/rx_channel.toml build/signoff/rx_channel/spec/values.csv` from the CI run of 5879bcf.
+The table is written by `scripts/datasheet_table.py signoff/rx_channel.toml build/signoff/rx_channel/spec/values.csv` from the CI run of c2092e8.
 
 | row | limit | worst | where | margin | source | status |
 |---|---|---|---|---|---|---|
@@ -135,7 +135,7 @@ The slacks come from OpenSTA on the routed layout with its OpenRCX parasitics, o
 | detailed-route violations | 0 | | 0 |
 
 The kit has no sky130_fd_sc_hd Liberty at 1.62 or 1.98 V, so the corners use the nearest views, 1.60 V and 1.95 V.
-These figures come from the flow bench of the CI run of 5879bcf, which runs the whole flow from the RTL.
+These figures come from the flow bench of the CI run of c2092e8, which runs the whole flow from the RTL.
 
 The code override lets the DAC take a given code in place of the search result.
 
@@ -148,7 +148,7 @@ The code override lets the DAC take a given code in place of the search result.
 The logic bench (`tests/logic/run.sh`) runs `cal_ctrl` around the real-number model with the tt parameter file `tests/cases/model/params_tt.txt`, which the model bench wrote.
 It places the offset through the model's own variables, and the ideal code is the largest code whose settled output with the half unit on, plus the comparator offset, is below zero.
 Its 120 wake-ups cover every code and beyond both ends, comparator offsets of both signs, `wake` dropped and reset asserted in every phase, and the override, and they check the code, the cycle count of each phase, `ready` at cycle 46 and the levels of `lna_en`, `half` and `comp_en`.
-In the CI run of 5879bcf (model and RTL, no transistor simulation) it reports `failures = 0` out of 3414 checks.
+In the CI run of c2092e8 (model and RTL, no transistor simulation) it reports `failures = 0` out of 3414 checks.
 The reset test in the same run, with the inputs unknown or toggling while reset is held and random known inputs after each release, reports `reset_unknown_outputs = 0` over 14338 samples.
 
 ## Model
@@ -203,8 +203,8 @@ The transformer and inductor models take the kit's typical layer figures. `make 
 
 | part | area | source |
 |---|---|---|
-| drawn core (`rf_core`) | 168.6 by 164.7 um, 0.028 mm2 | Magic layout, LVS clean (`signoff run signoff/rf_core.toml`, CI run of 5879bcf) |
-| calibration logic (`cal_ctrl`) | 75.3 by 75.3 um, 0.0057 mm2 (cells 2170 um2) | stock flow, CI run of 5879bcf |
+| drawn core (`rf_core`) | 168.6 by 164.7 um, 0.028 mm2 | Magic layout, LVS clean (`signoff run signoff/rf_core.toml`, CI run of c2092e8) |
+| calibration logic (`cal_ctrl`) | 75.3 by 75.3 um, 0.0057 mm2 (cells 2170 um2) | stock flow, CI run of c2092e8 |
 | transformer | about 0.20 mm2 | estimated: the 450 um square outline of spice/passives.toml |
 | LNA load and degeneration inductors | about 0.13 mm2 | estimated: the 300 and 200 um square outlines of spice/passives.toml |
 | TIA, DAC, comparator, bias and Q termination | about 0.10 mm2 | estimated: 0.066 mm2 of MIM and about 3300 um2 of devices and resistors from the schematics, with 30% for spacing and five times the device area for wiring |
@@ -221,6 +221,6 @@ The OTA input pair sits 6 mV below threshold, and the aux common-drain and commo
 
 ![The drawn core, rf_core](img/rf_core.png)
 
-The core passes KLayout's and Magic's DRC and netgen's LVS and holds at least 41.7 mS of RF current per side (ss_hot) on Magic's own extraction (CI run of 5879bcf).
+The core passes KLayout's and Magic's DRC and netgen's LVS and holds at least 41.7 mS of RF current per side (ss_hot) on Magic's own extraction (CI run of c2092e8).
 Magic extracts 1665 fF of wiring, which counts the metal3-metal4 overlap under every MIM on top of the kit's MIM model; the netlist that the channel simulates takes out 697 fF of it under the 15 MIMs and keeps 968 fF ([mim_overlap.md](mim_overlap.md)).
 The LNA's pair and cascodes are 180 um wide, drawn as two interdigitated columns of 45 fingers a device, mirror-symmetric about the core's axis, with Cex at 9.5 um and the tuning MIMs at 12 um.

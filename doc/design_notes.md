@@ -101,7 +101,7 @@ Our run of `signoff run signoff/rf_core.toml` on commit 1a5662b, outside CI, pas
 
 The extracted column is that run, which simulates Magic's own extraction of the drawn core. The schematic column comes from `signoff sim signoff/rf_core.toml core --schematic --corner tt,ss_cold,ss_hot,ff_hot` on the same commit. ss_hot, where the margin is smallest, is judged since 6b743ec. With the W = 100 um LNA and the passive models of its time, the CI run of ebd3322 read 29.7 mS at ss_hot and 37.9 mS at tt on the extracted core.
 
-With Cex at 9.5 um on the passives of this round, the CI run of 5879bcf passes `signoff run signoff/rf_core.toml`, with `rf_gm` from 41.7 mS (ss_hot) to 58.3 mS on Magic's own extraction, which carries 1665 fF of wiring.
+With Cex at 9.5 um on the passives of this round, the CI run of c2092e8 passes `signoff run signoff/rf_core.toml`, with `rf_gm` from 41.7 mS (ss_hot) to 58.3 mS on Magic's own extraction, which carries 1665 fF of wiring.
 
 Magic counts the metal3-metal4 overlap under every MIM as wiring, although the kit's MIM model holds the plate capacitance. Lone MIMs drawn and extracted as the core is show 84.03 aF/um2 over the top plate's metal4 and 33.13 aF/um along its edge ([mim_overlap.md](mim_overlap.md)). Since commit 6839e28 the netlist that the channel simulates has that overlap taken out, and the MIM devices and all other wiring are kept. `make build` on 6839e28 prints 1568.7 fF of wiring in Magic's extraction of the core and 815.0 fF after 753.7 fF is taken out under its 15 MIMs, by pair of plate nets:
 
@@ -173,7 +173,7 @@ The failures below were met on commit defbd06 and its scratch copies, unless a n
 - The power bench took 48 s a run, 5 runs, half of it in the power-down transient at its 0.1 ns step. That transient did not start at rest. With the channel off, the operating point leaves the comparator's output latch balanced, where it draws 82 uA at tt and 85 C, and the trapezoidal rule's error tipped it over in the first nanoseconds. The ringing in the entry above followed that kick. A `.nodeset` now sets the latch to the state that those runs ended in, so the power-down run starts at rest with a free step, and the deck voids a run whose latch is still balanced at the end. A run takes 24 s. `signoff sim signoff/rx_channel.toml power` on 2508ede reads every row figure as `make test` of 965372c did (0.1274052, 0.01316772 and 1.275345 uA at 85 C, and 7.859119 against 7.859118 mW, extracted core). The power-down current printed at tt and 27 C, which no row takes, moved from 6.38 to 5.95 nA, since that operating point had settled in the other latch state. That state draws 7% more at 85 C (0.1367 against 0.1274 uA at tt).
 - The model bench took 3.3 CPU minutes a run, two thirds of it in the gain bench's two transients. Taking the gain bench's figure from the same signoff run would have cut it to 1.1 minutes (commit bd309a5), but benches share no results, so the model bench simulates its own transients again (8c0933f).
 - After these changes a whole `make test` comes to about 53 CPU minutes on the development machine, against 79. The sum is wake-up 48 runs of 11.5 s, comparator 30 of 9.7 s, power 5 of 24 s, gain 4 of 133 s, model 4 of 61 s and 4 of 195 s under the LO phase fault, trim 48 of 2.7 s with its fault's 4, start-up 4 of 9 s, loop gain 8 of 3 s, the front-end benches 12 of 0.7 s, the stock flow 158 s, the logic bench 7 s, and 290 s for signoff itself, the build and the core's checks, the part of the 965372c run that its benches do not account for. If CI keeps its ratio of 250 to 79, that is about 167 CI minutes, under the limit of 200 but above the 150 that two cores give in two hours. What remains is mostly LO-running transients. The gain bench's 4 runs and the model's 4 runs under the fault take 22 of the 53 minutes, and their 300 LO periods at a 4 ps step are what the row and its accuracy need. At 8 ps the gain reads 0.014 dB lower (36.153 against 36.167 dB at tt, with 36.176 dB at 1 ps), and the model's block run at 8 ps moves its mixer conductance by 1%. That estimate counted the model bench's shared gain, which was withdrawn (8c0933f).
-- `make test` of 5879bcf, with the 6 ps gain step, the wake-up deck at the default tolerance and its 20 ns step, and the power bench's `.ic`, used 57.7 CPU minutes and 536 s on a fresh clone (`.ci/run`, development machine), against 79 minutes for 965372c and 62.4 for 07f5c0d. The model bench is the largest share: four runs and four more under the LO phase fault, each about 3 minutes of CPU, two thirds of it in the gain transients that the model is held to. If CI's machine takes 250 minutes where this one takes 79, this run is about 183 minutes there, under the limit of 200 and above the aim of 150.
+- `make test` of 5879bcf, with the 6 ps gain step, the wake-up deck at the default tolerance and its 20 ns step, and the power bench's `.ic`, used 57.7 CPU minutes and 536 s on a fresh clone (`.ci/run`, development machine), against 79 minutes for 965372c and 62.4 for 07f5c0d. The model bench is the largest share: four runs and four more under the LO phase fault, each about 3 minutes of CPU, two thirds of it in the gain transients that the model is held to. The CI run of c2092e8, which differs from 5879bcf only in comments, the passive models' header and the fault patch, used 55.4 CPU minutes and 518 s with the same figures. If CI's machine takes 250 minutes where this one takes 79, these runs are about 175 to 183 minutes there, under the limit of 200 and above the aim of 150.
 - The `.nodeset` of the power bench did not hold the latch: at the crossing ff, -40 C, 1.98 V, high passives (`make crossings` on 0f94c55) the run ended with the latch balanced and voided itself, and at ff_hot the power-down run fell into the other state (1.3714 against 1.2753 uA at 85 C). The latch is now held by `.ic` while the operating point is found, which gives 1.2761 uA at ff_hot, 85 C and a resolved latch at that crossing (`signoff sim` of the power bench on the commit after 0f94c55).
 - On the retuned front end, `make test` of 8c0933f (`.ci/run` on a fresh clone) used 72.0 CPU minutes on the development machine, against 79 for 965372c, since the model bench simulates its own gain again and the LO-running transients carry the new transformer model. Run one at a time at tt, the gain bench took 162 s, the model bench 231 s (two gain transients, 61 s in its LO-running block), the wake-up bench 14.5 s and the power bench 32 s a run.
 - The gain bench's two transients held the step to 4 ps. At 6 ps a run takes 113 to 118 s instead of 162 to 174 s, and the conversion gain moves by at most 0.004 dB (37.93113 against 37.93071 dB at tt, 38.07696 against 38.08018 dB at ss_cold, 35.47287 against 35.47288 dB at ss_hot, 37.60470 against 37.60459 dB at ff_hot, extracted core, commit 8c0933f and the same with the step changed). The model bench's own gain decks are split from this bench, so they follow. At 8 ps the run costs as much as at 6 ps and reads 0.02 dB high. The model bench's LO-running block gains nothing at 6 ps (66 against 61 s), and a shorter window there moves its current by 5%, so it stays as it is.

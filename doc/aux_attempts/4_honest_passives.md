@@ -22,6 +22,6 @@ A sweep of 216 sizings: CS width 60, 120 and 180 um, CS density about 3, 4.3 and
 ## Kept
 No sizing or element meets 2 dB at tt and 1.5 dB at every corner within the 0.7 dB NF cost, and none holds the phase within 15 degrees over the corners.
 The aux stages keep their sizes (CD lvt W = 180 um, R1 1.3 kohm, CS W = 120 um at about 0.42 mA, C3 10.2 um, C4 6 um), which leaves the drawn core unchanged there.
-On the final geometry, with Cex at 9.5 um, and on the extracted core (CI run of 5879bcf) they add 0.29 (ss_hot) to 0.51 dB (ff_hot), 0.48 dB at tt, arrive 14 to 64 degrees from the transformer's part and cost 0.03 to 0.21 dB of NF.
+On the final geometry, with Cex at 9.5 um, and on the extracted core (CI run of c2092e8) they add 0.29 (ss_hot) to 0.51 dB (ff_hot), 0.48 dB at tt, arrive 14 to 64 degrees from the transformer's part and cost 0.03 to 0.21 dB of NF.
 
 The limit is the noise of the aux path itself. Its input-referred noise is that of the CS at `rf_in`, where the signal is half the source voltage, so each dB of aux gain costs noise figure roughly in proportion to the share of the output signal that the aux stages carry. The phase spread follows C4's lead and the stack current, which move with the MIM, poly and MOS corners.
