@@ -9,7 +9,7 @@ JOBS     ?= 3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all build netlist layout layout-png mim-probe rtl flow main sim test check-scripts crossings op-table mc plots check-tools clean
+.PHONY: all build netlist models check-models passive-corners layout layout-png mim-probe rtl flow main sim test check-scripts crossings op-table mc plots check-tools clean
 
 all: build main
 
