@@ -270,6 +270,15 @@ def _share(bar, position):
     return bar.along[0] + t * (bar.along[1] - bar.along[0])
 
 
+def _join(caps, shares_a, shares_b, farads):
+    """Adds farads between two sets of (node, share), each pair by the product of its shares."""
+    for node_a, weight_a in shares_a:
+        for node_b, weight_b in shares_b:
+            if node_a != node_b and weight_a * weight_b > 0:
+                key = tuple(sorted((node_a, node_b)))
+                caps[key] = caps.get(key, 0.0) + farads * weight_a * weight_b
+
+
 def _spread(caps, nodes, bar_a, bar_b, lo, hi, farads, points=4):
     """Adds a capacitance spread along two bars (or one bar and the substrate) to their section nodes."""
     for k in range(points):
@@ -283,11 +292,7 @@ def _spread(caps, nodes, bar_a, bar_b, lo, hi, farads, points=4):
             b = _share(bar_b, position)
             first, last = nodes[bar_b.section]
             shares_b = ((first, 1 - b), (last, b))
-        for node_a, weight_a in shares_a:
-            for node_b, weight_b in shares_b:
-                if node_a != node_b and weight_a * weight_b > 0:
-                    key = tuple(sorted((node_a, node_b)))
-                    caps[key] = caps.get(key, 0.0) + farads / points * weight_a * weight_b
+        _join(caps, shares_a, shares_b, farads / points)
 
 
 def _between(a, b, bars, lo, hi):
@@ -311,12 +316,7 @@ def crossing_farads(width, figures):
 def capacitances(sections, stack, crossings=(), figures=None):
     caps = {}
     for crossing in crossings:
-        farads = crossing_farads(crossing.width, figures)
-        for node_a, share_a in crossing.upper:
-            for node_b, share_b in crossing.lower:
-                if node_a != node_b:
-                    key = tuple(sorted((node_a, node_b)))
-                    caps[key] = caps.get(key, 0.0) + farads * share_a * share_b
+        _join(caps, crossing.upper, crossing.lower, crossing_farads(crossing.width, figures))
     nodes = {section.name: (section.first, section.last) for section in sections}
     bars = [bar for section in sections for bar in section.bars]
     shielded = [0.0] * len(bars)
