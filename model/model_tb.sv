@@ -147,6 +147,7 @@ module model_tb;
       $display("final_code = %0d", code);
       $display("wake_us = %.4f", (t_ready - WakeNs) * 1e-3);
       $display("offset_after_trim_mv = %.3f", 1e3 * (bb_out < 0.0 ? -bb_out : bb_out));
+      $display("trim_margin_mv = %.3f", 1e3 * channel.trim_margin());
       $finish;
     end
 

@@ -39,10 +39,11 @@ module rx_channel_model (
   real lsb_up;         // output step per code above mid-scale (V)
   real lsb_down;       // output step per code below mid-scale (V)
   real half_step;      // output step of the half unit (V)
-  real ota_offset;     // OTA input offset (V)
-  real comp_offset;    // comparator input offset (V)
-  real leak_mix;       // LO leakage at the mixer input, in phase with lo_ip (V)
+  real ota_sigma;      // OTA input offset, one sigma (V)
+  real comp_sigma;     // comparator input offset, one sigma (V)
   real leak_in;        // LO leakage at rf_in, in phase with lo_ip (V)
+  real ota_offset;     // OTA input offset in use (V)
+  real comp_offset;    // comparator input offset in use (V)
   real t_bias;         // bias start-up after bias_en (ns)
   real t_lna;          // LNA settling time constant after lna_en (ns)
 
@@ -84,9 +85,8 @@ module rx_channel_model (
     lsb_up      = param("lsb_up_v");
     lsb_down    = param("lsb_down_v");
     half_step   = param("half_step_v");
-    ota_offset  = param("ota_offset_v");
-    comp_offset = param("comp_offset_v");
-    leak_mix    = param("leak_mix_v");
+    ota_sigma   = param("ota_sigma_v");
+    comp_sigma  = param("comp_sigma_v");
     leak_in     = param("leak_in_v");
     t_bias      = param("t_bias_ns");
     t_lna       = param("t_lna_ns");
@@ -94,7 +94,7 @@ module rx_channel_model (
 
   // STATE
   logic lna_held_off;   // +lna_off: the LNA stays off whatever lna_en says
-  real  leak_sign;      // +leak_negative: both leakages and the OTA offset change sign
+  real  offset_sign;    // +negative: the offsets and the leakage take their negative side
   real  bias_since;     // time at which bias_en rose
   logic bias_ok;
   real  lna_gain;       // 0 off, 1 settled
@@ -103,10 +103,9 @@ module rx_channel_model (
   initial begin
     read_params();
     lna_held_off = $test$plusargs("lna_off");
-    leak_sign = $test$plusargs("leak_negative") ? -1.0 : 1.0;
-    leak_mix = leak_sign * leak_mix;
-    leak_in = leak_sign * leak_in;
-    ota_offset = leak_sign * ota_offset;
+    offset_sign = $test$plusargs("negative") ? -1.0 : 1.0;
+    leak_in = offset_sign * leak_in;
+    place_offsets(offset_sign * 3.0);
     bias_since = 0.0;
     bias_ok = 1'b0;
     lna_gain = 0.0;
@@ -117,6 +116,23 @@ module rx_channel_model (
   always @(posedge bias_en) bias_since = $realtime;
 
   // DAC, OFFSETS AND LEAKAGE
+  // The OTA's and comparator's offsets at the point of the given number of sigmas where their sum
+  // at the output is largest: each takes its share in proportion to its own variance there.
+  task automatic place_offsets(input real sigmas);
+    real ota_out, total;
+    ota_out = ota_sigma * (1.0 + zt0 * g_mix);
+    total = $sqrt(ota_out ** 2 + comp_sigma ** 2);
+    ota_offset = total > 0.0 ? sigmas * ota_sigma * ota_out / total : 0.0;
+    comp_offset = total > 0.0 ? sigmas * comp_sigma * comp_sigma / total : 0.0;
+  endtask
+
+  // DAC range left once the search has reached the comparator's threshold, LNA off (V)
+  function automatic real trim_margin();
+    real needed;
+    needed = -comp_offset - (dac_mid + zt0 * i_selfmix + ota_offset * (1.0 + zt0 * g_mix));
+    return needed >= 0.0 ? 31.0 * lsb_up - needed : 32.0 * lsb_down + needed;
+  endfunction
+
   function automatic real dac_output(input logic [5:0] c, input logic h);
     real steps = real'(c) - 32.0;
     return dac_mid + (steps >= 0.0 ? lsb_up : lsb_down) * steps + (h ? half_step : 0.0);
@@ -133,13 +149,14 @@ module rx_channel_model (
     v_gate = gate_gain * $sqrt((rf_i + leak_in) ** 2 + rf_q ** 2);
     i_rf = lna_gain * gm_rf * (rf_i + leak_in) * (1.0 + 0.75 * k3 * v_gate * v_gate);
 
-    // the leakages alone, which mix down to DC
+    // the leakage alone, which mixes down to DC
     v_gate = gate_gain * leak_in;
-    i_leak = lna_gain * gm_rf * leak_in * (1.0 + 0.75 * k3 * v_gate * v_gate) + y_mix * leak_mix;
+    i_leak = lna_gain * gm_rf * leak_in * (1.0 + 0.75 * k3 * v_gate * v_gate);
 
-    // 25% mixer; its own conductance shunts the TIA input, whose impedance rises with frequency
-    i_tia = MixerFactor * ((i_rf + y_mix * leak_mix - i_leak) / (1.0 + g_mix * zin)
-                           + i_leak / (1.0 + g_mix * zin_dc)) + i_selfmix;
+    // 25% mixer; its own conductance shunts the TIA input, whose impedance rises with frequency.
+    // i_selfmix holds the mixer-input leakage's self-mixing, measured with the LNA off.
+    i_tia = MixerFactor * ((i_rf - i_leak) / (1.0 + g_mix * zin) + i_leak / (1.0 + g_mix * zin_dc))
+            + i_selfmix;
 
     v_dac = dac_output(code, half);
     v_offset = ota_offset * (1.0 + zt0 * g_mix);

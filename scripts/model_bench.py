@@ -8,59 +8,30 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from model_fit import (BlockError, fit_odd, fit_one_pole, iip3_volts, mixer_conductance,  # noqa: E402
-                       need, read_blocks, read_tagged)
+from block_runs import finish_deck, run_deck, start_deck  # noqa: E402
+from model_fit import (BlockError, fit_odd, fit_one_pole, iip3_volts, lo_coupling, need,  # noqa: E402
+                       offset_spread, read_blocks, read_tagged)
+from running_offset import LO_NAMES, lo_figures  # noqa: E402
 from sim_figures import FigureError, read_printed  # noqa: E402
 
 ROOT = Path.cwd()
 BLOCKS = ROOT / "model" / "blocks"
 SOURCES = ["model/model_tb.sv", "model/rx_channel_model.sv", "rtl/cal_ctrl.sv"]
-MIXER_FACTOR = math.sqrt(2) / math.pi
 
 # Span of the LNA's DC transfer used for the fit, differential volts at the gates
 FIT_SPAN = 0.2
 
-# LO leakage at the mixer input, stated as the share of the trim range that it takes at the output
-LEAK_SHARE = 0.55
+# Mismatch draws of the OTA and comparator for their sigmas
+SPREAD_DRAWS = 20
 
-# STATED PARAMETERS
-# Values that no block run here can give, each with its reason.
-STATED = {
-    "ota_offset_v": (1.5e-3, "stated: one sigma of the OTA input pair as sized (design review R9), same sign as the leakage"),
-    "comp_offset_v": (1.7e-3, "stated: comparator sigma in the channel, 1.70 mV (design_notes, comparator in the channel)"),
-    "leak_in_v": (1e-4, "stated: LO leakage at rf_in, -70 dBm available, in phase with lo_ip"),
-}
+# the LO lines and the nets on the LNA's input side of the drawn core
+LO_NETS = ("lo_ip", "lo_in", "lo_qp", "lo_qn")
+INPUT_NETS = ("rf_in", "sec_p", "sec_n", "aux_p", "aux_n")
 
 
 def fail(message):
     print(f"model bench failed: {message}", file=sys.stderr)
     sys.exit(1)
-
-
-def start_deck(folder, name, text):
-    """Write one block deck into the run folder and start ngspice on it."""
-    deck = folder / f"{name}.sp"
-    deck.write_text(text.replace("$ROOT", str(ROOT)))
-    log = open(folder / f"{name}.log", "w")
-    return name, log, subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-
-
-def finish_deck(started):
-    """Wait for a deck that start_deck began; its log's text."""
-    name, log, process = started
-    code = process.wait()
-    log.close()
-    text = Path(log.name).read_text(errors="replace")
-    if code != 0:
-        raise BlockError(f"{name}: ngspice ended with {code}, see {log.name}")
-    errors = [line for line in text.splitlines() if re.match(r"\s*(Error|Fatal|ERROR)\b|.*simulation\(s\) aborted", line)]
-    if errors:
-        raise BlockError(f"{name}: {errors[0].strip()}")
-    return text
-
-
-def run_deck(folder, name, text):
-    return finish_deck(start_deck(folder, name, text))
 
 
 # The gain bench's two transients, the tone advanced and the tone inverted, as two decks that run
@@ -112,14 +83,11 @@ def block_parameters(folder, corner):
     made["lsb_down_v"] = ((mid - bottom) / 32, run + ", (code 32 - code 0)/32")
     made["half_step_v"] = (half - mid, run)
 
-    text = run_deck(folder, "lo_running", (BLOCKS / "lo_running.sp").read_text())
-    run = f"lo_running.sp at {corner}"
-    before = read_tagged(text, "circulating_0", 2)
-    after = read_tagged(text, "circulating_1", 2)
-    if len(before) != 1 or len(after) != 1:
-        raise BlockError(f"{run} gave {len(before)} and {len(after)} averages, not one each")
-    made["g_mix_s"] = (mixer_conductance(before[0], after[0]), run + ", offset step of 2 mV at the OTA")
-    made["i_selfmix_a"] = (before[0][0], run + ", circulating current with no offset")
+    text = run_deck(folder, "running_lo", (ROOT / "benches" / "running" / "lo.sp").read_text())
+    run = f"benches/running/lo.sp at {corner}"
+    g_mix, i_selfmix = lo_figures(dict(zip(LO_NAMES, need(read_blocks(text), LO_NAMES, run))))
+    made["g_mix_s"] = (g_mix, run + ", offset step of 2 mV at the OTA")
+    made["i_selfmix_a"] = (i_selfmix, run + ", circulating current at zero input voltage")
 
     text = run_deck(folder, "bias_start", (BLOCKS / "bias_start.sp").read_text())
     run = f"bias_start.sp at {corner}"
@@ -130,9 +98,43 @@ def block_parameters(folder, corner):
     made["t_lna_ns"] = (need(read_blocks(text), ["t_lna_ns"], run)[0],
                         run + ", RF supply current within 1% after lna_en, over ln(100)")
 
-    for name, (value, why) in STATED.items():
-        made[name] = (value, why)
+    spread = offset_spread(spread_draws(folder, corner))
+    run = f"offset_spread.sp at {corner}, {SPREAD_DRAWS} mismatch draws"
+    made["ota_sigma_v"] = (spread["ota_sigma_v"], run + ", input voltage that the OTA holds")
+    made["comp_sigma_v"] = (spread["comp_sigma_v"], run + ", TIA output at which the preamp balances")
+
+    made["leak_in_v"] = (input_leakage(folder / "cells.spice"),
+                         "extracted rf_core: no capacitance from the LO lines to " + ", ".join(INPUT_NETS))
     return made
+
+
+def spread_draws(folder, corner):
+    """Rows of the offset-spread deck under each mismatch draw. Each draw includes the run's own
+    header with the kit's mismatch switched on and the seed set, as a sample's header has them."""
+    header = (folder / "header.spice").read_text()
+    if len(re.findall(r"(?m)^\.param MC_MM_SWITCH=0\s*$", header)) != 1 or len(re.findall(r"(?m)^\.option seed=", header)) != 1:
+        raise BlockError("the run's header has no single nominal MC_MM_SWITCH and seed line to draw mismatch from")
+    deck = (BLOCKS / "offset_spread.sp").read_text()
+    draws = []
+    for seed in range(1, SPREAD_DRAWS + 1):
+        drawn = re.sub(r"(?m)^\.option seed=.*$", f".option seed={seed}",
+                       header.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1"))
+        (folder / f"mismatch_header_{seed}.spice").write_text(drawn)
+        text = run_deck(folder, f"offset_spread_{seed}",
+                        deck.replace(".include mismatch_header.spice", f".include mismatch_header_{seed}.spice"))
+        draws.append(read_tagged(text, "spread_point", 3))
+    return draws
+
+
+def input_leakage(netlist):
+    """LO leakage at rf_in from the extracted core's capacitances. The model carries no other
+    path into the LNA's input, so a capacitance from an LO line to any input-side net stops the bench."""
+    coupled = {pair: farads for pair, farads in lo_coupling(netlist.read_text(), "rf_core", LO_NETS).items()
+               if pair[1] in INPUT_NETS and farads > 0}
+    if coupled:
+        listed = ", ".join(f"{lo} to {net} {1e15 * farads:.3g} fF" for (lo, net), farads in sorted(coupled.items()))
+        raise BlockError(f"the extracted core couples the LO into the LNA's input ({listed}), which the model does not carry")
+    return 0.0
 
 
 def start_gain(folder):
@@ -169,19 +171,10 @@ def main():
         # the gain transients take longest, so they run beside the block decks
         gain_runs = start_gain(folder)
         made = block_parameters(folder, corner)
-        # output volts per volt of LO at the mixer input, as the model converts it
-        trim_range = min(31 * made["lsb_up_v"][0], 32 * made["lsb_down_v"][0])
-        leak_gain = (made["zt0_ohm"][0] * MIXER_FACTOR * made["y_mix_s"][0]
-                     / (1 + made["g_mix_s"][0] * made["zin_dc_ohm"][0]))
-        made["leak_mix_v"] = (LEAK_SHARE * trim_range / leak_gain,
-                              f"stated: LO leakage at the mixer input, in phase with lo_ip, that moves the output by "
-                              f"{LEAK_SHARE:.0%} of the trim range at {corner}")
         params = folder / "model_params.txt"
         params.write_text("".join(f"{name} = {value:.6e}  # {why}\n" for name, (value, why) in made.items()))
         for name, (value, why) in made.items():
             print(f"model parameter {name}: {value:.5g} ({why})")
-        print(f"model note: the mixer-input leakage alone moves the output {1e3 * LEAK_SHARE * trim_range:.1f} mV, "
-              f"against a trim range of +/-{1e3 * trim_range:.1f} mV")
 
         compiled = subprocess.run(["iverilog", "-g2012", "-o", str(folder / "model.vvp"), *SOURCES],
                                   capture_output=True, text=True)
@@ -189,9 +182,9 @@ def main():
             raise BlockError(f"iverilog: {compiled.stderr.strip()}")
         model_gain = run_model(folder, params, "+gain")["gain_model_db"]
         tones = run_model(folder, params, "+twotone")
-        # leakage and OTA offset in phase with lo_ip and in antiphase; the worse counts
-        trimmed = [run_model(folder, params, "+wakeup", "+lna_off", *sign) for sign in ([], ["+leak_negative"])]
-        lna_on = [run_model(folder, params, "+wakeup", *sign) for sign in ([], ["+leak_negative"])]
+        # offsets at their positive and negative 3-sigma points; the worse counts
+        trimmed = [run_model(folder, params, "+wakeup", "+lna_off", *sign) for sign in ([], ["+negative"])]
+        lna_on = [run_model(folder, params, "+wakeup", *sign) for sign in ([], ["+negative"])]
         gain = transistor_gain(gain_runs, corner)
     except (BlockError, FigureError, KeyError, OSError) as error:
         for _, _, process in gain_runs:
@@ -202,10 +195,11 @@ def main():
     print(f"gain_model_db = {model_gain:.4f}")
     print(f"gain_error_db = {abs(model_gain - gain):.4f}")
     print(f"iip3_dbm = {tones['iip3_dbm']:.3f}")
-    for phase, run in zip(("0", "180"), trimmed):
-        print(f"offset_before_trim_{phase}_mv = {run['offset_before_trim_mv']:.3f}")
-        print(f"selfmix_code_{phase} = {run['final_code']:.0f}")
+    for side, run in zip(("positive", "negative"), trimmed):
+        print(f"offset_before_trim_{side}_mv = {run['offset_before_trim_mv']:.3f}")
+        print(f"selfmix_code_{side} = {run['final_code']:.0f}")
     print(f"selfmix_trim_mv = {max(run['offset_after_trim_mv'] for run in trimmed):.3f}")
+    print(f"trim_margin_3sigma_mv = {min(run['trim_margin_mv'] for run in trimmed):.3f}")
     print(f"offset_lna_on_mv = {max(run['offset_after_trim_mv'] for run in lna_on):.3f}")
     print(f"model_wake_us = {trimmed[0]['wake_us']:.3f}")
 

@@ -122,3 +122,59 @@ def mixer_conductance(before, after):
     if conductance <= 0:
         raise BlockError(f"the mixer's conductance comes out {conductance:.3g} S, not a load")
     return conductance
+
+
+
+def _sigma(values):
+    mean = sum(values) / len(values)
+    return math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+
+
+def offset_spread(draws):
+    """Sigmas and means of the OTA's and comparator's offsets over mismatch draws.
+
+    Each draw is two rows (TIA input voltage, TIA output, preamp output), all differential, 1 uA
+    of test current apart. The OTA's offset is the input voltage that it holds; the comparator's
+    is the TIA output at which its preamp outputs balance, found on the draw's own preamp gain."""
+    if len(draws) < 2:
+        raise BlockError(f"a spread needs two draws or more, not {len(draws)}")
+    ota, comparator = [], []
+    for number, rows in enumerate(draws, 1):
+        if len(rows) != 2 or any(len(row) != 3 for row in rows):
+            raise BlockError(f"draw {number} gave {len(rows)} points, not two of three values")
+        (input_0, output_0, preamp_0), (_, output_1, preamp_1) = rows
+        if output_1 == output_0 or preamp_1 == preamp_0:
+            raise BlockError(f"draw {number}: the test current moved neither the output nor the preamp")
+        ota.append(input_0)
+        comparator.append(output_0 - preamp_0 * (output_1 - output_0) / (preamp_1 - preamp_0))
+    count = len(draws)
+    return {"ota_sigma_v": _sigma(ota), "comp_sigma_v": _sigma(comparator),
+            "ota_mean_v": sum(ota) / count, "comp_mean_v": sum(comparator) / count}
+
+
+def lo_coupling(netlist, cell, lo_nets):
+    """Capacitance in farads from each LO line to each other net of one subcircuit, from its
+    capacitor lines, keyed (LO line, net)."""
+    inside, found, coupling = False, False, {}
+    for line in netlist.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+            found = found or inside
+            continue
+        if words[0].lower() == ".ends":
+            inside = False
+            continue
+        if not inside or not words[0].lower().startswith("c"):
+            continue
+        if len(words) < 4:
+            raise BlockError(f"'{line.strip()}' is not a capacitor line")
+        first, second, farads = words[1], words[2], _number(words[3], words[0])
+        for lo, net in ((first, second), (second, first)):
+            if lo in lo_nets and net not in lo_nets:
+                coupling[(lo, net)] = coupling.get((lo, net), 0.0) + farads
+    if not found:
+        raise BlockError(f"the netlist has no subcircuit {cell}")
+    return coupling
