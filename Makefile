@@ -9,7 +9,7 @@ JOBS     ?= 3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all build netlist models check-models passive-corners layout layout-png mim-probe rtl flow main sim test check-scripts crossings op-table mc plots check-tools clean
+.PHONY: all build netlist models check-models passive-corners layout layout-png mim-probe rtl flow main sim test check-scripts crossings op-table mc model-levels plots check-tools clean
 
 all: build main
 
@@ -127,6 +127,17 @@ mc: build check-scripts
 	$(MC_COMMAND); status=$$?; \
 	python3 scripts/mc_summary.py build/mc --corners $(MC_CORNERS) --samples $(MC_SAMPLES) \
 	    --command "$(MC_COMMAND)" --status $$status --doc doc/monte_carlo.md && exit $$status
+
+# the model's conversion gain at three input levels against the gain bench on transistors at the
+# same available amplitudes, outside CI; the table goes into doc/model_levels.md
+LEVELS         := 1m,5m,8m
+LEVELS_COMMAND := signoff sim signoff/rx_channel.toml gain --corner tt --at vavail=$(LEVELS) -j 2 --out build/model_levels/gain
+
+model-levels: build check-scripts
+	signoff sim signoff/rx_channel.toml model --corner tt --out build/model_levels/model; model=$$?; \
+	$(LEVELS_COMMAND); gain=$$?; status=$$((model > gain ? model : gain)); \
+	python3 scripts/model_levels.py build/model_levels --levels $(LEVELS) --command "$(LEVELS_COMMAND)" \
+	    --status $$status --doc doc/model_levels.md && exit $$status
 
 # datasheet curves; matplotlib comes from PyPI into a private environment
 # Every bench gets its own --out folder, because signoff sim empties the spec folder of its --out.

@@ -46,6 +46,12 @@ module rx_channel_model (
   real t_bias;         // bias start-up after bias_en (ns)
   real t_lna;          // LNA settling time constant after lna_en (ns)
 
+  // TIA output stage, from the DC sweep of the TIA with the mixer attached
+  real tia_limit_pos;  // output limit with bb_p above bb_n (V)
+  real tia_limit_neg;  // and with bb_n above bb_p, as a magnitude (V)
+  real tia_knee;       // sharpness of the limiting
+  real tia_soft;       // third-order term, -tia_soft/(2 tia_knee) per V^2 of output (1/V^2)
+
   function automatic real param(input string name);
     for (int i = 0; i < count; i++) begin
       if (names[i] == name) return values[i];
@@ -92,6 +98,15 @@ module rx_channel_model (
     t_lna       = param("t_lna_ns");
   endtask
 
+  task automatic read_tia_params();
+    tia_limit_pos = param("tia_limit_pos_v");
+    tia_limit_neg = param("tia_limit_neg_v");
+    tia_knee      = param("tia_knee");
+    tia_soft      = param("tia_soft_per_v2");
+    if (tia_limit_pos <= 0.0 || tia_limit_neg <= 0.0 || tia_knee < 1.0)
+      $fatal(1, "TIA limits %g and %g V with knee %g cannot shape the output", tia_limit_pos, tia_limit_neg, tia_knee);
+  endtask
+
   // STATE
   logic lna_held_off;   // +lna_off: the LNA stays off whatever lna_en says
   real  leak_sign;      // +leak_negative: both leakages and the OTA offset change sign
@@ -99,9 +114,11 @@ module rx_channel_model (
   logic bias_ok;
   real  lna_gain;       // 0 off, 1 settled
   real  v_gate, i_rf, i_leak, i_tia, v_dac, v_offset, v_target;
+  real  v_linear;       // one-pole TIA output before its output stage (V)
 
   initial begin
     read_params();
+    read_tia_params();
     lna_held_off = $test$plusargs("lna_off");
     leak_sign = $test$plusargs("leak_negative") ? -1.0 : 1.0;
     leak_mix = leak_sign * leak_mix;
@@ -110,6 +127,7 @@ module rx_channel_model (
     bias_since = 0.0;
     bias_ok = 1'b0;
     lna_gain = 0.0;
+    v_linear = 0.0;
     bb_out = 0.0;
     comp = 1'b0;
   end
@@ -120,6 +138,13 @@ module rx_channel_model (
   function automatic real dac_output(input logic [5:0] c, input logic h);
     real steps = real'(c) - 32.0;
     return dac_mid + (steps >= 0.0 ? lsb_up : lsb_down) * steps + (h ? half_step : 0.0);
+  endfunction
+
+  // TIA OUTPUT STAGE
+  // The DC transfer fitted to the sweep; the filter before it holds every frequency dependence.
+  function automatic real tia_output(input real linear);
+    real ratio = linear / (linear >= 0.0 ? tia_limit_pos : tia_limit_neg);
+    return linear / $pow(1.0 + tia_soft * linear * linear + $pow(ratio * ratio, tia_knee), 0.5 / tia_knee);
   endfunction
 
   // TIME STEP
@@ -146,8 +171,9 @@ module rx_channel_model (
     v_target = zt0 * i_tia + v_dac + v_offset;
 
     // one-pole TIA, clamped to zero in power-down
-    if (bias_ok) bb_out = bb_out + (v_target - bb_out) * (1.0 - $exp(-2.0 * Pi * pole_hz * StepNs * 1e-9));
-    else bb_out = 0.0;
+    if (bias_ok) v_linear = v_linear + (v_target - v_linear) * (1.0 - $exp(-2.0 * Pi * pole_hz * StepNs * 1e-9));
+    else v_linear = 0.0;
+    bb_out = tia_output(v_linear);
   end
 
   // COMPARATOR

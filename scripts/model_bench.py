@@ -8,8 +8,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from model_fit import (BlockError, fit_odd, fit_one_pole, iip3_volts, mixer_conductance,  # noqa: E402
-                       need, read_blocks, read_tagged)
+from model_fit import (BlockError, clipping_level, compression_point, fit_odd, fit_one_pole,  # noqa: E402
+                       fit_tia, iip3_volts, im3_intercept, mixer_conductance, need, read_blocks, read_tagged)
 from sim_figures import FigureError, read_printed  # noqa: E402
 
 ROOT = Path.cwd()
@@ -135,6 +135,17 @@ def block_parameters(folder, corner):
     return made
 
 
+def tia_parameters(folder, corner, zt0):
+    """The TIA output stage's limits and shape, from its DC sweep with the mixer attached."""
+    text = run_deck(folder, "tia_dc", (BLOCKS / "tia_dc.sp").read_text())
+    run = f"tia_dc.sp at {corner}"
+    fitted = fit_tia([tuple(row) for row in read_tagged(text, "tia_point", 2)], zt0)
+    why = (f"{run}, output against {zt0:.1f} ohm times the input current, fitted within "
+           f"{1e3 * fitted['worst_v']:.1f} mV; DC transimpedance {fitted['gain']:.4f} times Z_T's")
+    return {"tia_limit_pos_v": (fitted["limit_pos_v"], why), "tia_limit_neg_v": (fitted["limit_neg_v"], why),
+            "tia_knee": (fitted["knee"], why), "tia_soft_per_v2": (fitted["soft_per_v2"], why)}
+
+
 def start_gain(folder):
     decks = gain_decks((ROOT / "benches" / "gain.sp").read_text())
     return [start_deck(folder, name, deck) for name, deck in zip(("gain_tone", "gain_inverted"), decks)]
@@ -150,13 +161,39 @@ def transistor_gain(started, corner):
     return 20 * math.log10(abs(plus - minus) / 2 * zt / vavail)
 
 
-def run_model(folder, params, *flags):
+def model_output(folder, params, *flags):
     done = subprocess.run(["vvp", "-n", str(folder / "model.vvp"), f"+model_params={params}", *flags],
                           cwd=folder, capture_output=True, text=True)
     (folder / f"model{''.join(flag.replace('+', '_') for flag in flags)}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or "FATAL" in done.stdout + done.stderr:
         raise BlockError(f"the model run {' '.join(flags)} failed: {(done.stdout + done.stderr).strip().splitlines()[-1:]}")
-    return read_printed(done.stdout)
+    return done.stdout
+
+
+def run_model(folder, params, *flags):
+    return read_printed(model_output(folder, params, *flags))
+
+
+def linearity(folder, params, made):
+    """The receiver's IIP3 at the TIA output, its 1 dB compression point and largest input."""
+    text = model_output(folder, params, "+blockers")
+    inband = read_tagged(text, "inband_point", 3)
+    if len(inband) != 1:
+        raise BlockError(f"the blocker run gave {len(inband)} in-band gains, not one")
+    _, tone, out = inband[0]
+    if tone <= 0:
+        raise BlockError("the blocker run's in-band tone has no amplitude")
+    rows = [(level, a, product) for level, a, product, _, _ in read_tagged(text, "im3_point", 5)]
+    iip3, slope = im3_intercept(rows, out / tone)
+
+    rows = read_tagged(model_output(folder, params, "+compression"), "level_point", 5)
+    if len(rows) < 10:
+        raise BlockError(f"the compression run gave {len(rows)} levels")
+    p1db = compression_point([(level, a, out) for level, a, out, _, _ in rows])
+    largest = clipping_level([(level, high, low) for level, _, _, high, low in rows],
+                             made["tia_limit_pos_v"][0], made["tia_limit_neg_v"][0])
+    return {"receiver_iip3_dbm": iip3, "im3_slope_db_per_db": slope, "inband_gain_0p5mhz_db": 20 * math.log10(out / tone),
+            "p1db_dbm": p1db, "max_input_dbm": largest}
 
 
 def main():
@@ -169,6 +206,7 @@ def main():
         # the gain transients take longest, so they run beside the block decks
         gain_runs = start_gain(folder)
         made = block_parameters(folder, corner)
+        made.update(tia_parameters(folder, corner, made["zt0_ohm"][0]))
         # output volts per volt of LO at the mixer input, as the model converts it
         trim_range = min(31 * made["lsb_up_v"][0], 32 * made["lsb_down_v"][0])
         leak_gain = (made["zt0_ohm"][0] * MIXER_FACTOR * made["y_mix_s"][0]
@@ -189,6 +227,7 @@ def main():
             raise BlockError(f"iverilog: {compiled.stderr.strip()}")
         model_gain = run_model(folder, params, "+gain")["gain_model_db"]
         tones = run_model(folder, params, "+twotone")
+        linear = linearity(folder, params, made)
         # leakage and OTA offset in phase with lo_ip and in antiphase; the worse counts
         trimmed = [run_model(folder, params, "+wakeup", "+lna_off", *sign) for sign in ([], ["+leak_negative"])]
         lna_on = [run_model(folder, params, "+wakeup", *sign) for sign in ([], ["+leak_negative"])]
@@ -202,6 +241,8 @@ def main():
     print(f"gain_model_db = {model_gain:.4f}")
     print(f"gain_error_db = {abs(model_gain - gain):.4f}")
     print(f"iip3_dbm = {tones['iip3_dbm']:.3f}")
+    for name, value in linear.items():
+        print(f"{name} = {value:.3f}")
     for phase, run in zip(("0", "180"), trimmed):
         print(f"offset_before_trim_{phase}_mv = {run['offset_before_trim_mv']:.3f}")
         print(f"selfmix_code_{phase} = {run['final_code']:.0f}")

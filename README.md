@@ -84,6 +84,7 @@ make crossings  # outside CI: each block's shortest bench at seven crossings of 
 make passive-corners  # outside CI: the front-end benches on the passive models at the kit's capacitance extremes
 make mim-probe  # draws and extracts lone MIMs, for the overlap that the core's extraction takes out
 make mc         # outside CI: 50 wake-up samples at tt and ss_hot, into doc/monte_carlo.md
+make model-levels  # outside CI: the model's gain at three input levels against the gain bench, into doc/model_levels.md
 make op-table   # the operating points at ss_cold, into doc/op_table_ss_cold.md
 make plots      # the datasheet's curves from tt runs, the model's sweeps and the last make mc, into doc/img/
 make flow       # cal_ctrl through OpenROAD's stock flow on sky130hd, into build/flow, and its route and slack figures
