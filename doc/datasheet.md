@@ -154,7 +154,7 @@ The reset test in the same run, with the inputs unknown or toggling while reset 
 ## Model
 
 `model/rx_channel_model.sv` is a real-number model of the channel in SystemVerilog, driven by `cal_ctrl` unchanged.
-The model bench (`scripts/model_bench.py`) runs six block decks and the gain bench's two tone runs at each corner on the extracted core, prints every parameter with the run that made it, and runs the model in Icarus.
+The model bench (`scripts/model_bench.py`) runs seven block decks and the gain bench's two tone runs at each corner on the extracted core, prints every parameter with the run that made it, and runs the model in Icarus.
 
 | parameter | tt | ss_cold | ss_hot | ff_hot | block run |
 |---|---|---|---|---|---|
@@ -165,6 +165,7 @@ The model bench (`scripts/model_bench.py`) runs six block decks and the gain ben
 | running mixer's conductance between the TIA inputs | 2.69 mS | 2.42 mS | 2.29 mS | 2.90 mS | LO-running transient, 2 mV step at the OTA |
 | DAC LSB above and below mid-scale | 3.06 mV | 2.97 mV | 3.05 mV | 3.11 mV | DC at codes 0, 32 and 63 |
 | bias start-up, LNA settling time constant | 304 ns, 45 ns | 398 ns, 59 ns | 369 ns, 57 ns | 230 ns, 34 ns | transients from power-down and from `lna_en` |
+| TIA output limit and knee | 0.494 V, 16.9 | 0.487 V, 14.6 | 0.489 V, 13.0 | 0.494 V, 15.4 | `.dc` of the TIA with the mixer attached, on commit 0d5db79 |
 
 The model's gain is the 25% mixer's sqrt(2)/pi times the RF switch current and the one-pole Z_T, divided by 1 + G Z_in because the running mixer's conductance shunts the TIA input.
 It is 0.24 to 0.45 dB above the transistor gain over the corners (limit 1 dB).
@@ -178,6 +179,34 @@ Once the LNA turns on, the leakage that it amplifies is not in the calibration, 
 The IIP3 is +2.6 dBm at tt and +2.3 dBm at worst (ss_hot), from a two-tone run of the model with the third-order term fitted from the LNA's DC transfer.
 The LNA is a pseudo-differential pair with no tail, so the square-law parts of its transfer cancel and the fitted term is only the short-channel part.
 The model has no limit on the LNA's output swing or the switches' overdrive, so its IIP3 is an upper bound.
+The channel's own linearity, with the TIA's limit, is under Linearity below.
+
+## Linearity
+
+The TIA sets the channel's large-signal limit. `model/blocks/tia_dc.sp` sweeps a differential current into the TIA inputs by `.dc` from -150 to +150 uA, with the channel's mixer attached (the extracted core, `lo_ip` held on, since a DC sweep cannot run the LO), the LNA off and the DAC at mid-scale.
+The model bench fits the output against Z_T at DC times the input current, and the model applies the fitted transfer after its one-pole TIA:
+
+    bb_out = u / (1 + s u^2 + |u/L|^(2n))^(1/(2n))
+
+Here u is the one-pole TIA's output, L the limit on u's side and n the knee. The term s = -2 n c3 keeps the sweep's own small-signal third-order coefficient c3, which a cubic fit of the points within half the output range gives. The fit stays within 1.7 to 8.4 mV of every point, the most at ss_cold, where the output keeps rising past the knee.
+
+| corner | TIA limit | knee | c3 | iip3 (LNA) | receiver_iip3 | p1db | max_input |
+|---|---|---|---|---|---|---|---|
+| tt | +0.494 / -0.494 V | 16.9 | -0.0029 /V2 | +2.63 dBm | +2.27 dBm | -32.4 dBm | -34.6 dBm |
+| ss_cold | +0.487 / -0.487 V | 14.6 | -0.0018 /V2 | +2.45 dBm | +2.31 dBm | -32.6 dBm | -34.8 dBm |
+| ss_hot | +0.489 / -0.489 V | 13.0 | -0.0044 /V2 | +2.32 dBm | +2.14 dBm | -30.0 dBm | -32.1 dBm |
+| ff_hot | +0.494 / -0.494 V | 15.4 | -0.0050 /V2 | +4.93 dBm | +3.35 dBm | -32.2 dBm | -34.3 dBm |
+
+These are model figures, with every parameter from block runs on the extracted core at the same corner. Each comes from `signoff sim signoff/rx_channel.toml model --corner CORNER --out build/lin/A/CORNER` on commit 0d5db79, one run per corner.
+
+- `iip3` is the specification's row: tones 100 and 120 kHz from the LO, the products read as TIA input current, so it holds the LNA's third-order term alone.
+- `receiver_iip3` takes tones 5 and 9.5 MHz above the LO (IEEE 802.15.4's adjacent and alternate channels) at -45 and -40 dBm each. The product at 0.5 MHz is read at `bb_out` over 2 us, which holds whole periods of every tone, and referred to the input through the model's gain at 0.5 MHz. The figure is taken at -40 dBm, where the product rises 2.98 to 3.00 dB per dB at every corner, and the bench fails if that slope leaves 3 +/- 0.2.
+- `p1db` steps a tone 1 MHz from the LO from -40 to -24 dBm in 0.5 dB steps, after the calibration, and interpolates where the gain at `bb_out` falls 1 dB below its value at -50 dBm.
+- `max_input` is the level in the same run at which the peak of the one-pole TIA output reaches the fitted limit.
+
+At small signals the channel's intercept is 0.1 to 1.6 dB below the LNA's, because the blockers lose 7 to 10 dB (5 MHz) and 11 to 15 dB (9.5 MHz) to the TIA pole, and the TIA's transfer is within 0.3% of linear up to about 0.44 V at tt. The intercept therefore describes the small-signal region only. The TIA clips hard, and the gain is 1 dB down only 2.1 to 2.2 dB above `max_input`.
+
+The fitted transfer is static and taken at DC. At 5 and 9.5 MHz the OTA has less loop gain, so the TIA may distort the blockers more than the model shows; no transistor two-tone run with the blockers has been made. The `receiver_iip3` row is not yet in the performance table above, which comes from the CI run of c2092e8.
 
 ## Offset over mismatch
 

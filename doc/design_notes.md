@@ -196,3 +196,4 @@ The first crossing run (`make crossings JOBS=2` on commit 9d6cb94, schematic) me
 - A tone in quadrature with lo_ip gives -2 uA of circulating current at tt against 14.3 uA in phase, so the running mixer turns the RF phase by only about 8 degrees from that of the .ac run, which the gain bench uses. The loss above is not a phase error.
 - The first two-tone run drove the model with a real envelope, which is a pair of tones on both sides of the LO, and read the third-order products 2.5 dB low (9/16 of g3 instead of 3/4). The model now takes the envelope's in-phase and quadrature parts, so each tone lies on one side of the LO, and the LNA's cubic acts on the envelope's magnitude. A known cubic then gives the textbook intercept, sqrt(4/3 g1/|g3|), to 0.01 dB.
 - The LNA is a pseudo-differential pair with no tail, so the square-law parts of its DC transfer cancel and the third-order term is only the short-channel part: k3 = -0.50 per square volt at the gates at tt. The model's IIP3 from it, +1.2 dBm, is an upper bound, because the model has no limit on the LNA's output swing or the switches' overdrive.
+- The first fit of the TIA's transfer left its third-order term free. At ss_cold the output keeps rising past the knee (from 0.482 to 0.495 V as the linear output goes from 0.55 to 0.81 V), and the free term came out expansive (-0.11 per square volt) to follow it. In the two-tone run with the blockers that term cancelled part of the LNA's product, and the channel's intercept read +2.75 dBm against the LNA's +2.45 dBm (`signoff sim signoff/rx_channel.toml model --corner ss_cold` on the working tree just before 0d5db79). The fit now ties the third-order term to the sweep's small-signal cubic, which is compressive at every corner (-0.0018 to -0.0050 per square volt), and fits only the limits and the knee. The intercept at ss_cold is then +2.31 dBm, below the LNA's (doc/datasheet.md, Linearity).
