@@ -197,3 +197,12 @@ The first crossing run (`make crossings JOBS=2` on commit 9d6cb94, schematic) me
 - The first two-tone run drove the model with a real envelope, which is a pair of tones on both sides of the LO, and read the third-order products 2.5 dB low (9/16 of g3 instead of 3/4). The model now takes the envelope's in-phase and quadrature parts, so each tone lies on one side of the LO, and the LNA's cubic acts on the envelope's magnitude. A known cubic then gives the textbook intercept, sqrt(4/3 g1/|g3|), to 0.01 dB.
 - The LNA is a pseudo-differential pair with no tail, so the square-law parts of its DC transfer cancel and the third-order term is only the short-channel part: k3 = -0.50 per square volt at the gates at tt. The model's IIP3 from it, +1.2 dBm, is an upper bound, because the model has no limit on the LNA's output swing or the switches' overdrive.
 - The first fit of the TIA's transfer left its third-order term free. At ss_cold the output keeps rising past the knee (from 0.482 to 0.495 V as the linear output goes from 0.55 to 0.81 V), and the free term came out expansive (-0.11 per square volt) to follow it. In the two-tone run with the blockers that term cancelled part of the LNA's product, and the channel's intercept read +2.75 dBm against the LNA's +2.45 dBm (`signoff sim signoff/rx_channel.toml model --corner ss_cold` on the working tree just before 0d5db79). The fit now ties the third-order term to the sweep's small-signal cubic, which is compressive at every corner (-0.0018 to -0.0050 per square volt), and fits only the limits and the knee. The intercept at ss_cold is then +2.31 dBm, below the LNA's (doc/datasheet.md, Linearity).
+
+## Offset with the LO running
+
+- The LO-static wake-up sees the OTA's offset at gain one, while the search runs with the LO on. The running mixer puts 2.28 to 2.88 mS between the TIA inputs (running bench, nominal sample, extracted core), so the OTA's offset reaches the output about 14 times larger, against the 7 to 9 that the plan assumed before the front end was retuned. With the OTA at 1.44 mV sigma (model bench's spread at tt), the before-trim offset reaches about 60 mV at 3 sigma, against the plan's 40 mV. It stays inside the 80 mV that the trim-range rows hold, with about 19 mV to spare at the worst corner, so the input pair was not changed. A Q path that adds the other path's offset through a cross conductance as large as the own one would take it to about 85 mV, so that work must enlarge the pair or the range.
+- The first running bench was one deck that also swept the comparator with the LO off. Its ramp at reltol=1e-4 with the whole RF section in the matrix took 224 s of a 320 s run. The bench is now a command bench with two block decks, the LO-running mixer and TIA, and the comparator on its own TIA with 1 mV steps, and a sample takes about 40 s of CPU.
+- The LO-running transient was 100 LO periods, averaged over the last 40. Averaged over periods 20 to 40 the conductance reads 0.45% below that, and the self-mixing current 0.5 nA (at tt), so both the bench and the model now stop at 40 periods. The model bench fell from 3.5 to 2.8 CPU minutes a corner.
+- The model's sigmas were first taken from 20 copies of the TIA and comparator in one deck. Copies that shared one bias line got a twentieth of the OTA's current each and stayed clamped. With a bias cell each, the operating point needed gmin stepping and took 97 s, and an .ac for the preamp gain doubled it, because ngspice solves the operating point again. The spread is now one small deck per mismatch draw, 0.8 s each.
+- A `.param MC_MM_SWITCH=1` after the run's header reached only part of the kit's mismatch and gave offsets of about 10 uV. `setseed` with `reset`, `mc_source` and `option seed` all drew the same values again. Each draw therefore includes its own copy of the run's header with the switch on and the seed set, as a sample's header has them.
+- The model took the OTA and comparator offsets and two LO leakages as stated values, and sized the mixer-input leakage to 55% of each corner's trim range, so its self-mixing row could not fail. The extracted core couples the LO lines to `lna_p` and `lna_n` by equal capacitances of a few aF and to nothing on the LNA's input side. The model now takes the self-mixing with the LNA off from the running block (about -38 nA, -0.19 mV at the output at tt), the leakage at `rf_in` from the extracted capacitances (none), and the offsets from the spread at their 3-sigma point.
