@@ -1,7 +1,7 @@
 Design review
 =============
 
-The channel plan was reviewed twice by readers who had only the requirements and the plan, the balun change once more by a reader who had only the requirements and the changed part of the plan, the code override, the model, its bench, the logic benches and the flow by another such reader (R22 to R29), and the front end on passives derived from one geometry by one more (R39 to R47). R30 to R34 come from a reading of the drawn core and the model side by side. The reviews of R22 to R29 and of R39 to R47 came after the changes were in the tree, and their fixes followed them.
+The channel plan was reviewed twice by readers who had only the requirements and the plan, the balun change once more by a reader who had only the requirements and the changed part of the plan, the code override, the model, its bench, the logic benches and the flow by another such reader (R22 to R29), and the front end on passives derived from one geometry by one more (R39 to R47). R30 to R38 come from a reading of the drawn core and the model side by side. The reviews of R22 to R29 and of R39 to R47 came after the changes were in the tree, and their fixes followed them.
 Each row below is a fault that they showed with a concrete case, the fix that the design carries, and the run that covers it.
 The status says what the latest run in this tree showed; a row whose run is not built yet says so.
 
@@ -67,8 +67,8 @@ The status says what the latest run in this tree showed; a row whose run is not 
      - With the LO running the mixer is a switched conductance of about 1 mS between the TIA inputs, so the OTA offset reaches the output with a gain of five to nine, which the LO-static wake-up bench cannot show.
      - costs trim-range margin
      - OTA pair sized for 1.5 mV sigma; offset before trim budgeted with the LO running; the model takes the gain from a short LO-running run.
-     - model bench (``lo_running.sp`` block run); ``model_selfmix_cancelled``
-     - closed in the model: the running mixer's conductance is 1.16 to 1.69 mS over the corners, so the OTA offset reaches the output with a gain of 7.4 to 8.6, and the calibration leaves 2.0 to 2.5 mV of 63 to 66 mV before trim (CI run of f9d0a77)
+     - ``running`` bench; model bench (``benches/running/lo.sp`` block run); ``model_selfmix_cancelled``
+     - closed on the extracted core: the running mixer's conductance is 2.28 to 2.88 mS over the corners, so the OTA's offset reaches the output with a gain of 13.8 to 14.4, and the offset that the search must cancel is -61.4 to +59.3 mV at 3 sigma at worst (ss_hot), inside 80 mV (CI run of 7a8fd6d); see R35
    * - R10
      - ``lna_en`` rises 0.39 us before ``ready``, so an LNA bias that takes longer to charge the centre tap leaves the channel deaf after ``ready``, while every row still passes.
      - blocks receiving within 5 us
@@ -158,13 +158,13 @@ The status says what the latest run in this tree showed; a row whose run is not 
      - weakens the self-mixing row
      - The leakage at the mixer input is stated as the amplitude that takes 55% of the trim range at each corner, and the model runs the wake-up with the leakage and the OTA offset in phase and in antiphase with ``lo_ip``; the row takes the worse. The offset that remains with the LNA on stays a printed figure, as the specification asks.
      - ``model_selfmix_cancelled``
-     - closed in the model: 63 to 66 mV of either sign before trim, 2.0 to 2.5 mV after (CI run of f9d0a77)
+     - superseded by R35: the model no longer states a leakage. It takes the leakage at ``rf_in`` from the extracted core and runs its offsets at their positive and negative 3-sigma points, and the row takes the worse
    * - R25
      - The bias start-up time and the LNA's settling time constant were stated values, while the model's parameters must come from block runs at the same corner.
      - breaks the rule for the model's parameters
-     - Two block decks measure them at the bench's corner: the bias and baseband from power-down (every bias and the TIA within 1%), and the RF section's supply current after ``lna_en`` (within 1%, over ln 100). The comparator and OTA offsets and the leakages stay stated, each printed with its reason, since a run without mismatch has none.
+     - Two block decks measure them at the bench's corner: the bias and baseband from power-down (every bias and the TIA within 1%), and the RF section's supply current after ``lna_en`` (within 1%, over ln 100). The comparator and OTA offsets and the leakages stayed stated, each printed with its reason; R35 replaced them with block runs.
      - ``model`` prints every parameter with its run
-     - closed in the model bench's block runs
+     - closed in the model bench's block runs; no parameter is stated since R35
    * - R26
      - The override's sequences were not given for every case, and a bench that expects ``ready`` at cycle 46 contradicts a skipped search.
      - cannot be checked
@@ -219,6 +219,30 @@ The status says what the latest run in this tree showed; a row whose run is not 
      - Lone MIMs drawn and extracted (doc/mim_overlap.md) give 84.03 aF/um2 over the top plate's metal4 and 33.13 aF/um of edge; scripts/mim_overlap.py takes that out of the core's netlist, with tests on the lone MIMs and on the core. Cex is re-centred on it.
      - ``make mim-probe``; tests/test_mim_overlap.py; ``s11`` at every corner
      - closed: the core's netlist loses 697 fF under its 15 MIMs (1665 to 968 fF, build of the CI run of c2092e8), and S11 is -13.4 dB at worst with Cex re-centred at 9.5 um
+   * - R35
+     - The model took the OTA and comparator offsets as stated sigmas and sized its LO leakage to 55% of each corner's trim range, so ``model_selfmix_cancelled`` could not fail. With the LO running, the mixer's conductance between the TIA inputs multiplies the OTA's offset, which the LO-static wake-up sees at gain one, and at 3 sigma the budget at tt was about 96 mV against a 94.9 mV range.
+     - hides a trim-range shortfall
+     - The specification's wake-up rows stay on the LO-static deck. The ``running`` bench runs, for each sample, the LO-running mixer and TIA with the DAC at mid-scale and the LNA off, and the comparator on its own TIA, and combines them into the offset that the search must cancel. ``offset_running_3sigma`` judges it at 3 sigma over ten samples at every corner against the 80 mV that the trim-range rows hold, and the conductance, the offset gain and the self-mixing are reported on the nominal sample. The model takes the OTA's and comparator's sigmas from 20 mismatch draws of a block deck, the conductance and self-mixing current from the running block and the leakage at ``rf_in`` from the extracted core's capacitances, places the offsets at their 3-sigma point and prints the trim margin left.
+     - ``offset_running_3sigma``, ``model_selfmix_cancelled`` and ``model_trim_margin_3sigma`` at every corner; planted fault ``model_offset_gain_doubled``; ``make wakeup-lo`` (doc/wakeup_lo.md)
+     - RUN_R35
+   * - R36
+     - The model's IIP3 was the LNA's alone, with tones 100 and 120 kHz from the LO read as TIA input current, and no TIA swing or transfer, although the TIA clips at about 0.49 V differential, about -33 dBm in band.
+     - the datasheet's linearity was not the receiver's
+     - ``model/blocks/tia_dc.sp`` sweeps the TIA by ``.dc`` with the mixer attached, and the model applies the fitted limit and transfer after its one-pole TIA. ``receiver_iip3`` takes tones 5 and 9.5 MHz from the LO and reads the product at 0.5 MHz at the TIA output. The model bench also prints the in-band 1 dB compression point and the largest input before clipping, and ``make model-levels`` compares the model's gain with the gain bench at three input levels.
+     - ``receiver_iip3`` at every corner; ``make model-levels`` (doc/model_levels.md)
+     - closed in the model: ``receiver_iip3`` is +2.14 dBm at worst (ss_hot), the in-band 1 dB compression point -32.6 to -30.0 dBm and the largest input -34.6 to -32.0 dBm over the corners (CI run of 7a8fd6d). Open: at 8 mV available the gain bench reads 36.94 dB and the model by the same definition 38.29 dB, because the TIA's inputs stop being a virtual ground as its output nears the limit, which the model's input current leaves out (doc/model_levels.md, commit 0d5db79). The model's figures past its largest input describe the TIA output only
+   * - R37
+     - The specification's gain method averages 82 to 123 ns after the tone starts, 1.1 to 1.7 TIA time constants, and no run produced an IF tone at the output with the LO running.
+     - the model is held to a transient
+     - The row keeps the specification's method. ``make gain-if`` runs the channel at tt with the tone 1 MHz from the LO to 1.5 us and reads the output by a DFT over one IF period from 0.5 us, more than six time constants after the tone starts.
+     - ``make gain-if`` (doc/gain_if.md)
+     - closed by a run outside CI: on commit 7d8e265 the IF gain is 38.89 dB against 37.93 dB by the specification's method at tt, 0.96 dB higher, and a window starting 0.1 us earlier moves it by 0.09 dB (doc/gain_if.md)
+   * - R38
+     - No planted fault reached an offset row: none exchanged DAC bits, reversed the comparator or shortened a settling cycle on transistors.
+     - the offset rows' benches were not shown to catch a slip
+     - Planted fault ``dac_msb_swap``: the DAC's bit 5 and bit 4 drivers take each other's code line, so mid-scale steers 16 units and the range below it shrinks to about 49 mV. It is aimed at the trim bench, an operating point per code.
+     - planted fault ``dac_msb_swap`` on ``trim_range_negative``
+     - closed: ``dac_msb_swap`` is caught in the CI run of 7a8fd6d, where the range below mid-scale falls to about 48 mV (47.6 to 50.6 mV over the ten tt samples in a run of the patched copy)
    * - R39
      - Receive power: the LNA alone at the replica's 20 uA/um would draw 7.2 mA, 12.96 mW, more than the 12.4 mW stated for the channel.
      - none

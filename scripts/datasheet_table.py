@@ -87,6 +87,8 @@ def source(bench):
         command = bench["command"]
         if "model_bench" in command:
             return "model"
+        if "running_offset" in command:
+            return "extracted"
         if "logic" in command:
             return "RTL and model"
         if "flow" in command:

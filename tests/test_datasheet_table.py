@@ -70,6 +70,14 @@ class Table(unittest.TestCase):
     def test_model_rows_say_model(self):
         self.assertEqual(self.build()["agreement"][5], "model")
 
+    def test_running_bench_is_extracted(self):
+        bench = {"name": "running", "command": "python3 scripts/running_offset.py"}
+        self.assertEqual(ds.source(bench), "extracted")
+
+    def test_unknown_command_fails(self):
+        with self.assertRaises(ds.TableError):
+            ds.source({"name": "other", "command": "python3 scripts/other.py"})
+
     def test_garbled_value_fails(self):
         with self.assertRaises(ds.TableError):
             self.build("garbled.csv")

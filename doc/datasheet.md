@@ -7,7 +7,7 @@ The LNA's current is commutated by a 25% passive mixer into an active-RC TIA wit
 On every wake-up a 6-bit current DAC at the TIA inputs, a clocked comparator on its output and the SAR logic `cal_ctrl` cancel the baseband offset, LO self-mixing included, and `ready` rises within 5 us.
 The channel runs from one 1.8 V supply (1.62 to 1.98 V) from -40 to 85 C on SKY130.
 
-Unless a figure names another run, it comes from the CI run of commit c2092e8 (`.ci/run` on a fresh clone with HOME empty, `signoff run signoff/rx_channel.toml`).
+Unless a figure names another run, it comes from the CI run of commit 7a8fd6d (`.ci/run` on a fresh clone with HOME empty, `signoff run signoff/rx_channel.toml`).
 Each figure's source is one of these:
 - "extracted": a bench that simulates the drawn core (`rf_core`: aux stages, LNA and both mixer quads) from its extracted layout, capacitance only, with every MIM counted once and every other block as a schematic.
 - "schematic": a bench that places no part of the core.
@@ -48,7 +48,7 @@ Every row whose bench places the RF section simulates `rf_core` drawn and extrac
 
 Every row of the specification and every project row, with the worst figure over the corners and samples that the row names.
 The margin is the distance to the nearer limit, and negative where the row is not met.
-The table is written by `scripts/datasheet_table.py signoff/rx_channel.toml build/signoff/rx_channel/spec/values.csv` from the CI run of c2092e8.
+The table is written by `scripts/datasheet_table.py signoff/rx_channel.toml build/signoff/rx_channel/spec/values.csv` from the CI run of 7a8fd6d.
 
 | row | limit | worst | where | margin | source | status |
 |---|---|---|---|---|---|---|
@@ -69,8 +69,8 @@ The table is written by `scripts/datasheet_table.py signoff/rx_channel.toml buil
 | tia_phase_margin | at least 45 deg | 65.25 deg | ff_hot temp=85 | 20.2 deg | extracted | met |
 | cmfb_phase_margin | at least 45 deg | 68.19 deg | ff_hot temp=85 | 23.2 deg | extracted | met |
 | bias_startup | at most 1.5 us | 0.5298 us | ss_hot | 0.97 us | schematic | met |
-| model_gain_agreement | at most 1 dB | 0.4492 dB | ff_hot | 0.551 dB | model | met |
-| model_selfmix_cancelled | at most 15 mV | 2.185 mV | ss_hot | 12.8 mV | model | met |
+| model_gain_agreement | at most 1 dB | 0.4591 dB | ff_hot | 0.541 dB | model | met |
+| model_selfmix_cancelled | at most 15 mV | 1.783 mV | ss_hot | 13.2 mV | model | met |
 | iip3 | at least -20 dBm | 2.316 dBm | ss_hot | 22.3 dBm | model | met (stretch) |
 | logic_bench | at most 0 | 0 | tt | 0 | RTL and model | met |
 | logic_reset | at most 0 | 0 | tt | 0 | RTL and model | met |
@@ -80,6 +80,11 @@ The table is written by `scripts/datasheet_table.py signoff/rx_channel.toml buil
 | logic_setup_fast | at least 0 ns | 38.86 ns | tt | 38.9 ns | routed logic | met |
 | logic_hold_fast | at least 0 ns | 0.2013 ns | tt | 0.201 ns | routed logic | met |
 | offset_after_trim_injected | at most 15 mV | 1.038 mV | tt inject_ua=-14 | 14 mV | extracted | met |
+| offset_running_3sigma | -80 to 80 mV | -61.41 mV | ss_hot, 3sigma of 10 samples | 18.6 mV | extracted | met |
+| running_conductance | reported | 2.279 to 2.885 mS | | | extracted | reported |
+| running_offset_gain | reported | 13.83 to 14.37 | | | extracted | reported |
+| selfmix_offset | reported | -0.2274 to -0.1539 mV | | | extracted | reported |
+| model_trim_margin_3sigma | at least 0 mV | 34.39 mV | ss_hot | 34.4 mV | model | met |
 | lna_settled_before_ready | at least 0 us | 0.1151 us | ss_cold | 0.115 us | extracted | met |
 | tia_release_from_vdd | at most 0 | 0 | tt | 0 | schematic | met |
 | half_unit_step | -2 to -1 mV | -1.556 mV | ff_hot | 0.444 mV | schematic | met |
@@ -93,6 +98,7 @@ The table is written by `scripts/datasheet_table.py signoff/rx_channel.toml buil
 | port_q_secondary | 7.9 to 8.1 | 8 | tt | 0.1 | passive models | met |
 | port_q_lna_load | 7.9 to 8.1 | 8 | tt | 0.1 | passive models | met |
 | port_q_lna_deg | 7.9 to 8.1 | 8 | tt | 0.1 | passive models | met |
+| receiver_iip3 | at least -20 dBm | 2.14 dBm | ss_hot | 22.1 dBm | model | met |
 
 The three aux rows are project rows of the hybrid balun. Four recorded attempts (doc/aux_attempts/) found them out of reach for this structure within its noise-figure cost, and they carry `out_of_reach` and stay in `signoff/pending` with these figures.
 The logic and flow rows are judged once, at tt, because the benches have no process corner and the flow runs over its own slow and fast corners; the port-Q rows are judged at tt, because the passive models are the same at every corner.
@@ -135,7 +141,7 @@ The slacks come from OpenSTA on the routed layout with its OpenRCX parasitics, o
 | detailed-route violations | 0 | | 0 |
 
 The kit has no sky130_fd_sc_hd Liberty at 1.62 or 1.98 V, so the corners use the nearest views, 1.60 V and 1.95 V.
-These figures come from the flow bench of the CI run of c2092e8, which runs the whole flow from the RTL.
+These figures come from the flow bench of the CI run of 7a8fd6d, which runs the whole flow from the RTL.
 
 The code override lets the DAC take a given code in place of the search result.
 
@@ -148,13 +154,13 @@ The code override lets the DAC take a given code in place of the search result.
 The logic bench (`tests/logic/run.sh`) runs `cal_ctrl` around the real-number model with the tt parameter file `tests/cases/model/params_tt.txt`, which the model bench wrote.
 It places the offset through the model's own variables, and the ideal code is the largest code whose settled output with the half unit on, plus the comparator offset, is below zero.
 Its 120 wake-ups cover every code and beyond both ends, comparator offsets of both signs, `wake` dropped and reset asserted in every phase, and the override, and they check the code, the cycle count of each phase, `ready` at cycle 46 and the levels of `lna_en`, `half` and `comp_en`.
-In the CI run of c2092e8 (model and RTL, no transistor simulation) it reports `failures = 0` out of 3414 checks.
+In the CI run of 7a8fd6d (model and RTL, no transistor simulation) it reports `failures = 0` out of 3414 checks.
 The reset test in the same run, with the inputs unknown or toggling while reset is held and random known inputs after each release, reports `reset_unknown_outputs = 0` over 14338 samples.
 
 ## Model
 
 `model/rx_channel_model.sv` is a real-number model of the channel in SystemVerilog, driven by `cal_ctrl` unchanged.
-The model bench (`scripts/model_bench.py`) runs seven block decks and the gain bench's two tone runs at each corner on the extracted core, prints every parameter with the run that made it, and runs the model in Icarus.
+The model bench (`scripts/model_bench.py`) runs eight block decks, one of them under 20 mismatch draws, and the gain bench's two tone runs at each corner on the extracted core, prints every parameter with the run that made it, and runs the model in Icarus.
 
 | parameter | tt | ss_cold | ss_hot | ff_hot | block run |
 |---|---|---|---|---|---|
@@ -162,17 +168,29 @@ The model bench (`scripts/model_bench.py`) runs seven block decks and the gain b
 | LNA third-order term, g3/g1 at the gates | -0.54 /V2 | -0.63 /V2 | -0.61 /V2 | -0.29 /V2 | DC transfer, odd fit |
 | TIA Z_T at DC and pole | 4.97 kilohm, 2.15 MHz | 5.31 kilohm, 1.79 MHz | 5.57 kilohm, 1.77 MHz | 4.53 kilohm, 2.66 MHz | `.ac`, one-pole fit |
 | TIA input impedance at 1 MHz and 1 kHz | 159 and 11 ohm | 169 and 9 ohm | 251 and 16 ohm | 134 and 13 ohm | `.ac` |
-| running mixer's conductance between the TIA inputs | 2.69 mS | 2.42 mS | 2.29 mS | 2.90 mS | LO-running transient, 2 mV step at the OTA |
+| running mixer's conductance between the TIA inputs | 2.68 mS | 2.39 mS | 2.28 mS | 2.88 mS | LO-running transient of 40 LO periods, 2 mV step at the OTA |
 | DAC LSB above and below mid-scale | 3.06 mV | 2.97 mV | 3.05 mV | 3.11 mV | DC at codes 0, 32 and 63 |
 | bias start-up, LNA settling time constant | 304 ns, 45 ns | 398 ns, 59 ns | 369 ns, 57 ns | 230 ns, 34 ns | transients from power-down and from `lna_en` |
 | TIA output limit and knee | 0.494 V, 16.9 | 0.487 V, 14.6 | 0.489 V, 13.0 | 0.494 V, 15.4 | `.dc` of the TIA with the mixer attached, on commit 0d5db79 |
 
 The model's gain is the 25% mixer's sqrt(2)/pi times the RF switch current and the one-pole Z_T, divided by 1 + G Z_in because the running mixer's conductance shunts the TIA input.
-It is 0.24 to 0.45 dB above the transistor gain over the corners (limit 1 dB).
-The running mixer's conductance rose from 1.54 to 2.69 mS at tt with the retuned front end, so the model's shunt factor is now about 0.70 at tt.
-The stated values are the OTA offset (1.5 mV, one sigma as sized), the comparator offset (1.7 mV, its sigma in the channel), an LO leakage at `rf_in` of -70 dBm, and an LO leakage at the mixer input sized to take 55% of the trim range at each corner, since a run without mismatch has none of these.
-With the LNA held off and the LO running, the offset before trim is 71 to 74 mV of either sign, and the search leaves 1.7 to 2.2 mV (limit 15 mV).
-Once the LNA turns on, the leakage that it amplifies is not in the calibration, and the offset grows to 11.8 to 14.7 mV, a figure the model prints for information.
+It is 0.26 to 0.46 dB above the transistor gain over the corners (limit 1 dB, CI run of 7a8fd6d).
+The running mixer's conductance rose from 1.54 to 2.68 mS at tt with the retuned front end, so the model's shunt factor is now about 0.70 at tt.
+No parameter is stated. The OTA's and comparator's offset sigmas come from 20 mismatch draws of a block deck (reference, bias, TIA and comparator, with the kit's mismatch switched on and the seed set for each draw), the conductance and self-mixing current from the running bench's LO-running block, and the LO leakage at `rf_in` from the extracted core's capacitances, which couple no LO line to the LNA's input side.
+The model runs the wake-up with the LNA held off and its offsets at their positive and negative 3-sigma points, each offset taking its share in proportion to its variance at the output.
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| OTA offset sigma, input | 1.44 mV | 1.43 mV | 1.50 mV | 1.42 mV |
+| comparator offset sigma, at its preamp's balance | 0.97 mV | 0.94 mV | 0.98 mV | 0.98 mV |
+| self-mixing current, LNA off | -38 nA | -29 nA | -27 nA | -50 nA |
+| offset before trim at +3 and -3 sigma | +61.4, -61.8 mV | +58.4, -58.8 mV | +61.3, -61.6 mV | +59.8, -60.3 mV |
+| final codes | 11, 52 | 12, 51 | 12, 52 | 12, 51 |
+| offset after trim, the worse (limit 15 mV) | 1.42 mV | 0.96 mV | 1.78 mV | 0.83 mV |
+| DAC range left at 3 sigma | 34.6 mV | 34.5 mV | 34.4 mV | 37.6 mV |
+
+These are model figures from the model bench of the CI run of 7a8fd6d, with its block runs on the extracted core. The comparator sigma is its preamp's static balance and leaves out the latch's own offset behind the preamp gain; the comparator bench reads 0.91 mV sigma at tt with the latch.
+Once the LNA turns on after the search, the extracted core adds no leakage at `rf_in`, so the offset stays where the search left it.
 
 ![Fundamental and third-order product against input power per tone, model at tt](img/iip3.png)
 
@@ -192,12 +210,12 @@ Here u is the one-pole TIA's output, L the limit on u's side and n the knee. The
 
 | corner | TIA limit | knee | c3 | iip3 (LNA) | receiver_iip3 | p1db | max_input |
 |---|---|---|---|---|---|---|---|
-| tt | +0.494 / -0.494 V | 16.9 | -0.0029 /V2 | +2.63 dBm | +2.27 dBm | -32.4 dBm | -34.6 dBm |
-| ss_cold | +0.487 / -0.487 V | 14.6 | -0.0018 /V2 | +2.45 dBm | +2.31 dBm | -32.6 dBm | -34.8 dBm |
-| ss_hot | +0.489 / -0.489 V | 13.0 | -0.0044 /V2 | +2.32 dBm | +2.14 dBm | -30.0 dBm | -32.1 dBm |
-| ff_hot | +0.494 / -0.494 V | 15.4 | -0.0050 /V2 | +4.93 dBm | +3.35 dBm | -32.2 dBm | -34.3 dBm |
+| tt | +0.494 / -0.494 V | 16.9 | -0.0029 /V2 | +2.63 dBm | +2.27 dBm | -32.4 dBm | -34.4 dBm |
+| ss_cold | +0.487 / -0.487 V | 14.6 | -0.0018 /V2 | +2.45 dBm | +2.31 dBm | -32.6 dBm | -34.6 dBm |
+| ss_hot | +0.489 / -0.489 V | 13.0 | -0.0044 /V2 | +2.32 dBm | +2.14 dBm | -30.0 dBm | -32.0 dBm |
+| ff_hot | +0.494 / -0.494 V | 15.4 | -0.0050 /V2 | +4.93 dBm | +3.35 dBm | -32.2 dBm | -34.2 dBm |
 
-These are model figures, with every parameter from block runs on the extracted core at the same corner. Each comes from `signoff sim signoff/rx_channel.toml model --corner CORNER --out build/lin/A/CORNER` on commit 0d5db79, one run per corner.
+These are model figures, with every parameter from block runs on the extracted core at the same corner, from the model bench of the CI run of 7a8fd6d. The largest input moved by up to 0.2 dB from the first runs on commit 0d5db79, since it is read after a calibration whose offsets now come from block runs.
 
 - `iip3` is the specification's row: tones 100 and 120 kHz from the LO, the products read as TIA input current, so it holds the LNA's third-order term alone.
 - `receiver_iip3` takes tones 5 and 9.5 MHz above the LO (IEEE 802.15.4's adjacent and alternate channels) at -45 and -40 dBm each. The product at 0.5 MHz is read at `bb_out` over 2 us, which holds whole periods of every tone, and referred to the input through the model's gain at 0.5 MHz. The figure is taken at -40 dBm, where the product rises 2.98 to 3.00 dB per dB at every corner, and the bench fails if that slope leaves 3 +/- 0.2.
@@ -206,7 +224,27 @@ These are model figures, with every parameter from block runs on the extracted c
 
 At small signals the channel's intercept is 0.1 to 1.6 dB below the LNA's, because the blockers lose 7 to 10 dB (5 MHz) and 11 to 15 dB (9.5 MHz) to the TIA pole, and the TIA's transfer is within 0.3% of linear up to about 0.44 V at tt. The intercept therefore describes the small-signal region only. The TIA clips hard, and the gain is 1 dB down only 2.1 to 2.2 dB above `max_input`.
 
-The fitted transfer is static and taken at DC. At 5 and 9.5 MHz the OTA has less loop gain, so the TIA may distort the blockers more than the model shows; no transistor two-tone run with the blockers has been made. The `receiver_iip3` row is not yet in the performance table above, which comes from the CI run of c2092e8.
+The fitted transfer is static and taken at DC. At 5 and 9.5 MHz the OTA has less loop gain, so the TIA may distort the blockers more than the model shows; no transistor two-tone run with the blockers has been made. 
+
+## Offset with the LO running
+
+The search runs with the LO on, while the specification's wake-up bench holds it static.
+The running mixer then places a conductance G between the TIA inputs, which multiplies the OTA's input offset by 1 + Z_T G at the output, and self-mixing adds a current.
+The `running` bench combines, for each mismatch sample, the LO-running mixer and TIA (LNA off, DAC at mid-scale with the half unit, 40 LO periods with and without a 2 mV test offset at the OTA gate) with the comparator's flip point on its own TIA, and prints the output offset that the search must cancel.
+
+| corner | G | 1 + Z_T G | self-mixing at the output | mean | sigma | mean - 3 sigma | mean + 3 sigma |
+|---|---|---|---|---|---|---|---|
+| tt | 2.68 mS | 14.4 | -0.19 mV | -0.9 mV | 19.7 mV | -60.1 mV | +58.3 mV |
+| ss_cold | 2.39 mS | 13.8 | -0.16 mV | -0.9 mV | 19.1 mV | -58.2 mV | +56.5 mV |
+| ss_hot | 2.28 mS | 13.9 | -0.15 mV | -1.1 mV | 20.1 mV | -61.4 mV | +59.3 mV |
+| ff_hot | 2.88 mS | 14.1 | -0.23 mV | -1.0 mV | 19.3 mV | -58.8 mV | +56.8 mV |
+
+G, the gain and the self-mixing come from the nominal sample and the statistics from ten samples, all from the running bench of the CI run of 7a8fd6d on the extracted core (the baseband cells on their schematics).
+The OTA's input offset has 1.35 to 1.42 mV sigma over those samples and the comparator's flip point 0.94 to 1.10 mV.
+
+The row `offset_running_3sigma` holds the mean plus and minus 3 sigma of that offset over ten samples inside the 80 mV that the trim-range rows hold at every corner and sample.
+The offset is about 14 times the OTA's own, so the OTA's input pair sets it; the comparator and self-mixing add little.
+`make wakeup-lo` runs the whole transistor wake-up with the LO running at tt and ss_hot ([wakeup_lo.md](wakeup_lo.md)).
 
 ## Offset over mismatch
 
@@ -232,8 +270,8 @@ The transformer and inductor models take the kit's typical layer figures. `make 
 
 | part | area | source |
 |---|---|---|
-| drawn core (`rf_core`) | 168.6 by 164.7 um, 0.028 mm2 | Magic layout, LVS clean (`signoff run signoff/rf_core.toml`, CI run of c2092e8) |
-| calibration logic (`cal_ctrl`) | 75.3 by 75.3 um, 0.0057 mm2 (cells 2170 um2) | stock flow, CI run of c2092e8 |
+| drawn core (`rf_core`) | 168.6 by 164.7 um, 0.028 mm2 | Magic layout, LVS clean (`signoff run signoff/rf_core.toml`, CI run of 7a8fd6d) |
+| calibration logic (`cal_ctrl`) | 75.3 by 75.3 um, 0.0057 mm2 (cells 2170 um2) | stock flow, CI run of 7a8fd6d |
 | transformer | about 0.20 mm2 | estimated: the 450 um square outline of spice/passives.toml |
 | LNA load and degeneration inductors | about 0.13 mm2 | estimated: the 300 and 200 um square outlines of spice/passives.toml |
 | TIA, DAC, comparator, bias and Q termination | about 0.10 mm2 | estimated: 0.066 mm2 of MIM and about 3300 um2 of devices and resistors from the schematics, with 30% for spacing and five times the device area for wiring |
@@ -250,6 +288,6 @@ The OTA input pair sits 6 mV below threshold, and the aux common-drain and commo
 
 ![The drawn core, rf_core](img/rf_core.png)
 
-The core passes KLayout's and Magic's DRC and netgen's LVS and holds at least 41.7 mS of RF current per side (ss_hot) on Magic's own extraction (CI run of c2092e8).
+The core passes KLayout's and Magic's DRC and netgen's LVS and holds at least 41.7 mS of RF current per side (ss_hot) on Magic's own extraction (CI run of 7a8fd6d).
 Magic extracts 1665 fF of wiring, which counts the metal3-metal4 overlap under every MIM on top of the kit's MIM model; the netlist that the channel simulates takes out 697 fF of it under the 15 MIMs and keeps 968 fF ([mim_overlap.md](mim_overlap.md)).
 The LNA's pair and cascodes are 180 um wide, drawn as two interdigitated columns of 45 fingers a device, mirror-symmetric about the core's axis, with Cex at 9.5 um and the tuning MIMs at 12 um.
