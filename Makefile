@@ -9,7 +9,7 @@ JOBS     ?= 3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all build netlist models check-models passive-corners layout layout-png mim-probe rtl flow main sim test check-scripts crossings op-table mc plots check-tools clean
+.PHONY: all build netlist models check-models passive-corners layout layout-png mim-probe rtl flow main sim test check-scripts crossings op-table mc wakeup-lo gain-if plots check-tools clean
 
 all: build main
 
@@ -127,6 +127,37 @@ mc: build check-scripts
 	$(MC_COMMAND); status=$$?; \
 	python3 scripts/mc_summary.py build/mc --corners $(MC_CORNERS) --samples $(MC_SAMPLES) \
 	    --command "$(MC_COMMAND)" --status $$status --doc doc/monte_carlo.md && exit $$status
+
+# outside CI: whole wake-ups with the LO running, nominal and samples 1 and 2 at tt and ss_hot, beside the
+# LO-static wake-up bench on the same samples; the record goes into doc/wakeup_lo.md
+# signoff sim takes no single sample, so --samples 2 runs samples 1 and 2.
+WAKEUP_LO_RUNS := \
+	"signoff sim sweeps/rx_channel_sweeps.toml wakeup_lo --corner tt,ss_hot -j 2 --out build/wakeup_lo/nominal" \
+	"signoff sim sweeps/rx_channel_sweeps.toml wakeup_lo --corner tt --samples 2 -j 2 --out build/wakeup_lo/samples_tt" \
+	"signoff sim sweeps/rx_channel_sweeps.toml wakeup_lo --corner ss_hot --samples 2 -j 1 --out build/wakeup_lo/samples_ss_hot" \
+	"signoff sim signoff/rx_channel.toml wakeup --corner tt,ss_hot --samples 2 -j 1 --out build/wakeup_lo/static"
+
+wakeup-lo: build check-scripts
+	@status=0; set --; for command in $(WAKEUP_LO_RUNS); do \
+	    echo "$$command"; $$command || status=1; set -- "$$@" --command "$$command"; \
+	done; \
+	python3 scripts/long_run_record.py wakeup-lo --corners tt,ss_hot --samples 1,2 \
+	    --running build/wakeup_lo/nominal --running build/wakeup_lo/samples_tt --running build/wakeup_lo/samples_ss_hot \
+	    --static build/wakeup_lo/static "$$@" \
+	    --status $$status --doc doc/wakeup_lo.md && exit $$status
+
+# outside CI: conversion gain read by DFT at a 1 MHz IF at tt, beside the gain bench's figure of the
+# same commit; the record goes into doc/gain_if.md
+GAIN_IF_RUNS := \
+	"signoff sim sweeps/rx_channel_sweeps.toml gain_if --corner tt --out build/gain_if/if" \
+	"signoff sim sweeps/rx_channel_sweeps.toml gain --corner tt --out build/gain_if/row"
+
+gain-if: build check-scripts
+	@status=0; set --; for command in $(GAIN_IF_RUNS); do \
+	    echo "$$command"; $$command || status=1; set -- "$$@" --command "$$command"; \
+	done; \
+	python3 scripts/long_run_record.py gain-if --corners tt --if-run build/gain_if/if --row-run build/gain_if/row \
+	    "$$@" --status $$status --doc doc/gain_if.md && exit $$status
 
 # datasheet curves; matplotlib comes from PyPI into a private environment
 # Every bench gets its own --out folder, because signoff sim empties the spec folder of its --out.

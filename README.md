@@ -84,6 +84,8 @@ make crossings  # outside CI: each block's shortest bench at seven crossings of 
 make passive-corners  # outside CI: the front-end benches on the passive models at the kit's capacitance extremes
 make mim-probe  # draws and extracts lone MIMs, for the overlap that the core's extraction takes out
 make mc         # outside CI: 50 wake-up samples at tt and ss_hot, into doc/monte_carlo.md
+make wakeup-lo  # outside CI: whole wake-ups with the LO running at tt and ss_hot, beside the LO-static bench, into doc/wakeup_lo.md
+make gain-if    # outside CI: conversion gain read by DFT at a 1 MHz IF at tt, into doc/gain_if.md
 make op-table   # the operating points at ss_cold, into doc/op_table_ss_cold.md
 make plots      # the datasheet's curves from tt runs, the model's sweeps and the last make mc, into doc/img/
 make flow       # cal_ctrl through OpenROAD's stock flow on sky130hd, into build/flow, and its route and slack figures
@@ -107,10 +109,10 @@ The datasheet is `doc/datasheet.md`. `make plots` redraws its curves in `doc/img
 | `flow/` | `run.sh`, `config.mk` and `constraint.sdc`, which take `cal_ctrl` through the stock flow and print its figures |
 | `benches/` | one ngspice deck per bench, each printing `name = value`, and `sources.spice`, the reference and LO drivers they share |
 | `signoff/` | `rx_channel.toml`, the locked limits, `rf_core.toml` for the drawn core, and the pending list |
-| `sweeps/` | the crossing corners and the operating-point deck, run by `signoff sim` outside CI |
-| `scripts/` | the passive models' generator, the noise figure at 290 K, the model bench, the flow's figures, the crossing, Monte Carlo and operating-point records, the MIM overlap removal and finger merge of the extracted core, the datasheet table, the plots, the CPU report of CI |
+| `sweeps/` | the crossing corners, the operating-point deck, the wake-up with the LO running and the gain at a 1 MHz IF, run by `signoff sim` outside CI |
+| `scripts/` | the passive models' generator, the noise figure at 290 K, the model bench, the flow's figures, the crossing, Monte Carlo, operating-point, LO-running wake-up and IF gain records, the MIM overlap removal and finger merge of the extracted core, the datasheet table, the plots, the CPU report of CI |
 | `tests/` | tests of those scripts (`tests/cases/` holds their inputs), the logic bench and reset test of `cal_ctrl` (`tests/logic/`), and the planted faults (`tests/faults/`) |
-| `doc/` | datasheet, design review table, design notes, the aux stages' recorded attempts, crossing, passive-corner, Monte Carlo, lone-MIM and operating-point records |
+| `doc/` | datasheet, design review table, design notes, the aux stages' recorded attempts, crossing, passive-corner, Monte Carlo, lone-MIM, operating-point, LO-running wake-up and IF gain records |
 
 ## Interfaces
 
