@@ -51,7 +51,7 @@ def point_folders(run_dirs, bench):
     for run_dir in run_dirs:
         folder = run_dir / "spec" / bench
         if not folder.is_dir():
-            raise Failure(f"{folder} is missing")
+            continue
         for run in sorted(path for path in folder.iterdir() if path.is_dir()):
             match = POINT.match(run.name)
             if not match:
@@ -80,25 +80,35 @@ def inside(code):
 
 
 def wakeup_lo_table(running_dirs, static_dir, corners, samples):
+    """The table, and the points that gave no figure; those rows say why."""
     running = point_folders(running_dirs, "wakeup_lo")
     static = point_folders([static_dir], "wakeup")
     lines = ["| corner | sample | LO | offset before trim (mV) | final code | offset after trim (mV) | wake-up time (us) "
              "| search inside the range | output ripple (mV peak to peak) |",
              "|---|---|---|---|---|---|---|---|---|"]
     netlists = []
+    missing = []
     for corner in corners:
         for sample in [0] + samples:
             for lo, runs, names in (("static", static, STATIC), ("running", running, RUNNING)):
-                if (corner, sample) not in runs:
-                    raise Failure(f"no LO-{lo} run of {corner} {sample_name(sample)}")
-                run = runs[(corner, sample)]
-                values = figures(run / "run.log", names)
-                netlists.append(netlist(run))
+                where = f"| {corner} | {sample_name(sample)} | {lo} |"
+                try:
+                    if (corner, sample) not in runs:
+                        raise Failure(f"no LO-{lo} run of {corner} {sample_name(sample)} was found")
+                    run = runs[(corner, sample)]
+                    values = figures(run / "run.log", names)
+                    code = inside(values["code_final"])
+                    netlists.append(netlist(run))
+                except Failure as error:
+                    missing.append(str(error))
+                    lines.append(f"{where} no figure: {error} | | | | | |")
+                    continue
                 ripple = f"{values['ripple_pp_mv']:.2f}" if "ripple_pp_mv" in values else ""
-                lines.append(f"| {corner} | {sample_name(sample)} | {lo} | {values['offset_pre_mv']:+.2f} | "
-                             f"{values['code_final']:.0f} | {values['offset_signed_mv']:+.2f} | {values['wake_us']:.3f} | "
-                             f"{inside(values['code_final'])} | {ripple} |")
-    return lines, one_netlist(netlists)
+                lines.append(f"{where} {values['offset_pre_mv']:+.2f} | {values['code_final']:.0f} | "
+                             f"{values['offset_signed_mv']:+.2f} | {values['wake_us']:.3f} | {code} | {ripple} |")
+    if not netlists:
+        raise Failure("no run gave its figures")
+    return lines, one_netlist(netlists), missing
 
 
 def gain_if_table(if_dir, row_dir, corner):
@@ -139,12 +149,15 @@ def main(argv=None):
     parser.add_argument("--if-run", type=Path, help="--out folder of the gain_if run")
     parser.add_argument("--row-run", type=Path, help="--out folder of the gain run")
     parser.add_argument("--command", action="append", required=True, help="a signoff sim command that made the runs")
-    parser.add_argument("--status", type=int, required=True, help="the exit status of those commands, 0 when all ended 0")
+    parser.add_argument("--status", type=int, help="the exit status of those commands, 0 when all ended 0")
+    parser.add_argument("--unfinished", action="store_true", help="some of the commands had not ended")
     parser.add_argument("--doc", type=Path, required=True)
     parser.add_argument("--commit", help="name of the commit; git is asked when it is not given")
     parser.add_argument("--date", help="date of the run, YYYY-MM-DD; today when it is not given")
     args = parser.parse_args(argv)
     try:
+        if (args.status is None) != args.unfinished:
+            raise Failure("give either --status or --unfinished")
         corners = [corner for corner in args.corners.split(",") if corner]
         if not corners:
             raise Failure("no corner was given")
@@ -152,23 +165,33 @@ def main(argv=None):
             if not args.running or not args.static:
                 raise Failure("wakeup-lo needs --running and --static")
             samples = [int(number(word, "--samples")) for word in args.samples.split(",") if word]
-            lines, source = wakeup_lo_table(args.running, args.static, corners, samples)
+            lines, source, missing = wakeup_lo_table(args.running, args.static, corners, samples)
         else:
             if not args.if_run or not args.row_run or len(corners) != 1:
                 raise Failure("gain-if needs --if-run, --row-run and one corner")
             lines, source = gain_if_table(args.if_run, args.row_run, corners[0])
+            missing = []
         commit = args.commit or commit_name()
         date = args.date or datetime.date.today().isoformat()
-        verdict = "every run finished and every row held" if args.status == 0 else "a run failed or a row was not met"
+        if args.unfinished:
+            outcome = "Some of these commands had not ended when this record was written."
+        elif args.status == 0:
+            outcome = "signoff sim exited with status 0 (every run finished and every row held)."
+        else:
+            outcome = f"signoff sim exited with status {args.status} (a run failed or a row was not met)."
         block = [f"Written by `scripts/long_run_record.py` from the runs of commit {commit}, {date}, "
                  f"simulated on {source}. The commands were:", "", "```"] + args.command + ["```", "",
-                 f"signoff sim exited with status {args.status} ({verdict}).", ""] + lines
-        write(args.doc, block)
+                 outcome, ""]
+        if missing:
+            block += [f"{len(missing)} of the runs gave no figure, and their rows below say why.", ""]
+        write(args.doc, block + lines)
     except Failure as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))
-    return 0
+    for reason in missing:
+        print(f"error: {reason}", file=sys.stderr)
+    return 1 if missing else 0
 
 
 if __name__ == "__main__":

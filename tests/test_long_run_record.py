@@ -25,7 +25,8 @@ class LongRunRecordTest(unittest.TestCase):
         shutil.rmtree(self.work)
 
     def record(self, *options, status=0):
-        argv = [*options, "--command", "signoff sim test", "--status", str(status), "--doc", str(self.doc),
+        ending = ["--unfinished"] if status is None else ["--status", str(status)]
+        argv = [*options, "--command", "signoff sim test", *ending, "--doc", str(self.doc),
                 "--commit", "0123abc", "--date", "2000-01-01"]
         with contextlib.redirect_stdout(io.StringIO()), contextlib.redirect_stderr(io.StringIO()):
             return long_run_record.main(argv)
@@ -67,33 +68,54 @@ class LongRunRecordTest(unittest.TestCase):
         self.assertTrue(text.startswith("# Record\n\nText before the record.\n"))
         self.assertTrue(text.endswith("\nText after the record.\n"))
 
+    def test_unfinished_line(self):
+        self.assertEqual(self.wakeup(status=None), 0)
+        self.assertIn("Some of these commands had not ended when this record was written.", self.doc.read_text())
+        self.assertNotIn("exited with status", self.doc.read_text())
+
     # MISSING OR GARBLED INPUT
     def assert_fails_untouched(self, run):
         before = self.doc.read_text()
         self.assertEqual(run(), 1)
         self.assertEqual(self.doc.read_text(), before)
 
+    def assert_fails_with_row(self, run, row, reason):
+        self.assertEqual(run(), 1)
+        self.assertIn("of the runs gave no figure", self.doc.read_text())
+        found = self.rows(row)
+        self.assertEqual(len(found), 1)
+        self.assertIn(reason, found[0][3])
+
     def test_missing_sample(self):
-        self.assert_fails_untouched(lambda: self.wakeup(samples="1,2"))
+        self.assert_fails_with_row(lambda: self.wakeup(samples="1,2"), "| tt | sample 2 | running |", "no LO-running run")
 
     def test_missing_log(self):
         (self.work / "running" / "spec" / "wakeup_lo" / "tt_sample_1" / "run.log").unlink()
-        self.assert_fails_untouched(self.wakeup)
+        self.assert_fails_with_row(self.wakeup, "| tt | sample 1 | running |", "run.log is missing")
 
     def test_garbled_figure(self):
         log = self.work / "static" / "spec" / "wakeup" / "tt" / "run.log"
         log.write_text(log.read_text().replace("offset_pre_mv = -1.2e-02", "offset_pre_mv = nan"))
+        self.assert_fails_with_row(self.wakeup, "| tt | nominal | static |", "not a finite number")
+
+    def test_code_out_of_range(self):
+        log = self.work / "running" / "spec" / "wakeup_lo" / "tt" / "run.log"
+        log.write_text(log.read_text().replace("code_final = 1.900000e+01", "code_final = 6.400000e+01"))
+        self.assert_fails_with_row(self.wakeup, "| tt | nominal | running |", "not a code from 0 to 63")
+
+    def test_no_run_at_all(self):
+        shutil.rmtree(self.work / "running")
+        shutil.rmtree(self.work / "static")
         self.assert_fails_untouched(self.wakeup)
+
+    def test_status_or_unfinished(self):
+        self.assert_fails_untouched(lambda: self.record("gain-if", "--if-run", str(self.work / "if"), "--row-run",
+                                                        str(self.work / "row"), "--unfinished"))
 
     def test_figure_printed_twice(self):
         log = self.work / "if" / "spec" / "gain_if" / "tt" / "run.log"
         log.write_text(log.read_text() + "gain_if_db = 1\n")
         self.assert_fails_untouched(self.gain)
-
-    def test_code_out_of_range(self):
-        log = self.work / "running" / "spec" / "wakeup_lo" / "tt" / "run.log"
-        log.write_text(log.read_text().replace("code_final = 1.900000e+01", "code_final = 6.400000e+01"))
-        self.assert_fails_untouched(self.wakeup)
 
     def test_mixed_netlists(self):
         (self.work / "row" / "spec" / "gain" / "tt" / "cells.spice").write_text("* The cells of bench gain\n")

@@ -30,10 +30,12 @@ and these differences:
   applied to the LO-period averages.
 - Only the nodes that these figures need are saved, and no waveform is written.
 
-The deck places the channel's instances under the same names and in the same order as `benches/wakeup.sp`. The run
-decks that signoff wrote for the two benches differ only in the LO subcircuit (sources and resistors, with no
-mismatch), the injection source and the parameters, so a sample draws the same mismatch in both, and the rows of the
-table below that share a corner and a sample are the same circuit with the LO static and running.
+The deck places the channel's instances under the same names and in the same order as `benches/wakeup.sp`. We
+compared the run decks that signoff wrote for the two benches at the same corner and sample: their cells' netlists
+are the same and so is the seed, and the decks differ only in the LO subcircuit (sources and resistors, with no
+mismatch), the zero injection source, one parameter line and the path of the logic's copy. A sample therefore draws
+the same mismatch in both, and the rows of the table below that share a corner and a sample are the same circuit with
+the LO static and running.
 
 signoff sim takes no single sample: `--samples 2` runs samples 1 and 2, and both are listed. `make wakeup-lo` runs
 the commands below and `scripts/long_run_record.py` writes the table from their logs. A search that ends at code 0
