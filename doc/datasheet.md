@@ -103,7 +103,7 @@ The table is written by `scripts/datasheet_table.py signoff/rx_channel.toml buil
 The three aux rows are project rows of the hybrid balun. Four recorded attempts (doc/aux_attempts/) found them out of reach for this structure within its noise-figure cost, and they carry `out_of_reach` and stay in `signoff/pending` with these figures.
 The logic and flow rows are judged once, at tt, because the benches have no process corner and the flow runs over its own slow and fast corners; the port-Q rows are judged at tt, because the passive models are the same at every corner.
 
-The conversion gain is 37.9 dB at tt and 35.5 dB at ss_hot (gain bench, extracted core). The RF path turns the switch current by 146 degrees at tt, which the gain bench takes out by advancing the tone, and the TIA transimpedance at 1 MHz is 4.50 kilohm. The noise figure, with the source referred to 290 K, is 3.83 dB at tt and 4.72 dB at ss_hot, 0.10 and 0.21 dB above that with the aux outputs open (noise bench, extracted core).
+The conversion gain is 37.9 dB at tt and 35.5 dB at ss_hot (gain bench, extracted core). Read where the channel is used, as a 1 MHz IF tone at the TIA output long after start-up, the gain at tt is 38.9 dB, 0.96 dB above the row's reading (`make gain-if` on commit 7d8e265, extracted core, [gain_if.md](gain_if.md)). The RF path turns the switch current by 146 degrees at tt, which the gain bench takes out by advancing the tone, and the TIA transimpedance at 1 MHz is 4.50 kilohm. The noise figure, with the source referred to 290 K, is 3.83 dB at tt and 4.72 dB at ss_hot, 0.10 and 0.21 dB above that with the aux outputs open (noise bench, extracted core).
 The receive power is 12.2 mW at tt (power bench, extracted core). Of the 6.8 mA, the LNA takes 5.6 mA, 2.8 mA a side, which its 180 um pair spends for noise figure; the rest of the channel takes about 1.3 mA (operating point of the power deck at tt with and without `lna_en`, extracted core, commit 6e52b8a).
 
 ![S11 from 0.1 to 10 GHz and the model's conversion gain against the tone's offset from the LO, tt](img/s11_gain.png)

@@ -200,9 +200,9 @@ The first crossing run (`make crossings JOBS=2` on commit 9d6cb94, schematic) me
 
 ## Offset with the LO running
 
-- The LO-static wake-up sees the OTA's offset at gain one, while the search runs with the LO on. The running mixer puts 2.28 to 2.88 mS between the TIA inputs (running bench, nominal sample, extracted core), so the OTA's offset reaches the output about 14 times larger, against the 7 to 9 that the plan assumed before the front end was retuned. With the OTA at 1.44 mV sigma (model bench's spread at tt), the before-trim offset reaches about 60 mV at 3 sigma, against the plan's 40 mV. It stays inside the 80 mV that the trim-range rows hold, with about 19 mV to spare at the worst corner, so the input pair was not changed. A Q path that adds the other path's offset through a cross conductance as large as the own one would take it to about 85 mV, so that work must enlarge the pair or the range.
-- The first running bench was one deck that also swept the comparator with the LO off. Its ramp at reltol=1e-4 with the whole RF section in the matrix took 224 s of a 320 s run. The bench is now a command bench with two block decks, the LO-running mixer and TIA, and the comparator on its own TIA with 1 mV steps, and a sample takes about 40 s of CPU.
+- The LO-static wake-up sees the OTA's offset at gain one, while the search runs with the LO on. The running mixer puts 2.28 to 2.88 mS between the TIA inputs (running bench on the nominal sample, extracted core, CI run of 7a8fd6d), so the OTA's offset reaches the output 13.8 to 14.4 times larger, against the 7 to 9 that the plan assumed before the front end was retuned. With the OTA at 1.35 to 1.42 mV sigma over the bench's samples, the offset that the search must cancel reaches -61.4 to +59.3 mV at 3 sigma (ss_hot), against the plan's 40 mV. It stays inside the 80 mV that the trim-range rows hold, with 18.6 mV to spare, so the input pair was not changed. A Q path that adds the other path's offset through a cross conductance as large as the own one would take it to about 85 mV, so that work must enlarge the pair or the range.
+- The first running bench was one deck that also swept the comparator with the LO off. Its ramp at reltol=1e-4 with the whole RF section in the matrix took 224 s of a 320 s run. The bench is now a command bench with two block decks, the LO-running mixer and TIA, and the comparator on its own TIA with 1 mV steps, and a sample takes about 32 to 40 s of CPU (`signoff sim ... running`, tt, on the files of 6eb8d9b).
 - The LO-running transient was 100 LO periods, averaged over the last 40. Averaged over periods 20 to 40 the conductance reads 0.45% below that, and the self-mixing current 0.5 nA (at tt), so both the bench and the model now stop at 40 periods. The model bench fell from 3.5 to 2.8 CPU minutes a corner.
 - The model's sigmas were first taken from 20 copies of the TIA and comparator in one deck. Copies that shared one bias line got a twentieth of the OTA's current each and stayed clamped. With a bias cell each, the operating point needed gmin stepping and took 97 s, and an .ac for the preamp gain doubled it, because ngspice solves the operating point again. The spread is now one small deck per mismatch draw, 0.8 s each.
 - A `.param MC_MM_SWITCH=1` after the run's header reached only part of the kit's mismatch and gave offsets of about 10 uV. `setseed` with `reset`, `mc_source` and `option seed` all drew the same values again. Each draw therefore includes its own copy of the run's header with the switch on and the seed set, as a sample's header has them.
-- The model took the OTA and comparator offsets and two LO leakages as stated values, and sized the mixer-input leakage to 55% of each corner's trim range, so its self-mixing row could not fail. The extracted core couples the LO lines to `lna_p` and `lna_n` by equal capacitances of a few aF and to nothing on the LNA's input side. The model now takes the self-mixing with the LNA off from the running block (about -38 nA, -0.19 mV at the output at tt), the leakage at `rf_in` from the extracted capacitances (none), and the offsets from the spread at their 3-sigma point.
+- The model took the OTA and comparator offsets and two LO leakages as stated values, and sized the mixer-input leakage to 55% of each corner's trim range, so its self-mixing row could not fail. The extracted core couples the LO lines to `lna_p` and `lna_n` by equal capacitances of a few aF and to nothing on the LNA's input side. The model now takes the self-mixing with the LNA off from the running block (-27 to -50 nA, -0.15 to -0.23 mV at the output, CI run of 7a8fd6d), the leakage at `rf_in` from the extracted capacitances (none), and the offsets from the spread at their 3-sigma point.
