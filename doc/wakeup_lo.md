@@ -3,14 +3,14 @@
 The specification's wake-up rows are judged on `benches/wakeup.sp`, where the LO is static with `lo_ip` held on.
 In use the LO runs during the wake-up, and two things change at the TIA:
 
-- The switched mixer places a conductance G between the TIA inputs, 2.69 mS at tt (`model/blocks/lo_running.sp`).
+- The switched mixer places a conductance G between the TIA inputs, 2.68 mS at tt (`running` bench, CI run of 7a8fd6d).
   The OTA's input offset then reaches the output with a gain of 1 + 2·Rf·G, about 14 with Rf = 2.5 kohm, where
   the LO-static wake-up sees it with a gain of 1.
 - LO leakage mixes with itself and adds a DC current at the TIA inputs.
 
 The search has to cancel both within the trim range, about ±95 mV at tt (the specification asks for at least
-±80 mV). The offset budget gives 40 mV at 3 sigma from the OTA with the LO running, with self-mixing and the
-comparator on top, all within the worst corner's range. This record runs the whole transistor wake-up with the LO
+±80 mV). The `running` bench's `offset_running_3sigma` row puts the offset that the search must cancel at -61.4 to
++59.3 mV at 3 sigma at worst (ss_hot, CI run of 7a8fd6d). This record runs the whole transistor wake-up with the LO
 running at tt and ss_hot, outside CI, and sets it beside the LO-static bench on the same samples. The
 specification's rows stay on the LO-static bench.
 
