@@ -224,7 +224,7 @@ The status says what the latest run in this tree showed; a row whose run is not 
      - hides a trim-range shortfall
      - The specification's wake-up rows stay on the LO-static deck. The ``running`` bench runs, for each sample, the LO-running mixer and TIA with the DAC at mid-scale and the LNA off, and the comparator on its own TIA, and combines them into the offset that the search must cancel. ``offset_running_3sigma`` judges it at 3 sigma over ten samples at every corner against the 80 mV that the trim-range rows hold, and the conductance, the offset gain and the self-mixing are reported on the nominal sample. The model takes the OTA's and comparator's sigmas from 20 mismatch draws of a block deck, the conductance and self-mixing current from the running block and the leakage at ``rf_in`` from the extracted core's capacitances, places the offsets at their 3-sigma point and prints the trim margin left.
      - ``offset_running_3sigma``, ``model_selfmix_cancelled`` and ``model_trim_margin_3sigma`` at every corner; planted fault ``model_offset_gain_doubled``; ``make wakeup-lo`` (doc/wakeup_lo.md)
-     - RUN_R35
+     - closed on the extracted core: the offset that the search must cancel is -61.4 to +59.3 mV at 3 sigma at worst (ss_hot) against 80 mV, with the running mixer's conductance at 2.28 to 2.88 mS and the OTA's offset gain at 13.8 to 14.4; the model, with no stated value, cancels its 3-sigma offsets to 0.83 to 1.78 mV with at least 34.4 mV of range left, and the planted fault ``model_offset_gain_doubled`` is caught (CI run of 7a8fd6d). ``make wakeup-lo`` on commit 4dfa96b ran the whole transistor wake-up with the LO running at tt and ss_hot, nominal and two samples: every search ended inside the range with at most 1.32 mV left, from -10.2 and +17.5 mV before trim on the samples at tt (doc/wakeup_lo.md)
    * - R36
      - The model's IIP3 was the LNA's alone, with tones 100 and 120 kHz from the LO read as TIA input current, and no TIA swing or transfer, although the TIA clips at about 0.49 V differential, about -33 dBm in band.
      - the datasheet's linearity was not the receiver's

@@ -244,7 +244,7 @@ The OTA's input offset has 1.35 to 1.42 mV sigma over those samples and the comp
 
 The row `offset_running_3sigma` holds the mean plus and minus 3 sigma of that offset over ten samples inside the 80 mV that the trim-range rows hold at every corner and sample.
 The offset is about 14 times the OTA's own, so the OTA's input pair sets it; the comparator and self-mixing add little.
-`make wakeup-lo` runs the whole transistor wake-up with the LO running at tt and ss_hot ([wakeup_lo.md](wakeup_lo.md)).
+`make wakeup-lo` on commit 4dfa96b ran the whole transistor wake-up with the LO running at tt and ss_hot on the extracted core, nominal and two samples ([wakeup_lo.md](wakeup_lo.md)). Every search ended inside the range and left at most 1.32 mV, from offsets before trim of -10.2 and +17.5 mV on the two samples at tt.
 
 ## Offset over mismatch
 

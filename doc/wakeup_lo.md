@@ -44,48 +44,38 @@ or 63 has run out of trim range.
 ## Results
 
 <!-- begin of the record written by scripts/long_run_record.py -->
-Written by `scripts/long_run_record.py` from the runs of commit 7d8e265, 2026-12-22, simulated on the drawn core's extraction (rf_core, capacitance only) and every other cell's schematic. The commands were:
+Written by `scripts/long_run_record.py` from the runs of commit 4dfa96b, 2026-12-22, simulated on the drawn core's extraction (rf_core, capacitance only) and every other cell's schematic. The commands were:
 
 ```
 signoff sim signoff/rx_channel.toml wakeup --corner tt,ss_hot --samples 2 -j 1 --out build/wakeup_lo/static
 signoff sim sweeps/rx_channel_sweeps.toml wakeup_lo --corner tt,ss_hot -j 2 --out build/wakeup_lo/nominal
-signoff sim sweeps/rx_channel_sweeps.toml wakeup_lo --corner ss_hot --samples 2 -j 1 --out build/wakeup_lo/samples_ss_hot
 signoff sim sweeps/rx_channel_sweeps.toml wakeup_lo --corner tt --samples 2 -j 2 --out build/wakeup_lo/samples_tt
+signoff sim sweeps/rx_channel_sweeps.toml wakeup_lo --corner ss_hot --samples 2 -j 2 --out build/wakeup_lo/samples_ss_hot
 ```
 
-Some of these commands had not ended when this record was written.
-
-6 of the runs gave no figure, and their rows below say why.
+signoff sim exited with status 0 (every run finished and every row held).
 
 | corner | sample | LO | offset before trim (mV) | final code | offset after trim (mV) | wake-up time (us) | search inside the range | output ripple (mV peak to peak) |
 |---|---|---|---|---|---|---|---|---|
 | tt | nominal | static | -0.01 | 32 | +1.52 | 4.538 | yes |  |
-| tt | nominal | running | no figure: build/wakeup_lo/nominal/spec/wakeup_lo/tt/run.log prints offset_pre_mv 0 times, not once | | | | | |
+| tt | nominal | running | -0.20 | 32 | +1.29 | 4.538 | yes | 0.08 |
 | tt | sample 1 | static | -0.03 | 32 | +1.47 | 4.538 | yes |  |
-| tt | sample 1 | running | no figure: build/wakeup_lo/samples_tt/spec/wakeup_lo/tt_sample_1/run.log prints offset_pre_mv 0 times, not once | | | | | |
+| tt | sample 1 | running | -10.17 | 35 | +0.00 | 4.538 | yes | 0.10 |
 | tt | sample 2 | static | +1.14 | 31 | -0.58 | 4.538 | yes |  |
-| tt | sample 2 | running | no figure: build/wakeup_lo/samples_tt/spec/wakeup_lo/tt_sample_2/run.log prints offset_pre_mv 0 times, not once | | | | | |
+| tt | sample 2 | running | +17.51 | 26 | +0.72 | 4.538 | yes | 0.13 |
 | ss_hot | nominal | static | -0.02 | 32 | +1.51 | 4.538 | yes |  |
-| ss_hot | nominal | running | no figure: build/wakeup_lo/nominal/spec/wakeup_lo/ss_hot/run.log prints offset_pre_mv 0 times, not once | | | | | |
+| ss_hot | nominal | running | -0.16 | 32 | +1.32 | 4.538 | yes | 0.06 |
 | ss_hot | sample 1 | static | -0.12 | 32 | +1.39 | 4.538 | yes |  |
-| ss_hot | sample 1 | running | no figure: build/wakeup_lo/samples_ss_hot/spec/wakeup_lo/ss_hot_sample_1/run.log prints offset_pre_mv 0 times, not once | | | | | |
+| ss_hot | sample 1 | running | -10.01 | 35 | +0.30 | 4.538 | yes | 0.09 |
 | ss_hot | sample 2 | static | +1.13 | 31 | -0.57 | 4.538 | yes |  |
-| ss_hot | sample 2 | running | no figure: build/wakeup_lo/samples_ss_hot/spec/wakeup_lo/ss_hot_sample_2/run.log prints offset_pre_mv 0 times, not once | | | | | |
+| ss_hot | sample 2 | running | +16.63 | 26 | -0.26 | 4.538 | yes | 0.10 |
 <!-- end of the record written by scripts/long_run_record.py -->
 
-## Status
+## What the runs show
 
-No LO-running wake-up has finished yet, so this record holds no LO-running figure and answers none of the
-questions above.
+- Every LO-running search ended inside the trim range and left at most 1.32 mV, against 1.52 mV with the LO static. The wake-up time is 4.538 us in every run, since the sequence is clocked.
+- The same samples read -10.2 and +17.5 mV before trim with the LO running at tt, against -0.03 and +1.14 mV with it static, so the running mixer multiplies their offsets many times over. The OTA's offset is a part of the static figure only, beside the DAC's, so the ratio of the two columns is not the OTA offset's gain of about 14 that the `running` bench measures.
+- On the nominal sample self-mixing moves the offset before trim by -0.20 mV at tt and -0.16 mV at ss_hot, as the `running` bench's `selfmix_offset` row reads.
+- The output ripple at the LO rate is at most 0.13 mV peak to peak after averaging over whole LO periods, well below the comparator's resolution.
 
-- The first nominal runs at tt and ss_hot (commit 7d8e265, bench limit 90 minutes) were stopped by signoff after 90
-  minutes of one core each, before the transient ended. A run needs more than that, so the bench's limit is now
-  180 minutes.
-- The ss_hot samples of that commit would have met the same limit. They were stopped after 67 minutes, and their
-  rows above say so.
-- The nominal runs at tt and ss_hot and sample 1 at tt were started again with the 180-minute limit, into
-  `build/wakeup_lo/nominal` and `build/wakeup_lo/samples_tt`. Sample 2 at tt was stopped to free a core.
-- Sample 1 at ss_hot has not been run to its end.
-
-The LO-static rows are complete. They come from the specification's own configuration, and every search ended inside
-the trim range with an offset after trim of at most 1.52 mV.
+Each LO-running run took about 130 to 140 minutes of one core. The first attempt (commit 7d8e265) was stopped by the bench's former 90-minute limit, which is now 180 minutes. Six such runs went side by side here, so the figures above come from one pass of about 2.6 hours.
