@@ -76,7 +76,7 @@ The only open items are the aux stages' gain and phase rows of the hybrid balun.
 In the same CI run, `signoff run signoff/rf_core.toml` ends `SIGNOFF PASS`: the drawn core (168.6 by 164.7 um) has no DRC error in KLayout's deck or Magic's, matches its schematic in netgen, carries 1665 fF of wiring in Magic's own extraction, holds at least 41.7 mS of RF current per side on it (ss_hot), and its planted layout fault (a dropped LNA source via) is caught.
 The search runs with the LO on, where the running mixer's conductance (2.28 to 2.88 mS) multiplies the OTA's offset about 14 times. The `running` bench combines the LO-running mixer and TIA with the comparator for each mismatch sample, and the offset that the search must cancel stays within -61.4 to +59.3 mV at 3 sigma, inside the 80 mV that the DAC reaches each way. The model, with its offsets from block runs and no stated value, cancels its 3-sigma offsets with at least 34.4 mV of range left, and its IIP3 at the TIA output with blockers 5 and 9.5 MHz off is +2.1 dBm at worst.
 The transformer, LNA load and degeneration are lumped models that `scripts/passives.py` generates from the geometry in `spice/passives.toml`, with Q = 8 at each winding's own port.
-Outside CI, on the extracted core, `make crossings` met every row of the specification at seven crossings of the ranges (doc/crossings.md, commit 8b12d2c), `make passive-corners` met the front-end rows with the passive models at the kit's capacitance extremes (doc/passive_corners.md, commit 4046350), and `make mc` gave 1.24 and 1.21 mV sigma of offset after trim over 50 samples at tt and at ss_hot, 2.96 mV at worst (doc/monte_carlo.md, commit 1b4d860). `make gain-if` read 38.9 dB at tt with a 1 MHz IF tone at the TIA output, 0.96 dB above the `conversion_gain` row's method (doc/gain_if.md, commit 7d8e265).
+Outside CI, on the extracted core, `make crossings` met every row of the specification at seven crossings of the ranges (doc/crossings.md, commit 8b12d2c), `make passive-corners` met the front-end rows with the passive models at the kit's capacitance extremes (doc/passive_corners.md, commit 4046350), and `make mc` gave 1.24 and 1.21 mV sigma of offset after trim over 50 samples at tt and at ss_hot, 2.96 mV at worst (doc/monte_carlo.md, commit 1b4d860). `make gain-if` read 38.9 dB at tt with a 1 MHz IF tone at the TIA output, 0.96 dB above the `conversion_gain` row's method (doc/gain_if.md, commit 7d8e265). `make wakeup-lo` ran the whole transistor wake-up with the LO running at tt and ss_hot, nominal and two samples, and every search ended inside the range with at most 1.32 mV left (doc/wakeup_lo.md, commit 4dfa96b).
 
 ## Getting started
 

@@ -78,4 +78,4 @@ signoff sim exited with status 0 (every run finished and every row held).
 - On the nominal sample self-mixing moves the offset before trim by -0.20 mV at tt and -0.16 mV at ss_hot, as the `running` bench's `selfmix_offset` row reads.
 - The output ripple at the LO rate is at most 0.13 mV peak to peak after averaging over whole LO periods, well below the comparator's resolution.
 
-Each LO-running run took about 130 to 140 minutes of one core. The first attempt (commit 7d8e265) was stopped by the bench's former 90-minute limit, which is now 180 minutes. Six such runs went side by side here, so the figures above come from one pass of about 2.6 hours.
+Each LO-running run took about 140 minutes of one core. The first attempt (commit 7d8e265) was stopped by the bench's former 90-minute limit, which is now 180 minutes. Six such runs went side by side here, so the figures above come from one pass of about 2.6 hours.
