@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-from mc_summary import commit_name
+from mc_summary import commit_name, write
 from read_number import Failure, number
 
 BEGIN = "<!-- begin of the record written by scripts/long_run_record.py -->"
@@ -130,15 +130,6 @@ def gain_if_table(if_dir, row_dir, corner):
     return lines, source
 
 
-def write(doc, block):
-    text = doc.read_text()
-    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
-        raise Failure(f"{doc} must hold the two record markers once each, in order")
-    head, rest = text.split(BEGIN)
-    tail = rest.split(END)[1]
-    doc.write_text(head + BEGIN + "\n" + "\n".join(block) + "\n" + END + tail)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="records of make wakeup-lo and make gain-if from their runs")
     parser.add_argument("record", choices=["wakeup-lo", "gain-if"])
@@ -184,7 +175,7 @@ def main(argv=None):
                  outcome, ""]
         if missing:
             block += [f"{len(missing)} of the runs gave no figure, and their rows below say why.", ""]
-        write(args.doc, block + lines)
+        write(args.doc, block + lines, BEGIN, END)
     except Failure as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

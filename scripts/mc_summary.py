@@ -107,13 +107,14 @@ def commit_name():
     return head + " with uncommitted changes" * bool(dirty)
 
 
-def write(doc, block):
+def write(doc, block, begin=BEGIN, end=END):
+    """Replace the lines between a document's two markers with block."""
     text = doc.read_text()
-    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
-        raise Failure(f"{doc} must hold the two table markers once each, in order")
-    head, rest = text.split(BEGIN)
-    tail = rest.split(END)[1]
-    doc.write_text(head + BEGIN + "\n" + "\n".join(block) + "\n" + END + tail)
+    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
+        raise Failure(f"{doc} must hold the two markers {begin} and {end} once each, in order")
+    head, rest = text.split(begin)
+    tail = rest.split(end)[1]
+    doc.write_text(head + begin + "\n" + "\n".join(block) + "\n" + end + tail)
 
 
 def main(argv=None):

@@ -98,7 +98,7 @@ def block_parameters(folder, corner):
     made["t_lna_ns"] = (need(read_blocks(text), ["t_lna_ns"], run)[0],
                         run + ", RF supply current within 1% after lna_en, over ln(100)")
 
-    spread = offset_spread(spread_draws(folder, corner))
+    spread = offset_spread(spread_draws(folder))
     run = f"offset_spread.sp at {corner}, {SPREAD_DRAWS} mismatch draws"
     made["ota_sigma_v"] = (spread["ota_sigma_v"], run + ", input voltage that the OTA holds")
     made["comp_sigma_v"] = (spread["comp_sigma_v"], run + ", TIA output at which the preamp balances")
@@ -108,7 +108,7 @@ def block_parameters(folder, corner):
     return made
 
 
-def spread_draws(folder, corner):
+def spread_draws(folder):
     """Rows of the offset-spread deck under each mismatch draw. Each draw includes the run's own
     header with the kit's mismatch switched on and the seed set, as a sample's header has them."""
     header = (folder / "header.spice").read_text()

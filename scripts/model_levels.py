@@ -8,7 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from mc_summary import commit_name
+from mc_summary import commit_name, write as write_between
 from read_number import Failure, number
 
 BEGIN = "<!-- begin of the table written by scripts/model_levels.py from a make model-levels run -->"
@@ -69,11 +69,7 @@ def table(rows):
 
 
 def write(doc, block):
-    text = doc.read_text()
-    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
-        raise Failure(f"{doc} must hold the two table markers once each, in order")
-    head, rest = text.split(BEGIN)
-    doc.write_text(head + BEGIN + "\n" + "\n".join(block) + "\n" + END + rest.split(END)[1])
+    write_between(doc, block, BEGIN, END)
 
 
 def main(argv=None):
