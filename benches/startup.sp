@@ -48,22 +48,24 @@ rmix_p in_p mix_p 50
 cmix_p mix_p vdd 2p
 rmix_n in_n mix_n 50
 cmix_n mix_n vdd 2p
+* Q-side termination on vcm, as rx_rf places it; the Q quad is off with every LO phase low
+xqterm bb_qp bb_qn vcm 0 q_term
 
 * the second run starts with every TIA node at the value below
 .ic v(in_p)={tia_init} v(in_n)={tia_init} v(out_p)={tia_init} v(out_n)={tia_init}
 
 .control
 set num_threads=1
-save v(out_p) v(out_n) i(vm_ota) i(vm_dac) i(vm_comp) i(vm_dac_p) i(vm_dac_n) @m.xtia.xota.xm11.msky130_fd_pr__pfet_01v8[id]
+save v(vcm) v(out_p) v(out_n) i(vm_ota) i(vm_dac) i(vm_comp) i(vm_dac_p) i(vm_dac_n) @m.xtia.xota.xm11.msky130_fd_pr__pfet_01v8[id]
 
 * RUN 1: POWER-DOWN TO ENABLED
-tran 1n 3u
+tran 1n 4u
 let t_en = 0.2u
 let cm = (v(out_p) + v(out_n))/2
 let tail = @m.xtia.xota.xm11.msky130_fd_pr__pfet_01v8[id]
 let n = length(time) - 1
 let last = 0
-foreach sig i(vm_ota) i(vm_dac) i(vm_comp) i(vm_dac_p) i(vm_dac_n) tail cm
+foreach sig v(vcm) i(vm_ota) i(vm_dac) i(vm_comp) i(vm_dac_p) i(vm_dac_n) tail cm
   let x = $sig
   let xf = x[n]
   let outside = abs(x - xf) gt 0.01*abs(xf)
