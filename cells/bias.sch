@@ -147,13 +147,13 @@ C {devices/lab_pin.sym} 280 800 0 0 {name=l82 lab=en_on}
 C {devices/lab_pin.sym} 320 830 0 1 {name=l83 lab=pgate}
 C {devices/lab_pin.sym} 320 800 0 1 {name=l84 lab=vdd}
 T {gate-line pullup} 340 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 800 0 0 {name=M22 W=16 L=1 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
-ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.018 nrs=0.018 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 600 800 0 0 {name=M22 W=128 L=1 nf=16 mult=1 model=pfet_01v8 spiceprefix=X
+ad=18.56 as=20.88 pd=132.64 ps=149.22 nrd=0.0023 nrs=0.0023 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 620 770 0 1 {name=l85 lab=vdd}
 C {devices/lab_pin.sym} 580 800 0 0 {name=l86 lab=pgate}
 C {devices/lab_pin.sym} 620 830 0 1 {name=l87 lab=vcm}
 C {devices/lab_pin.sym} 620 800 0 1 {name=l88 lab=vdd}
-T {vcm, 10 uA} 640 740 0 0 0.2 0.2 {}
+T {vcm, 80 uA, eight W=16 units} 640 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 800 0 0 {name=M23 W=16 L=1 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.018 nrs=0.018 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 920 770 0 1 {name=l89 lab=vdd}
@@ -214,10 +214,39 @@ C {devices/lab_pin.sym} 600 1070 0 1 {name=l117 lab=vcm}
 C {devices/lab_pin.sym} 600 1130 0 1 {name=l118 lab=vss}
 C {devices/lab_pin.sym} 580 1100 0 0 {name=l119 lab=vss}
 T {25 k = 120 k reference / 4.8} 620 1040 0 0 0.2 0.2 {}
+T {R1 and R3 to R9 in parallel, 3.1 k: q_term's 29 pF on vcm then charges with a 0.1 us time constant} 0 1160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 760 1100 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 760 1070 0 1 {name=l120 lab=vcm}
 C {devices/lab_pin.sym} 760 1130 0 1 {name=l121 lab=vss}
-T {1.8 pF, tau 45 ns} 780 1140 0 0 0.2 0.2 {}
+T {1.8 pF at the CMFB gate} 780 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1100 0 0 {name=R3 W=0.35 L=24.2 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 1070 0 1 {name=l185 lab=vcm}
+C {devices/lab_pin.sym} 0 1130 0 1 {name=l186 lab=vss}
+C {devices/lab_pin.sym} -20 1100 0 0 {name=l187 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 80 1100 0 0 {name=R4 W=0.35 L=24.2 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 80 1070 0 1 {name=l188 lab=vcm}
+C {devices/lab_pin.sym} 80 1130 0 1 {name=l189 lab=vss}
+C {devices/lab_pin.sym} 60 1100 0 0 {name=l190 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 160 1100 0 0 {name=R5 W=0.35 L=24.2 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 160 1070 0 1 {name=l191 lab=vcm}
+C {devices/lab_pin.sym} 160 1130 0 1 {name=l192 lab=vss}
+C {devices/lab_pin.sym} 140 1100 0 0 {name=l193 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 240 1100 0 0 {name=R6 W=0.35 L=24.2 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 240 1070 0 1 {name=l194 lab=vcm}
+C {devices/lab_pin.sym} 240 1130 0 1 {name=l195 lab=vss}
+C {devices/lab_pin.sym} 220 1100 0 0 {name=l196 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 320 1100 0 0 {name=R7 W=0.35 L=24.2 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 320 1070 0 1 {name=l197 lab=vcm}
+C {devices/lab_pin.sym} 320 1130 0 1 {name=l198 lab=vss}
+C {devices/lab_pin.sym} 300 1100 0 0 {name=l199 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 400 1100 0 0 {name=R8 W=0.35 L=24.2 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 400 1070 0 1 {name=l200 lab=vcm}
+C {devices/lab_pin.sym} 400 1130 0 1 {name=l201 lab=vss}
+C {devices/lab_pin.sym} 380 1100 0 0 {name=l202 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 480 1100 0 0 {name=R9 W=0.35 L=24.2 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 480 1070 0 1 {name=l203 lab=vcm}
+C {devices/lab_pin.sym} 480 1130 0 1 {name=l204 lab=vss}
+C {devices/lab_pin.sym} 460 1100 0 0 {name=l205 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1300 0 0 {name=M30 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 620 1270 0 1 {name=l122 lab=vcm}

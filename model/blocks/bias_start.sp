@@ -27,14 +27,17 @@ vm_dac ib_dac_b ib_dac 0
 xbb bb_ip bb_in bb_p bb_n vcm ib_ota ib_dac ib_comp_b bias_en comp_en
 + code5 code4 code3 code2 code1 code0 half strobe comp vdd 0 rx_bb
 
+* Q-SIDE TERMINATION, on vcm as in rx_rf
+xqterm bb_qp bb_qn vcm 0 q_term
+
 .control
 set num_threads=1
-save v(bb_p) v(bb_n) i(vm_ota) i(vm_dac) v(vg_lna)
+save v(vcm) v(bb_p) v(bb_n) i(vm_ota) i(vm_dac) v(vg_lna)
 tran 1n 1.6u
 let cm = (v(bb_p) + v(bb_n))/2
 let n = length(time) - 1
 let last = 0
-foreach sig i(vm_ota) i(vm_dac) cm v(vg_lna)
+foreach sig v(vcm) i(vm_ota) i(vm_dac) cm v(vg_lna)
   let x = $sig
   let xf = x[n]
   let outside = abs(x - xf) gt 0.01*abs(xf)
