@@ -1,7 +1,7 @@
 Design review
 =============
 
-The channel plan was reviewed twice by readers who had only the requirements and the plan, the balun change once more by a reader who had only the requirements and the changed part of the plan, the code override, the model, its bench, the logic benches and the flow by another such reader (R22 to R29), and the front end on passives derived from one geometry by one more (R39 to R47). R30 to R38 come from a reading of the drawn core and the model side by side. The reviews of R22 to R29 and of R39 to R47 came after the changes were in the tree, and their fixes followed them.
+The channel plan was reviewed twice by readers who had only the requirements and the plan, the balun change once more by a reader who had only the requirements and the changed part of the plan, the code override, the model, its bench, the logic benches and the flow by another such reader (R22 to R29), and the front end on passives derived from one geometry by one more (R39 to R47). R30 to R38 come from a reading of the drawn core and the model side by side, and R48 from a start-up run of the channel as it is wired. The reviews of R22 to R29 and of R39 to R47 came after the changes were in the tree, and their fixes followed them.
 Each row below is a fault that they showed with a concrete case, the fix that the design carries, and the run that covers it.
 The status says what the latest run in this tree showed; a row whose run is not built yet says so.
 
@@ -20,7 +20,7 @@ The status says what the latest run in this tree showed; a row whose run is not 
      - blocks gain, wake-up, offset and start-up at ss_cold
      - Baseband common mode at 0.25 V, from a ratio of poly resistors in ``bias``.
      - ``startup`` and ``wakeup`` at ss_cold
-     - closed on the extracted core: ``startup`` 0.49 us and ``wakeup`` 4.54 us at ss_cold (CI run of ebd3322); the operating-point table at ss_cold (doc/op_table_ss_cold.md, commit 4157268) keeps every device that must be saturated at least 156 mV above its Vdsat
+     - closed: ``startup`` 0.69 us on the schematic and ``wakeup`` 4.54 us on the extracted core at ss_cold (CI run of 125b599); the operating-point table at ss_cold (doc/op_table_ss_cold.md, commit 4157268) keeps every device that must be saturated at least 156 mV above its Vdsat
    * - R2
      - At wake the TIA common mode overshoots above the PMOS pair's range, the pair turns off and its loads hold the outputs at VDD.
      - blocks start-up and wake-up at ss_cold
@@ -224,7 +224,7 @@ The status says what the latest run in this tree showed; a row whose run is not 
      - hides a trim-range shortfall
      - The specification's wake-up rows stay on the LO-static deck. The ``running`` bench runs, for each sample, the LO-running mixer and TIA with the DAC at mid-scale and the LNA off, and the comparator on its own TIA, and combines them into the offset that the search must cancel. ``offset_running_3sigma`` judges it at 3 sigma over ten samples at every corner against the 80 mV that the trim-range rows hold, and the conductance, the offset gain and the self-mixing are reported on the nominal sample. The model takes the OTA's and comparator's sigmas from 20 mismatch draws of a block deck, the conductance and self-mixing current from the running block and the leakage at ``rf_in`` from the extracted core's capacitances, places the offsets at their 3-sigma point and prints the trim margin left.
      - ``offset_running_3sigma``, ``model_selfmix_cancelled`` and ``model_trim_margin_3sigma`` at every corner; planted fault ``model_offset_gain_doubled``; ``make wakeup-lo`` (doc/wakeup_lo.md)
-     - closed on the extracted core: the offset that the search must cancel is -61.4 to +59.3 mV at 3 sigma at worst (ss_hot) against 80 mV, with the running mixer's conductance at 2.28 to 2.88 mS and the OTA's offset gain at 13.8 to 14.4; the model, with no stated value, cancels its 3-sigma offsets to 0.83 to 1.78 mV with at least 34.4 mV of range left, and the planted fault ``model_offset_gain_doubled`` is caught (CI run of 7a8fd6d). ``make wakeup-lo`` on commit 4dfa96b ran the whole transistor wake-up with the LO running at tt and ss_hot, nominal and two samples: every search ended inside the range with at most 1.32 mV left, from -10.2 and +17.5 mV before trim on the samples at tt (doc/wakeup_lo.md)
+     - closed on the extracted core: the offset that the search must cancel is -61.4 to +59.3 mV at 3 sigma at worst (ss_hot) against 80 mV, with the running mixer's conductance at 2.28 to 2.88 mS and the OTA's offset gain at 13.8 to 14.4; the model, with no stated value, cancels its 3-sigma offsets to 0.83 to 1.78 mV with at least 34.4 mV of range left, and the planted fault ``model_offset_gain_doubled`` is caught (CI run of 7a8fd6d). In the CI run of 125b599 the samples' new mismatch draws read -38.4 to +44.4 mV, and the fault, leaving 10.5 to 14.5 mV, is missed and listed in ``signoff/pending``. ``make wakeup-lo`` on commit 4dfa96b ran the whole transistor wake-up with the LO running at tt and ss_hot, nominal and two samples: every search ended inside the range with at most 1.32 mV left, from -10.2 and +17.5 mV before trim on the samples at tt (doc/wakeup_lo.md)
    * - R36
      - The model's IIP3 was the LNA's alone, with tones 100 and 120 kHz from the LO read as TIA input current, and no TIA swing or transfer, although the TIA clips at about 0.49 V differential, about -33 dBm in band.
      - the datasheet's linearity was not the receiver's
@@ -297,3 +297,9 @@ The status says what the latest run in this tree showed; a row whose run is not 
      - None: CI's limit is two hours on a machine that may have two cores, which 150 CPU minutes meets. ``.ci/run`` prints the CPU minutes and fails above 200.
      - CI
      - not taken
+   * - R48
+     - The start-up bench had no ``q_term``, whose 29 pF on the 25 kilohm ``vcm`` took 2.8 to 3.4 us.
+     - misses start-up
+     - ``vcm`` from 80 uA into eight 25 kilohm units
+     - ``startup``
+     - closed: 0.71 us at worst (CI run of 125b599)

@@ -7,6 +7,7 @@ Each entry is a design failure met while building the channel: what failed, its 
 - Two stacked W=1 um diodes at 10 uA gave 1.68 V for `vcas` and `vb_cd`, not 1.3 V. The density was far too high. Widening them to W=10 um gave 1.31 V at tt.
 - `vcm` came out 4% high. The L=0.5 um PMOS mirrors sat at very different drain voltages, and lengthening them to L=1 um fixed it.
 - The aux bias lines settled 0.40 us after `lna_en`, later than the 0.39 us between `lna_en` and `ready`. The 10 uA branches slewed the aux gate capacitors through their bias resistors. `vb_cs` and `vb_cd` now carry 30 uA with their diodes scaled, and the RF supply current settles 0.23 us after `lna_en` at tt (scratch run of bias and RF section).
+- The start-up bench placed no `q_term`, so `vcm` carried only the bias block's 1.8 pF. In the channel `q_term` hangs about 29 pF on `vcm`, which 10 uA into 25 kilohm set, and with `q_term` in the bench `vcm` and the TIA output common mode settled 2.78 (ff_hot) to 3.44 us (ss_hot) after `bias_en`, against 1.5 us (commit d284246). `vcm` now comes from 80 uA into eight 25 kilohm units in parallel, which keeps the ratio to the reference and brings the time constant to about 0.1 us. The row reads 0.47 to 0.71 us (CI run of 125b599).
 
 ## OTA and TIA
 
@@ -197,6 +198,7 @@ The first crossing run (`make crossings JOBS=2` on commit 9d6cb94, schematic) me
 - The first two-tone run drove the model with a real envelope, which is a pair of tones on both sides of the LO, and read the third-order products 2.5 dB low (9/16 of g3 instead of 3/4). The model now takes the envelope's in-phase and quadrature parts, so each tone lies on one side of the LO, and the LNA's cubic acts on the envelope's magnitude. A known cubic then gives the textbook intercept, sqrt(4/3 g1/|g3|), to 0.01 dB.
 - The LNA is a pseudo-differential pair with no tail, so the square-law parts of its DC transfer cancel and the third-order term is only the short-channel part: k3 = -0.50 per square volt at the gates at tt. The model's IIP3 from it, +1.2 dBm, is an upper bound, because the model has no limit on the LNA's output swing or the switches' overdrive.
 - The first fit of the TIA's transfer left its third-order term free. At ss_cold the output keeps rising past the knee (from 0.482 to 0.495 V as the linear output goes from 0.55 to 0.81 V), and the free term came out expansive (-0.11 per square volt) to follow it. In the two-tone run with the blockers that term cancelled part of the LNA's product, and the channel's intercept read +2.75 dBm against the LNA's +2.45 dBm (`signoff sim signoff/rx_channel.toml model --corner ss_cold` on the working tree just before 0d5db79). The fit now ties the third-order term to the sweep's small-signal cubic, which is compressive at every corner (-0.0018 to -0.0050 per square volt), and fits only the limits and the knee. The intercept at ss_cold is then +2.31 dBm, below the LNA's (doc/datasheet.md, Linearity).
+- The seven resistors added to `bias` on 9e499e1 moved the kit's per-instance mismatch draws, so every sample and the model's 20 spread draws took new values. The model's OTA sigma fell from 1.42 to 1.50 mV to 1.33 to 1.38 mV, and the patched model of `model_offset_gain_doubled` now leaves 10.5 to 14.5 mV after the search, under the 15 mV of `model_selfmix_cancelled`, so the fault is missed (CI run of 125b599). It stays in, listed in `signoff/pending`. Not mended.
 
 ## Offset with the LO running
 
